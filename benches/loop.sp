@@ -4,8 +4,8 @@ ODILA loop: phase margin with the loop broken at the OTA feedback input
 .include include/supply.sp
 .param vdd=1.8 esr=0.1 iload=2m
 
-Xdut vin 0 vout fb vfb vref ibias t0 t1 t2 t3 t4 cal calb on ss strobe cmp odila_analog
-Xcontrols vin 0 t0 t1 t2 t3 t4 cal calb on ss strobe run_controls
+Xdut vin 0 vout fb vfb vref ibias t0 t1 t2 t3 t4 cal calb on ss strobe cmp limit rel0 rel1 rel2 rel3 odila_analog
+Xcontrols vin 0 t0 t1 t2 t3 t4 cal calb on ss strobe rel0 rel1 rel2 rel3 run_controls
 
 * LOOP BREAK
 * 1 GOhm and 1 F: closed at DC, so the operating point is the regulating one, and open
@@ -34,5 +34,7 @@ let ota_db = db(v(xdut.out)/v(vac))
 let ota_corner_db = ota_db[0]-3
 meas ac ota_pole_hz when ota_db=ota_corner_db fall=1
 meas ac dc_loop_db find loop_db at=1
+let pole_ratio = ota_pole_hz/ugf_hz
+print pole_ratio
 .endc
 .end
