@@ -7,6 +7,7 @@ all: build
 
 include mk/gmid.mk
 include mk/logic.mk
+include mk/crossings.mk
 
 build: logic gmid
 
@@ -21,8 +22,11 @@ test: build pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/ runs whole, and one that fails fails the target.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: logic
-	$(SIGNOFF) run signoff/odila.toml
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

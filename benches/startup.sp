@@ -1,17 +1,20 @@
-ODILA start-up from enable into 600 Ohm, through calibration and soft-start
+ODILA start-up from enable into 2 mA, through calibration, soft-start and release
 .include ../cells/odila.spice
 .include include/supply.sp
 .include include/pins.sp
-.param vdd=1.8 esr=0.1
+.param vdd=1.8 esr=0.1 sink=0
 
 Xdut vin 0 vout vref ibias clk en cal_en ready odila
 Cready ready 0 5f
 
 * OUTPUT
-* 600 Ohm stands for the digital logic on vout, which draws 2 mA at 1.2 V
+* With sink=0, 600 Ohm stands for the digital logic on vout, which draws 2 mA at 1.2 V.
+* With sink=1, a 2 mA sink that holds its current down to about 0.1 V stands for a load
+* whose current does not fall with the output.
 Cout vout vesr 1u
 Resr vesr 0 {esr}
-Rload vout 0 600
+Rload vout 0 {sink > 0.5 ? 1e12 : 600}
+Bsink vout 0 i={sink > 0.5 ? 2m*tanh(v(vout)/0.05) : 0}
 
 .control
 tran 50n 520u
@@ -21,7 +24,9 @@ let outside = abs(v(vout)-1.2) gt 0.012
 let settle_us = 1e6*(vecmax(time*outside)-10u)
 meas tran ready_time when v(ready)=0.8 rise=1
 let ready_us = 1e6*ready_time
-print inrush_ma settle_us ready_us
+meas tran vout_ready find v(vout) at=ready_time
+let ready_error_pct = 100*abs(vout_ready-vout_v)/vout_v
+print inrush_ma settle_us ready_us ready_error_pct
 let supply_ma = -1000*i(Vsupply)
 wrdata startup.txt v(vout) supply_ma v(ready)
 .endc

@@ -53,6 +53,22 @@ def test_startup_ready_us_printed():
     assert measure("startup", "startup_late_dip")["ready_us"] == within(240.044)
 
 
+# case, output at the ready edge, final output
+READY_EDGE = [
+    # below the final value at the edge
+    ("startup_late_dip", 1.2, (1.202 + 1.206) / 2),
+    # above the final value at the edge
+    ("startup_late_overshoot", 1.2, (1.195 + 1.19) / 2),
+    ("startup_unsettled", 1.17, 1.17),
+]
+
+
+@pytest.mark.parametrize("case, at_ready, final", READY_EDGE, ids=case_names(READY_EDGE))
+def test_startup_ready_edge_error(case, at_ready, final):
+    expected = 100 * abs(at_ready - final) / final
+    assert measure("startup", case)["ready_error_pct"] == pytest.approx(expected, abs=1e-3)
+
+
 # TRIM
 
 # case, error_precal_mv, error_mv, trim_code
