@@ -68,11 +68,10 @@ Isolation gate
 Dropout
 -------
 
-The dropout row is not met. The OTA output cannot go much below 0.3 V,
-because its tail sits one lvt VGS below the 0.8 V input common mode. A
-pfet_01v8 needs a VSG of about 1.28 V for 2 mA at ss_cold, so regulation ends
-near VIN = 1.58 V there. Three attempts were run with the dropout bench at the
-four corners:
+The first cut missed the dropout row, with 307 mV at ss_cold against 200 mV.
+Its pass device was 140 units of 3.5/0.35, and three attempts that widened the
+unit to 7 and 10.5 um (the table below) brought the cold corners only to
+230 mV while the OTA pole fell to 1.8 times the loop crossing.
 
 .. list-table::
    :header-rows: 1
@@ -83,22 +82,68 @@ four corners:
      - Other effect
      - Kept
    * - 1
-     - 140 units of 3.5/0.35
+     - 140 units of 3.5/0.35, one a side
      - 259 / 307 / 220 / 305
      - all other rows met
-     - yes
+     - no
    * - 2
-     - 140 units of 7/0.35
+     - 140 units of 7/0.35, one a side
      - 199 / 255 / 153 / 256
      - soft-start ends 3.4 % low at ff_cold and the release gives 40 mA
      - no
    * - 3
-     - 140 units of 10.5/0.35
+     - 140 units of 10.5/0.35, one a side
      - 168 / 228 / 120 / 230
      - OTA pole only 1.8 times the crossing at ff_cold and VIN 1.98 V
      - no
 
-A wider pass device lowers the VSG needed for 2 mA, but even three times the
-width leaves the cold corners near 230 mV, and it moves the OTA pole below
-twice the loop crossing. The row stays on the pending list with its best
-figure from the kept design.
+Those attempts turned one knob. The OTA output floor (about 0.23 V at ss_cold)
+is set by the tail, one lvt VGS below the 0.8 V common mode, and does not move
+with the pass device. What sets the dropout is the pass VSG at 2 mA, and the
+unit's length is its strongest part. A shorter unit has a lower VSG for the
+same current but less output resistance, so the OTA gain, which rests on the
+load units, sets how short it may be. We took the unit down to 3.5/0.25 and
+put two or three units in each OTA load, with the pass device scaled to keep
+the 1 mA balance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 280 units, two a side
+     - 420 units, three a side
+   * - Dropout tt / ss_cold / ss_hot / ff_cold (mV)
+     - 125 / 186 / 98 / 174
+     - 97 / 159 / 73 / 148
+   * - OTA gain, least and most over the corners (dB)
+     - 29.4 / 29.8
+     - 29.0 / 29.6
+   * - Least phase margin (deg)
+     - 79.7
+     - 74.8
+   * - Least OTA pole over the crossing, 2 mA
+     - 4.70
+     - 3.26
+   * - Least PSRR, ss_cold (dB)
+     - 50.3
+     - 51.3
+   * - Untrimmed offset, sigma of 20 samples at tt (mV)
+     - 5.6
+     - 3.9
+   * - Output noise, ss_hot (uV)
+     - 48.2
+     - 46.1
+
+Both meet every row of the bench they were run on. We kept three units a side.
+It leaves 41 mV of dropout margin rather than 14 mV, and the larger load area
+brings the untrimmed offset near the specification's expected spread. It costs
+0.4 dB of gain, which leaves the lowest corner (ff_cold) 1 dB above the
+28 dB floor, and a smaller but ample pole ratio. The figures are from the
+schematic, in ``signoff sim`` runs of the dropout, core, loop, psrr and noise
+benches at the four corners, with no mismatch except the core bench's 20
+samples at tt.
+
+- **Split pass device.** The pass device was first drawn as six instances of
+  70 fingers, on the belief that one instance of 420 fingers falls outside the
+  model bins. A single instance of w=1470 nf=420 ran and gave the same dropout
+  (97.5 mV at tt), so the pass device is one instance.
