@@ -7,16 +7,21 @@ module odila_ctrl (
     input  logic       en,
     input  logic       cal_en,
     input  logic       cmp,
+    input  logic       limit,
     output logic [4:0] trim,
     output logic       cal,
     output logic       on,
     output logic       ss,
     output logic       strobe,
-    output logic       ready
+    output logic       ready,
+    output logic [3:0] release_step
 );
 
     localparam int SETTLE_CLOCKS = 4;
     localparam int SOFT_START_CLOCKS = 384;
+    localparam int LIMIT_LOW_CLOCKS = 8;
+    localparam int RELEASE_CLOCKS = 32;
+    localparam int OUTPUT_SETTLE_CLOCKS = 8;
     localparam logic [4:0] MID_CODE = 5'b10000;
 
     typedef enum logic [2:0] {
@@ -24,24 +29,29 @@ module odila_ctrl (
         SETTLE,
         SEARCH,
         SOFT_START,
+        RELEASE,
+        OUTPUT_SETTLE,
         RUN
     } phase_t;
 
-    // EN AND CAL_EN SYNCHRONISERS
-    // Both chains clear as soon as en falls. The sequencer resets on the en
-    // chain's output, so its reset is asserted at once and released on the
+    // EN, CAL_EN AND LIMIT SYNCHRONISERS
+    // All three chains clear as soon as en falls. The sequencer resets on the
+    // en chain's output, so its reset is asserted at once and released on the
     // second rising clock edge after en rises.
     logic [1:0] en_sync;
     logic [1:0] cal_en_sync;
+    logic [1:0] limit_sync;
     logic       reset_n;
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             en_sync     <= 2'b00;
             cal_en_sync <= 2'b00;
+            limit_sync  <= 2'b00;
         end else begin
             en_sync     <= {en_sync[0], 1'b1};
             cal_en_sync <= {cal_en_sync[0], cal_en};
+            limit_sync  <= {limit_sync[0], limit};
         end
     end
 
@@ -51,7 +61,8 @@ module odila_ctrl (
     // cal_en is read once, at the end of bias settling.
     phase_t     phase;
     logic [8:0] count;
-    logic [4:0] trial;  // bit under test, one-hot
+    logic [2:0] low_count;  // soft-start clocks since limit was last high
+    logic [4:0] trial;      // bit under test, one-hot
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -63,6 +74,8 @@ module odila_ctrl (
             on    <= 1'b0;
             ss    <= 1'b0;
             ready <= 1'b0;
+            low_count    <= '0;
+            release_step <= '0;
         end else begin
             case (phase)
                 // The clamp is armed with on, so its bias has settled before
@@ -101,11 +114,34 @@ module odila_ctrl (
                     end
                 end
 
+                // The window ends on the eighth low sample of limit in a row,
+                // or on its last clock if the clamp never lets go.
                 SOFT_START: begin
+                    count     <= count + 9'd1;
+                    low_count <= limit_sync[1] ? 3'd0 : low_count + 3'd1;
+                    if ((!limit_sync[1] && low_count == LIMIT_LOW_CLOCKS - 1)
+                        || count == SOFT_START_CLOCKS - 1) begin
+                        phase <= RELEASE;
+                        count <= '0;
+                    end
+                end
+
+                // one step every second clock, the last one held two clocks
+                RELEASE: begin
                     count <= count + 9'd1;
-                    if (count == SOFT_START_CLOCKS - 1) begin
-                        phase <= RUN;
+                    if (count[0] && release_step != 4'd15)
+                        release_step <= release_step + 4'd1;
+                    if (count == RELEASE_CLOCKS - 1) begin
+                        phase <= OUTPUT_SETTLE;
+                        count <= '0;
                         ss    <= 1'b0;
+                    end
+                end
+
+                OUTPUT_SETTLE: begin
+                    count <= count + 9'd1;
+                    if (count == OUTPUT_SETTLE_CLOCKS - 1) begin
+                        phase <= RUN;
                         ready <= 1'b1;
                     end
                 end

@@ -83,6 +83,11 @@ def test_planted_fault_fails_bench(tmp_path):
         ("SETTLE_CLOCKS = 4", "SETTLE_CLOCKS = 5"),
         ("always_ff @(negedge clk or negedge reset_n)", "always_ff @(posedge clk or negedge reset_n)"),
         ("if (cal_en_sync[1])", "if (1'b1)"),
+        ("low_count <= limit_sync[1] ? 3'd0 : low_count + 3'd1;",
+         "low_count <= limit_sync[1] ? low_count : low_count + 3'd1;"),
+        ("if (count[0] && release_step != 4'd15)", "if (release_step != 4'd15)"),
+        ("limit_sync  <= {limit_sync[0], limit};", "limit_sync  <= {limit, limit};"),
+        ("OUTPUT_SETTLE_CLOCKS = 8", "OUTPUT_SETTLE_CLOCKS = 7"),
     ],
 )
 def test_sequence_slip_fails_bench(tmp_path, old, new):
@@ -92,9 +97,10 @@ def test_sequence_slip_fails_bench(tmp_path, old, new):
     assert figures(result)["failures"] > 0
 
 
-def test_missing_reset_shows_unknown_outputs(tmp_path):
+@pytest.mark.parametrize("line", ["            ready <= 1'b0;\n", "            release_step <= '0;\n"])
+def test_missing_reset_shows_unknown_outputs(tmp_path, line):
     project = copy_project(tmp_path)
-    edit_rtl(project, "            ready <= 1'b0;\n", "")
+    edit_rtl(project, line, "")
     result = run_bench(project)
     assert figures(result)["unknown_outputs"] > 0
 

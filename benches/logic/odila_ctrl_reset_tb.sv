@@ -6,43 +6,47 @@ module odila_ctrl_reset_tb;
 
     localparam int PERIOD = 1000;
     localparam int SAMPLE = 50;
-    localparam int SEQUENCE_CLOCKS = 400;
+    localparam int SEQUENCE_CLOCKS = 450;
 
     logic       clk = 1'b0;
     logic       clock_running = 1'b0;
     logic       en = 1'b1;
     logic       cal_en = 1'b1;
     logic       cmp = 1'bx;
+    logic       limit = 1'bx;
     logic [4:0] trim;
     logic       cal;
     logic       on;
     logic       ss;
     logic       strobe;
     logic       ready;
+    logic [3:0] release_step;
 
-    logic [9:0] outputs;
+    logic [13:0] outputs;
     logic       reset_applied = 1'b0;
     int         unknown_before = 0;
     int         unknown_after = 0;
     int         samples = 0;
 
-    assign outputs = {trim, cal, on, ss, strobe, ready};
+    assign outputs = {trim, cal, on, ss, strobe, ready, release_step};
 
     always #(PERIOD / 2)
         if (clock_running)
             clk = ~clk;
 
     odila_ctrl dut (
-        .clk    (clk),
-        .en     (en),
-        .cal_en (cal_en),
-        .cmp    (cmp),
-        .trim   (trim),
-        .cal    (cal),
-        .on     (on),
-        .ss     (ss),
-        .strobe (strobe),
-        .ready  (ready)
+        .clk          (clk),
+        .en           (en),
+        .cal_en       (cal_en),
+        .cmp          (cmp),
+        .limit        (limit),
+        .trim         (trim),
+        .cal          (cal),
+        .on           (on),
+        .ss           (ss),
+        .strobe       (strobe),
+        .ready        (ready),
+        .release_step (release_step)
     );
 
     // LATCH MODEL
@@ -54,12 +58,33 @@ module odila_ctrl_reset_tb;
     always @(negedge en)
         cmp = 1'bx;
 
+    // CLAMP COMPARATOR MODEL
+    // limit is unknown while en is low, low once on has biased the
+    // comparator, and high for limit_clocks clocks from the fall of cal.
+    int limit_clocks = 40;
+
+    always @(posedge on)
+        limit = 1'b0;
+
+    always @(negedge cal) begin : clamp
+        if (limit_clocks > 0) begin
+            #300 limit = 1'b1;
+            repeat (limit_clocks) @(posedge clk);
+            #300 limit = 1'b0;
+        end
+    end
+
+    always @(negedge en) begin
+        disable clamp;
+        limit = 1'bx;
+    end
+
     // SAMPLING
     // Every output bit is sampled on a fixed grid and just after every
     // clock edge.
-    function automatic int count_unknown(input logic [9:0] value);
+    function automatic int count_unknown(input logic [13:0] value);
         int count = 0;
-        for (int i = 0; i < 10; i++)
+        for (int i = 0; i < 14; i++)
             if (value[i] !== 1'b0 && value[i] !== 1'b1)
                 count++;
         return count;
@@ -98,8 +123,10 @@ module odila_ctrl_reset_tb;
         repeat (9) @(posedge clk);
         #700 en = 1'b0;
         #300 en = 1'b1;
+        limit_clocks = 1000;
         repeat (SEQUENCE_CLOCKS) @(posedge clk);
 
+        limit_clocks = 0;
         cal_en = 1'b0;
         #200 en = 1'b0;
         repeat (3) @(posedge clk);
