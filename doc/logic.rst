@@ -4,16 +4,19 @@ Calibration logic
 The calibration logic (``odila_ctrl``, in ``rtl/odila_ctrl.sv``) powers the
 regulator up in a fixed order and trims the error amplifier's offset on the
 way. It is a small synchronous sequencer clocked by the 1 MHz calibration
-clock, with a 5-bit successive-approximation register for the trim DAC and a
-counter for the soft-start window. It runs from vin and is built from
-sky130_fd_sc_hd cells.
+clock, with a 5-bit successive-approximation register for the trim DAC, a
+counter for the phase lengths and a 4-bit release code that weakens the
+current clamp in steps. It runs from vin and is built from sky130_fd_sc_hd
+cells.
 
 Sequence
 --------
 
 When en rises, the logic holds the regulator in calibration for the bias
-settling time, searches for the trim code, releases the pass gate under the
-current clamp and finally reports ready. Clock counts are rising edges of clk.
+settling time and searches for the trim code. It then hands the pass gate to
+the OTA under the current clamp, waits until the clamp has let go, weakens the
+clamp in steps, switches it off and reports ready once the output has
+settled. Clock counts are rising edges of clk.
 
 .. list-table::
    :header-rows: 1
@@ -25,6 +28,7 @@ current clamp and finally reports ready. Clock counts are rising edges of clk.
      - ss
      - trim
      - strobe
+     - release_step
      - ready
    * - off (en low)
      -
@@ -32,6 +36,7 @@ current clamp and finally reports ready. Clock counts are rising edges of clk.
      - 0
      - 0
      - 10000
+     - 0
      - 0
      - 0
    * - en synchroniser
@@ -42,12 +47,14 @@ current clamp and finally reports ready. Clock counts are rising edges of clk.
      - 10000
      - 0
      - 0
+     - 0
    * - bias settling
      - 4
      - 1
      - 1
      - 1
      - 10000
+     - 0
      - 0
      - 0
    * - SAR, MSB first
@@ -58,13 +65,33 @@ current clamp and finally reports ready. Clock counts are rising edges of clk.
      - trial code
      - pulsed
      - 0
+     - 0
    * - soft-start
-     - 384
+     - 8 to 384
      - 0
      - 1
      - 1
      - final
      - 0
+     - 0
+     - 0
+   * - release
+     - 32
+     - 0
+     - 1
+     - 1
+     - final
+     - 0
+     - 0 to 15
+     - 0
+   * - settling
+     - 8
+     - 0
+     - 1
+     - 0
+     - final
+     - 0
+     - 15
      - 0
    * - run
      -
@@ -73,6 +100,7 @@ current clamp and finally reports ready. Clock counts are rising edges of clk.
      - 0
      - final
      - 0
+     - 15
      - 1
 
 en passes through a two-flop synchroniser whose flops clear as soon as en
@@ -95,6 +123,34 @@ synchroniser, cleared by en like the en synchroniser, and is read once, on
 the edge that ends bias settling. It must therefore be stable from two clocks
 before that edge. A change of cal_en at any other time has no effect on the
 current sequence.
+
+With calibration, ready rises 60 to 436 rising edges after en rises,
+depending on when the clamp lets go. Without it, ready rises 5 edges earlier.
+
+Soft-start and release
+----------------------
+
+limit comes from the current comparator of the pass block and is high while
+the clamp holds the pass gate. It is asynchronous to clk, so it passes through
+a two-flop synchroniser that en clears like the others. We end soft-start
+once limit has been low for 8 soft-start clocks in a row. Every clock with a
+high sample restarts the count, and clocks before soft-start never count. If
+the clamp never lets go, soft-start ends on its 384th clock, counted from the
+edge that lowers cal.
+
+At each edge the sequencer reads limit as it was just before the edge two
+clocks earlier, so the first two soft-start clocks still see limit from
+before cal fell. limit must be high at the sixth rising edge after the
+edge that lowers cal. If the comparator is slower, the low samples of the
+first clocks complete the count and the release starts after 8 clocks with
+the clamp still holding. A low gap of up to 7 clocks in the middle of the ramp
+is ignored.
+
+The release lasts exactly 32 clocks. release_step counts from 0 to 15, one
+count every second clock, so every code is held for two clocks and 15 for the
+last two. ss falls on the edge that ends the release, and release_step stays
+at 15 from then on. ready rises 8 clocks after ss falls. en low clears
+release_step to 0 with everything else.
 
 Trim search
 -----------
@@ -143,6 +199,9 @@ Ports
    * - cmp
      - input
      - latch output, high when the OTA output is above its mirror node
+   * - limit
+     - input
+     - clamp comparator output, high while the current clamp holds the pass gate
    * - trim[4:0]
      - output
      - trim DAC code (t4 is the MSB)
@@ -154,13 +213,16 @@ Ports
      - regulator enabled
    * - ss
      - output
-     - current clamp armed, from on rising to the end of the soft-start window
+     - current clamp armed, from on rising to the end of the release
    * - strobe
      - output
      - latch clock, high to compare and low to reset
    * - ready
      - output
-     - high once the soft-start window has ended
+     - high from 8 clocks after the fall of ss
+   * - release_step[3:0]
+     - output
+     - clamp release code, 0 at full strength and 15 at the weakest step
 
 Power-up
 --------
@@ -175,14 +237,14 @@ Simulation
 
 In the whole-circuit decks the RTL runs in ngspice through d_cosim and
 Icarus. ``cells/odila_logic.spice`` contains the subcircuit ``odila_logic``
-with ports ``vin gnd clk en cal_en cmp t0 t1 t2 t3 t4 cal calb on ss strobe
-ready``. Inside it:
+with ports ``vin gnd clk en cal_en cmp limit t0 t1 t2 t3 t4 cal calb on ss
+strobe ready rel0 rel1 rel2 rel3`` (rel0 is release_step[0]). Inside it:
 
 - clk, en and cal_en go straight to an adc_bridge with its threshold at half
-  the supply. cmp first passes through a sky130_fd_sc_hd__buf_1, so the latch
-  drives a real gate. The bridge has no hysteresis band, because adc_bridge
-  gives an unknown inside the band and Icarus treats 0 to x on clk as a
-  rising edge.
+  the supply. cmp and limit first pass through a sky130_fd_sc_hd__buf_1
+  each, so the latch and the clamp comparator drive a real gate. The bridge
+  has no hysteresis band, because adc_bridge gives an unknown inside the band
+  and Icarus treats 0 to x on clk as a rising edge.
 - One d_cosim instance runs ``build/logic/odila_ctrl.vvp``, compiled from
   ``rtl/odila_ctrl_cosim.sv``, a wrapper with one input vector and one output
   vector.
@@ -193,7 +255,13 @@ ready``. Inside it:
 d_cosim holds every output low until Icarus first runs, and that includes the
 DC operating point. t4 and cal reset high, so they leave the wrapper inverted
 and are restored by inverters (sky130_fd_sc_hd__inv_2) in place of buffers.
-The operating point then sees exactly the reset state.
+release_step resets to 0 and needs no inversion. The operating point then
+sees exactly the reset state.
+
+A deck that runs the logic must have a single analysis. The Icarus image
+cannot be restarted, so a second analysis (an ``op`` before the ``tran``, for
+example) leaves every output at its reset level, and ngspice only prints
+"This VVP simulation has already run and can not be reused".
 
 Note that ngspice lowers the case of the ``sim_args`` path. signoff replaces
 ``$ROOT`` and copies the image into the run folder, so this only matters in
@@ -202,12 +270,27 @@ hand-made decks.
 The image is built by ``make logic``. It must be rebuilt after any change to
 the RTL, because the decks load the compiled file and not the source.
 
-In a standalone deck of the wrapper alone (not kept in the project), a 500 us transient at tt (1 MHz clock with 5 ns edges,
+In a standalone deck of the first cut's wrapper alone (not kept in the project), a 500 us transient at tt (1 MHz clock with 5 ns edges,
 5 fF on each output) took about 9 s of CPU with a 100 ns print step and about
 30 s with a 5 ns print step, model loading included. ngspice caps its
 internal step at the print step unless a maximum step is given, so decks that
 run the logic through the whole start-up should keep the print step near
 100 ns.
+
+A standalone deck of the present wrapper (not kept in the project) ran a
+130 us transient at tt on the schematic netlist, with en rising at 10 us and
+falling at 125 us, cmp chosen to give code 10011, and limit high from 25 to
+60 us with a 5 us low gap at 35 us. The operating point showed the reset
+state on every output. on and ss rose at 12.5 us, five strobe pulses followed,
+cal fell at 21.5 us with trim at 10011, the gap was ignored, release_step
+stepped every 2 us from 71.5 to 99.5 us, ss fell at 101.5 us and ready rose
+at 109.5 us. Every output was back in its reset state 10 ns after en fell.
+The run took 15 s of CPU, model loading included.
+
+In that run the bits of release_step did not cross half the supply together
+at a carry. At the 7 to 8 step rel3 rose about 0.13 ns before rel0 to rel2
+fell, so the pass block briefly saw code 15. A decoder of the release code
+that is sensitive to such a pulse must filter it.
 
 Verification
 ------------
@@ -234,32 +317,52 @@ corners.
      - ``odila_ctrl_reset_tb``
      - 0
 
-``odila_ctrl_tb`` drives the logic with a behavioural OTA, trim DAC and latch.
-The OTA has a given input offset, the DAC cancels a given step per code about
-mid-code, and the latch decides 20 ns after strobe rises and holds its answer
-while strobe is low. Every output is checked after each clock edge against
-the phase that the edge count gives. The testbench covers:
+``odila_ctrl_tb`` drives the logic with a behavioural OTA, trim DAC, latch
+and clamp comparator. The OTA has a given input offset, the DAC cancels a
+given step per code about mid-code, and the latch decides 20 ns after strobe
+rises and holds its answer while strobe is low. limit is low until cal falls,
+then follows a profile of clocks counted from that edge (high for a given
+number of clocks, with optional low gaps and one-clock high blips), and it
+changes 300 or 700 ns after a rising edge. Every output, release_step
+included, is checked in both halves of every clock against the phase that
+the edge count gives. Each case states the soft-start length it expects, and
+the testbench also derives that length from the profile and checks the two
+agree. The testbench covers:
 
 - offsets of both signs on a code, halfway between two codes and 1 uV either
   side of a halfway point, each against a fixed expected code (an exact tie
   reads as low and gives the lower code)
 - offsets that need code 0 and code 31, and offsets beyond the span
 - two DAC steps (700 and 900 uV)
-- the phase lengths (4, 5 and 384 clocks), the number and width of the strobe
-  pulses, and a trim that is stable half a period before strobe rises and
-  does not change while it is high
+- the phase lengths (4, 5, soft-start, 32 and 8 clocks), the number and
+  width of the strobe pulses, and a trim that is stable half a period before
+  strobe rises and does not change while it is high
+- every release step one count up and two clocks after the last, the first
+  one two clocks into the release, ss falling two clocks after step 15 and
+  ready rising 8 clocks after ss
+- limit falling after 12 to 97 clocks, low gaps of 7 clocks that must not
+  start the release and one of 8 that does, high blips that restart the
+  count, limit low from the start (8 clocks), limit never falling (384),
+  and limit falling in the last clocks before 384 (383 clocks, and 384
+  whether or not the count completes on that clock)
 - cal_en low, and cal_en changed before and during the search
 - en dropped before on rises, in the search while strobe is high, in
-  soft-start and in run, each followed by a full sequence
+  soft-start, in the release with release_step at 10, in settling and in
+  run, each followed by a full sequence
 
 ``odila_ctrl_reset_tb`` starts with every register unknown, en high and the
 clock stopped, then drops en without a clock edge. From that point it samples
-all ten output bits every 50 ns and 1 ns after every clock edge, through full
-sequences and two more en drops, with cmp unknown whenever the latch has not
-decided. unknown_outputs counts the bits that are x or z. The testbench stops
-without a figure if the outputs were already known before the reset, since it
-could not then see a missing reset.
+all fourteen output bits every 50 ns and 1 ns after every clock edge, through
+full sequences and two more en drops, with cmp unknown whenever the latch has
+not decided and limit unknown while en is low. limit falls 40 clocks after cal
+in the first sequence, never in the second (the release starts at 384) and is
+low from the start in the third, which runs with cal_en low, so every phase
+is sampled. unknown_outputs counts the bits that are x or z. The testbench
+stops without a figure if the outputs were already known before the reset,
+since it could not then see a missing reset.
 
 The planted fault ``tests/faults/logic_sar_keep_inverted.patch`` keeps the
 trial bit on the wrong level of cmp. ``tests/test_logic.py`` checks that it,
-and a few other slips of the sequence, make the testbench fail.
+and a few other slips of the sequence, make the testbench fail. Among them are
+a limit count that a high sample does not restart, a release_step that counts
+every clock, a single-flop limit synchroniser and a settling count of 7.
