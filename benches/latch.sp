@@ -9,6 +9,7 @@ odila_latch comparator bench
 .param rinn=10k
 .param cinp=1f
 .param cinn=1f
+.param mirror=0
 
 * The decision near the trip point rests on millivolt differences of nodes at 1.8 V, which
 * the default reltol of 1e-3 integrates with a false offset of a few mV.
@@ -27,6 +28,9 @@ Rinp srcp inp {rinp}
 Rinn srcn inn {rinn}
 Cinp inp 0 {cinp}
 Cinn inn 0 {cinn}
+* With mirror set, the current that recharges inn is copied into inp, as the OTA's load
+* mirror copies the current that recharges mir into out.
+Gmirror 0 inp srcn inn {mirror/rinn}
 
 * CONTROLS
 * Four evaluations at 1 MHz, then strobe stays low
@@ -48,33 +52,38 @@ save v(cmp) v(strobe) v(vdd) i(vsense)
 
 * SEARCH CASES
 * Vectors made before the first run sit in the constants plot and stay visible after every run.
-* The last case drives inp from the high-impedance OTA output and inn from its mirror node.
-let cms = vector(4)
+* The fourth case drives inp from the high-impedance OTA output and inn from its mirror node.
+let cms = vector(5)
 let cms[0] = 1.0
 let cms[1] = 0.7
 let cms[2] = 1.3
 let cms[3] = 1.0
-let rps = vector(4)
+let cms[4] = 0.5
+let rps = vector(5)
 let rps = rps*0 + 10e3
 let rps[3] = 220e3
 let rns = rps
-let rns[3] = 16e3
-let cps = vector(4)
+let rns[3] = 6.5e3
+let cps = vector(5)
 let cps = cps*0 + 1e-15
-let cps[3] = 20e-15
+let cps[3] = 40e-15
 let cns = cps
-let cns[3] = 30e-15
-let spans = vector(4)
+let cns[3] = 65e-15
+let mirrors = vector(5)*0
+let mirrors[3] = 1
+let spans = vector(5)
 let spans = spans*0 + 0.064
-let spans[3] = 0.512
-let trips = vector(8)
+let spans[3] = 0.256
+let trips = vector(10)
 let clipped = 0
 
 * OFFSET SEARCH
 * Each step decides first against vprior and then against vd, and cmp is read late in the
 * second evaluation. Searching from both prior states shows any memory of the last decision.
+* A 5 ns step limit moves no trip point by more than one search step against 2 ns, and
+* halves the time of each search run.
 let k = 0
-repeat 4
+repeat 5
   let value = cms[k]
   alterparam cm = $&value
   let value = rps[k]
@@ -85,6 +94,8 @@ repeat 4
   alterparam cinp = $&value
   let value = cns[k]
   alterparam cinn = $&value
+  let value = mirrors[k]
+  alterparam mirror = $&value
   let side = 0
   repeat 2
     let lo = -spans[k]
@@ -95,7 +106,7 @@ repeat 4
       let mid = (lo + hi)/2
       alterparam vd = $&mid
       reset
-      tran 0.05n 1.95u 0 2n
+      tran 0.05n 1.95u 0 5n
       meas tran level find v(cmp) at=1.95u
       meas tran supply find v(vdd) at=1.95u
       if level > supply/2
@@ -121,6 +132,7 @@ alterparam rinp = 10e3
 alterparam rinn = 10e3
 alterparam cinp = 1e-15
 alterparam cinn = 1e-15
+alterparam mirror = 0
 alterparam vprior = -0.1
 let value = trips[0] + 0.001
 alterparam vd = $&value
@@ -142,13 +154,14 @@ let hysteresis_mv = 1000*(trips[0] - trips[1])
 let offset_cm0p7_mv = 500*(trips[2] + trips[3])
 let offset_cm1p3_mv = 500*(trips[4] + trips[5])
 let offset_ota_source_mv = 500*(trips[6] + trips[7])
+let offset_cm0p5_mv = 500*(trips[8] + trips[9])
 let delay_pos_ns = 1e9*tpos
 let delay_neg_ns = 1e9*tneg
 let off_current_na = 1e9*ioff
 let off_cmp_mv = 1e3*vcmp_off
 * A trip point at the edge of its window is no measurement, so the figures are withheld.
 if clipped eq 0
-  print offset_mv offset_cm0p7_mv offset_cm1p3_mv hysteresis_mv offset_ota_source_mv
+  print offset_mv offset_cm0p7_mv offset_cm1p3_mv offset_cm0p5_mv hysteresis_mv offset_ota_source_mv
 else
   echo "error: an offset search ended at the edge of its window"
 end
