@@ -218,7 +218,18 @@ def test_noise(case, resistance):
 
 # LATCH
 
-LATCH_CASES = ("latch_positive", "latch_negative", "latch_clipped")
+LATCH_CASES = ("latch_positive", "latch_negative", "latch_clipped",
+               "latch_clipped_low_common_mode")
+CLIPPED_CASES = ("latch_clipped", "latch_clipped_low_common_mode")
+
+# offset figure and the input common mode of its search, in V
+LATCH_FIGURES = {
+    "offset_mv": 1.0,
+    "offset_cm0p7_mv": 0.7,
+    "offset_cm1p3_mv": 1.3,
+    "offset_cm0p5_mv": 0.5,
+    "offset_ota_source_mv": 1.0,
+}
 
 
 @pytest.fixture(scope="module")
@@ -241,32 +252,43 @@ def latch_figures(latch, case):
     return result
 
 
-# case, offset_mv, hysteresis as the width of the band in mV
+# case, offset_mv at 1 V common mode, its slope in mV/V of common mode, hysteresis as the
+# width of the band in mV
 LATCH = [
-    ("latch_positive", 7.3, 2.0),
-    ("latch_negative", -11.6, 1.0),
+    ("latch_positive", 7.3, 5.0, 2.0),
+    ("latch_negative", -11.6, -8.0, 1.0),
 ]
 
 
-@pytest.mark.parametrize("case, offset, band", LATCH, ids=case_names(LATCH))
-def test_latch_offset(latch, case, offset, band):
-    figures = latch_figures(latch, case)
-
+@pytest.mark.parametrize("case, offset, slope, band", LATCH, ids=case_names(LATCH))
+@pytest.mark.parametrize("name", LATCH_FIGURES)
+def test_latch_offset(latch, case, offset, slope, band, name):
+    planted = offset + slope * (LATCH_FIGURES[name] - 1.0)
     # The search stops at a 0.125 mV window, so its midpoint is within 0.0625 mV.
-    for name in ("offset_mv", "offset_cm0p7_mv", "offset_cm1p3_mv", "offset_ota_source_mv"):
-        assert figures[name] == pytest.approx(offset, abs=0.07)
+    assert latch_figures(latch, case)[name] == pytest.approx(planted, abs=0.07)
 
 
-@pytest.mark.parametrize("case, offset, band", LATCH, ids=case_names(LATCH))
-def test_latch_hysteresis(latch, case, offset, band):
+@pytest.mark.parametrize("case, offset, slope, band", LATCH, ids=case_names(LATCH))
+def test_latch_planted_offsets_apart(case, offset, slope, band):
+    # The common modes of a case get offsets that differ from each other and from zero, so a
+    # figure taken from another search, halved or doubled, or with its sign swapped, fails.
+    planted = [offset + slope * (cm - 1.0) for cm in sorted(set(LATCH_FIGURES.values()))]
+    assert all(abs(value) > 1 for value in planted)
+    assert all(abs(a - b) > 0.5 for i, a in enumerate(planted) for b in planted[i + 1:])
+
+
+@pytest.mark.parametrize("case, offset, slope, band", LATCH, ids=case_names(LATCH))
+def test_latch_hysteresis(latch, case, offset, slope, band):
     assert latch_figures(latch, case)["hysteresis_mv"] == pytest.approx(band, abs=0.14)
 
 
-def test_latch_clipped_search_fails(latch):
-    error = latch["latch_clipped"]
+@pytest.mark.parametrize("case", CLIPPED_CASES)
+def test_latch_clipped_search_fails(latch, case):
+    error = latch[case]
     assert isinstance(error, MeasureError)
     assert "error: an offset search ended at the edge of its window" in error.lines
-    assert "offset_mv" not in harness.parse(error.output)
+    figures = harness.parse(error.output)
+    assert not any(name in figures for name in LATCH_FIGURES)
 
 
 # TRIM DRIFT
