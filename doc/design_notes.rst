@@ -102,3 +102,153 @@ A wider pass device lowers the VSG needed for 2 mA, but even three times the
 width leaves the cold corners near 230 mV, and it moves the OTA pole below
 twice the loop crossing. The row stays on the pending list with its best
 figure from the kept design.
+
+Latch kickback
+--------------
+
+When strobe rises, the latch's tail and both drains of its input pair fall to
+ground within half a nanosecond, and the pair turns on hard. Its gates must then
+supply the pair's channel charge, and they draw it from out and mir. Both sides
+draw almost the same charge, but out and mir return to their levels at very
+different rates. At tt the latch decides 0.6 to 2 ns after the edge, long
+before out has recovered. The latch reads the difference as an input, so its trip
+point moves. The latch bench first showed this as a shift of 109 to 125 mV with
+inp driven from 220 kOhm and 20 fF and inn from 16 kOhm and 30 fF.
+
+We used four kinds of run, all on the schematic:
+
+- A. The latch bench (``signoff sim``, no mismatch) at each corner.
+- B. An AC run of the OTA, the trim DAC at mid-code with its half step on, and
+  the pass block, all in the calibration state and without the latch, for the
+  impedances of out and mir. The OTA's input mux is set to vfb, so that an
+  input difference can be applied in run C. Its two switches are the same
+  device.
+- C. A transient run of the same blocks with the latch on out and mir, strobed
+  at 1 MHz through a kit buffer, at each corner. It searches the OTA input
+  difference at which cmp flips, to 20 uV, and compares it with the static
+  balance (out equal to mir) from a DC sweep.
+- D. Waveforms of inp, inn and the gate current of each latch input around a
+  strobe edge, with the bench cases at tt and with the OTA at tt and ss_cold.
+
+Source impedances
+~~~~~~~~~~~~~~~~~
+
+Run B gives these impedances in calibration. Each capacitance is taken from the
+frequency where the phase of the node's impedance reaches 45 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - out level (V)
+     - out (kOhm, fF)
+     - mir (kOhm, fF)
+     - mir to out (kOhm)
+   * - tt
+     - 0.90
+     - 245, 38
+     - 7.0, 65
+     - 236
+   * - ss_cold
+     - 0.54
+     - 205, 41
+     - 5.5, 70
+     - 199
+   * - ss_hot
+     - 0.78
+     - 270, 38
+     - 7.8, 60
+     - 262
+   * - ff_cold
+     - 0.99
+     - 213, 37
+     - 6.0, 66
+     - 205
+
+The first bench case no longer resembles the OTA. The 220 kOhm on inp is
+right, but out carries about twice the capacitance, and mir, now three load
+units a side, is 5.5 to 7.8 kOhm with 60 to 70 fF. A passive RC also misses the
+last column. A current into mir reaches out as strongly as a current into out
+itself, because the load mirror copies into out the current that recharges
+mir. The charge that the latch takes from mir is therefore given back to out
+within mir's time constant of 0.4 ns.
+
+How the trip point moves
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Charge.** At tt and 1.0 V common mode each latch input draws 18 fC by the
+  time the outputs split and 19 to 20 fC in all (run D). Most of it is the
+  inversion charge of the 8/0.5 lvt device, about 4 um2 of gate at VGS - VT
+  near 0.5 V, which the gate supplies through Cgs and Cgd once the device is in
+  triode. The overlaps add the rest, as the drains fall by the full 1.8 V and
+  the sources by 0.78 V. At ss_cold the OTA holds the common mode at 0.55 V,
+  the pair stays near threshold and each input draws only 6 fC.
+- **Time constants.** With the first bench case, inp was still 358 mV low and
+  inn 178 mV low when the outputs split, 0.6 ns after the edge, because inp
+  recovers with about 11 ns and inn with 1 ns. In the OTA, out was 148 mV low
+  at 0.2 ns, 53 mV at 1 ns and 10 mV at 2 ns, much faster than its own 8 to
+  10 ns, because the mirror returns the charge.
+- **Repetition at 1 MHz.** The half period of 500 ns is about 50 time
+  constants of out, so nothing builds up from one strobe to the next. In run C
+  at tt, inp - inn before each of four edges agreed to 0.02 mV, and the OTA's
+  tail and nbias to 10 uV. The one memory is inside the latch. Its tail
+  recharges through the pair in weak inversion and reaches only 0.65 V before a
+  repeated edge, against 0.82 V after a long rest. The first decision of a
+  search therefore throws more charge, and its trip point is 1.76 mV at the
+  OTA input against 1.60 mV for the later ones.
+
+The bench case now drives inp from 220 kOhm and 40 fF and inn from 6.5 kOhm and
+65 fF, and a controlled source in the bench copies the current that recharges
+inn into inp, as the mirror does. Run at the OTA's own common mode, this case gives
+51 mV at tt (0.9 V) and -0.9 mV at ss_cold (0.55 V), against 47.5 and 2.2 mV
+with the OTA itself in run C. The case stays at 1.0 V, close to the OTA level
+at ff_cold and near the largest shift.
+
+.. list-table:: Trip point with the OTA's source impedances (mV)
+   :header-rows: 1
+
+   * - Corner
+     - First case, run A
+     - Present case, run A
+     - OTA, run C, at the latch
+     - OTA, run C, at the OTA input
+   * - tt
+     - 121.1
+     - 55.3
+     - 47.5
+     - 1.60
+   * - ss_cold
+     - 108.6
+     - 48.5
+     - 2.2
+     - 0.07
+   * - ss_hot
+     - 124.8
+     - 53.1
+     - 33.6
+     - 1.10
+   * - ff_cold
+     - 116.1
+     - 57.2
+     - 59.4
+     - 2.10
+
+Run C reads the later decisions of its 1 MHz strobe. The OTA input column is
+the latch column divided by the OTA gain of 28.3 to 30.5 from the same run.
+
+Effect on the calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The shift is a true offset of the comparison, and the calibration trims it in.
+It is the same at every step of the search, because it depends on the common
+mode and on the OTA's node impedances, not on the code, and out and mir recover
+fully within each half period. It therefore acts as a fixed latch offset, which
+the OTA gain divides before it reaches the input. At the OTA input it is 0.07 to
+2.1 mV, so after calibration the output sits 0.1 to 3.2 mV low (1.5 times the
+input figure), the most at ff_cold. The latch term in the error budget of ODILA
+architecture (section Budgets) is a random one, and this part is systematic
+with one sign.
+
+The latch is unchanged. A smaller pair throws less charge but raises the
+latch's own offset, and a capacitor on out also loads the loop in run. Neither
+is a small change to the latch alone.
