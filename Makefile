@@ -12,9 +12,11 @@ include mk/crossings.mk
 build: logic gmid
 
 # START-UP AT TYPICAL
+STARTUP_RUNS := build/signoff/odila.sim.startup/spec/startup
+
 run: logic
-	$(SIGNOFF) sim signoff/odila.toml startup --corner tt
-	$(PYTHON) scripts/plot_startup.py build/signoff/odila.sim.startup/spec/startup/tt/startup.txt doc/startup.png
+	$(SIGNOFF) sim signoff/odila.toml startup --corner tt --samples 0 --at sink=0,1
+	$(PYTHON) scripts/plot_startup.py $(STARTUP_RUNS)/tt_sink_0.0/startup.txt $(STARTUP_RUNS)/tt_sink_1.0/startup.txt doc/startup.png
 
 # WHAT CI RUNS
 test: build pytest signoff pending
