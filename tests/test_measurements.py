@@ -8,7 +8,7 @@ import measure_harness as harness
 from measure_harness import MeasureError
 
 BENCH_NAMES = ("startup", "trim", "iq", "core", "loop", "psrr", "dropout", "loadstep", "noise",
-               "latch", "drift")
+               "latch", "drift", "clamp")
 BOLTZMANN = 1.380649e-23
 ROOM_K = 300.15
 
@@ -295,6 +295,32 @@ def test_drift(case, code_cold, code_hot, balance_cold, balance_hot):
 def test_drift_without_temperature_fails():
     with pytest.raises(MeasureError, match="did not move with the temperature"):
         harness.measure("drift", "drift_no_temperature")
+
+
+# CURRENT CLAMP
+
+# case, clamp_min_ma, clamp_max_ma, limit_clamped_v (least), limit_free_v (most)
+CLAMP = [
+    ("clamp_sag", 6.0, 7.5, 1.8 - 0.1 * 1.2, 0.01 + 0.02 * 1.2),
+    ("clamp_rise", 5.6, 7.9, 1.5, 0.05),
+    # extremes inside the sweep, at 0.6 V
+    ("clamp_mid_peak", 6.0, 6 + 4 * 0.6 * 0.6, 1.0, 0.3),
+]
+
+
+@pytest.mark.parametrize("case, low, high, clamped, free", CLAMP, ids=case_names(CLAMP))
+def test_clamp(case, low, high, clamped, free):
+    figures = measure("clamp", case)
+    assert figures["clamp_min_ma"] == within(low, 1e-4)
+    assert figures["clamp_max_ma"] == within(high, 1e-4)
+    assert figures["limit_clamped_v"] == within(clamped, 1e-4)
+    assert figures["limit_free_v"] == within(free, 1e-4)
+
+
+@pytest.mark.parametrize("case", ["clamp_no_free", "clamp_garbled"])
+def test_clamp_bad_input_fails(case):
+    with pytest.raises(MeasureError):
+        harness.measure("clamp", case)
 
 
 # HARNESS
