@@ -376,3 +376,77 @@ with one sign.
 The latch is unchanged. A smaller pair throws less charge but raises the
 latch's own offset, and a capacitor on out also loads the loop in run. Neither
 is a small change to the latch alone.
+
+Crossings
+---------
+
+Each block's shortest bench ran once at the three crossings that the
+specification's ranges allow beside the sign-off corners, with ``make
+crossings`` (benches/crossings.toml adds the three corners, ``signoff sim``
+with no mismatch sample, schematic). The start-up ran with both loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ff, 85 C, 1.62 V, passives low
+     - ss, -40 C, 1.62 V, passives low
+     - ff, -40 C, 1.98 V, passives high
+   * - OTA gain (28 to 34 dB)
+     - 28.69
+     - 29.22
+     - 28.97
+   * - Trim span down / up (mV)
+     - 25.0 / 24.1
+     - 18.8 / 16.9
+     - 20.4 / 19.8
+   * - Least phase margin (45 deg)
+     - 77.9
+     - 74.8
+     - 75.9
+   * - Least OTA pole over the crossing, 2 mA (2)
+     - 4.20
+     - 3.25
+     - 3.52
+   * - Least PSRR, 1.62 V (40 dB)
+     - 52.1
+     - 51.3
+     - 51.8
+   * - Dropout (200 mV)
+     - 66
+     - 159
+     - 148
+   * - Clamp current over the sweep (5.5 to 8 mA)
+     - 5.78 to 6.76
+     - 6.52 to 7.57
+     - 6.00 to 7.23
+   * - Latch offsets at 0.5 to 1.3 V (10 mV)
+     - 0
+     - 0
+     - -0.06 to 0
+   * - Latch supply current unpowered (10 nA)
+     - 8.50
+     - 0.09
+     - 0.20
+   * - Start-up inrush, 600 Ohm / sink (10 mA)
+     - 7.03 / 7.04
+     - 7.89 / 7.88
+     - 7.60 / 7.60
+   * - Settling, 600 Ohm / sink (500 us)
+     - 291 / 343
+     - 244 / 282
+     - 269 / 314
+   * - Output at the end, 600 Ohm / sink (1.188 to 1.212 V)
+     - 1.1934 / 1.1933
+     - 1.1963 / 1.1963
+     - 1.1951 / 1.1951
+
+Every figure meets its limit, so no block needed mending. Two stand close.
+The OTA gain is lowest fast and hot (0.7 dB above the floor), and the
+unpowered latch leaks 8.5 nA there, against 10 nA, through its header and
+off clamp. The fast, hot, low-supply case of the clamp and of the start-up
+inrush is kept as rows on ff_cold with its temperature and supply moved
+(clamp_current_low_fast_hot_low_supply, clamp_current_high_fast_hot_low_supply
+and inrush_fast_hot_low_supply). The other two crossings need resistor and
+capacitor settings that only the locked corners could add, so they stay a
+``make crossings`` run.
