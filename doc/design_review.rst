@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work began, and
-a second review of the plan followed. Each finding below was shown with a
-failing case. The table gives the case, its severity, the fix and the test or
-run that covers it. Figures are from the schematic at the typical corner
-unless a row says otherwise.
+a second review of the plan followed. The first cut was then reviewed in a
+fresh clone, and so was the revision of the plan that followed. Each finding
+below was shown with a failing case. The table gives the case, its severity,
+the fix and the test or run that covers it. Figures are from the schematic, in
+the sign-off run that the README names, at the typical corner unless a row
+says otherwise.
 
 First review
 ------------
@@ -38,33 +40,35 @@ First review
      - A replica at VSD = VSG under-states the clamp at VSD = 1.98 V, giving
        11 to 13 mA of inrush at ff_cold.
      - serious
-     - Partly built. The replica is not cascoded. It is set for about
-       5.5 mA, and the measured inrush is 5.5 to 5.9 mA at the four corners,
-       with the largest supply step (1.98 V) at ff_cold.
-     - startup bench, rows inrush and settling, every corner
+     - Built with the revision (T2 below). The replica's drain is cascoded
+       to follow vout, and the inrush is 7.6 to 7.9 mA at the four corners.
+     - clamp bench (clamp_current_low, clamp_current_high); startup bench,
+       rows inrush and settling, every corner
    * - R4
      - With 0.7 uA of DAC full scale the span times the gain could not give
        both 28 dB and a span of 14 mV.
      - serious
-     - DAC unit 80 nA, full scale 2.5 uA. Gain 30.9 to 32.2 dB and span at
-       least 16 mV at every corner.
+     - DAC unit 80 nA, full scale 2.5 uA. Gain 28.97 to 29.61 dB and span
+       at least 16.9 mV at every corner.
      - core bench (ota_gain, span_down_mv, span_up_mv), every corner
    * - R5
      - One tiny pass unit per side as load made the untrimmed offset 5 to
        6 mV sigma.
      - serious
-     - Partly open. The loads are one 3.5/0.35 pass unit each. The untrimmed
-       output error over 20 samples reaches 15.5 mV, and the trim brings
-       every sample within 2.2 mV.
+     - Each load is three 3.5/0.25 pass units (C1, C5 below). The untrimmed
+       input offset is 3.91 mV sigma over 20 samples, and the trim brings
+       every sample within 7.5 mV at the output.
      - offset_spread (20 samples); output_error_mismatch
    * - R6
      - A wide pass device at gm/ID 15 put the OTA pole below twice the loop
        crossing at the cold corners.
      - serious
-     - Pass device 490/0.35 (140 units) at gm/ID near 9 at 2 mA. The OTA
-       pole is 0.40 to 0.64 MHz against a crossing of 58 to 87 kHz.
-     - loop bench (pm_deg, ugf_hz, ota_pole_hz), every corner, VIN end,
-       load and ESR end
+     - Pass device 1470/0.25 (420 units). At 2 mA the OTA pole is 0.27 to
+       0.35 MHz against a crossing of 72 to 100 kHz, a ratio of at least
+       3.26.
+     - loop bench (pm_deg, pole_ratio, ugf_hz, ota_pole_hz), rows
+       phase_margin and second_pole, every corner, VIN end, load and ESR
+       end
    * - R7
      - A SAR leaves a one-sided residual of up to a full step.
      - moderate
@@ -128,3 +132,129 @@ Second review
        and cmp enters the logic through a transistor-level kit buffer, so its
        current is in the iq figure.
      - iq bench (cmp_v 0.8 uV in run, row cmp_idle); latch bench off_cmp_mv
+
+Review of the first cut
+-----------------------
+
+The first cut was run again in a fresh clone and read against the
+specification. These findings came with a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - C1
+     - Dropout was taken as out of reach, but the three recorded attempts
+       changed only the pass width. The OTA output floor is set by the tail,
+       and the unit's length is the strongest lever on the pass VSG.
+     - serious
+     - Pass and load unit 3.5/0.25, three load units a side and 420 pass
+       units. Dropout 159.0 mV at worst (ss_cold), gain
+       28.97 to 29.61 dB, pole ratio at least 3.26, phase margin
+       at least 74.8 deg. The attempts are in the design notes.
+     - dropout, ota_gain, second_pole and phase_margin, every corner
+   * - C2
+     - The soft-start failed for a load that does not fall with the output.
+       The clamp sagged over the ramp, the window ended on its timer with the
+       output 4 to 5.4 % low, and the release drew 15.6 to 27.8 mA into a
+       2 mA sink.
+     - serious
+     - The start-up was rebuilt as T1 to T4 below.
+     - startup_sink_regulation, startup_sink_settling, startup_sink_inrush,
+       inrush_fast_hot_low_supply and ready_edge, every corner
+   * - C3
+     - PSRR had 0.7 dB of margin on the schematic (40.7 dB at ss_cold),
+       because at 1.62 V the pass device sat near dropout.
+     - moderate
+     - Fixed with C1. Least PSRR 51.3 dB (ss_cold, 50 mOhm).
+     - psrr, every corner and both ESR ends
+   * - C4
+     - signoff reads a figure far below its row's limit as one printed
+       without its unit's prefix, so trim.error_mv of 0.036 mV was not
+       judged.
+     - moderate
+     - The trim, drift, latch, iq and startup benches list such figures in
+       as_printed.
+     - output_error, output_error_mismatch, trim_drift, latch rows,
+       cmp_idle, ready_edge
+   * - C5
+     - The untrimmed offset was 5.2 mV sigma against the expected 2 to 3 mV,
+       and the stretch noise row missed by 0.8 uV, both mostly from the
+       small PMOS loads.
+     - moderate
+     - Three load units a side. Offset sigma 3.91 mV over 20 samples,
+       noise 46.1 uV at worst (ss_hot).
+     - offset_spread, noise (both printed only)
+   * - C6
+     - The latch trip point moved 109 to 125 mV with OTA-like source
+       impedances, and this was not understood.
+     - moderate
+     - Explained in the design notes: the pair's channel charge is drawn
+       from out and mir, which recover at different rates. The bench case
+       now has the resized OTA's impedances and its mirror. The shift is
+       trimmed in as a fixed latch offset and leaves the output 0.1 to
+       3.2 mV low.
+     - latch_kickback (printed); output_error rows
+
+Review of the revision
+----------------------
+
+The revision of the plan after the first cut was reviewed with single-device
+runs before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - T1
+     - Ending the soft-start "once the loop holds the gate" had no input,
+       since cmp comes from the latch, which is unpowered after calibration.
+     - serious
+     - The follower's drain current is mirrored at one quarter into a
+       current comparator against 1.2 uA from nbias. Its output, limit,
+       reaches the logic through a sky130_fd_sc_hd__buf_1.
+     - limit_clamped and limit_free, every corner; logic bench with limit;
+       startup with both loads
+   * - T2
+     - With the clamp at 4.6 mA and a 2 mA sink at ss_cold, the ramp outlasts
+       the 384 clocks and the OTA then drives the gate to its floor.
+     - serious
+     - The replica's drain is cascoded to follow vout. The clamp current
+       holds 5.99 to 7.57 mA over vout from 0 to 1.2 V at the four corners, and
+       5.78 to 6.76 mA at ff, 85 C and 1.62 V.
+     - clamp_current_low and clamp_current_high, every corner and at ff,
+       85 C, 1.62 V; startup_sink_settling
+   * - T3
+     - The shorter pass device leaves the clamp level close to the running
+       gate level, so the follower still sources current at the end of the
+       window, and a hard release steps the output.
+     - serious
+     - The release is graded over 32 clocks in 15 counts of the follower's
+       diode current, with ss and the clamp bias falling slowly after it.
+       Each count still gives a short rise of 0.2 to 0.8 mA in pass current,
+       recorded in the design notes.
+     - inrush, startup_sink_inrush and inrush_fast_hot_low_supply
+   * - T4
+     - A ready gated on the output within 1 % never rises at light load or
+       on some untrimmed dies.
+     - serious
+     - ready rises 8 clocks after the graded release. The output at the
+       ready edge is within 0.014 % of its final value.
+     - ready_edge, both loads, every corner; logic bench
+   * - T5
+     - out and mir sit near 0.55 V at ss_cold and 1.62 V with the new unit,
+       below the latch's specified 0.7 V.
+     - moderate
+     - The latch is specified and benched from 0.5 to 1.3 V. It was not
+       changed.
+     - latch_offset_common_mode_0p5, every corner
