@@ -4,7 +4,8 @@ ODILA datasheet
 ODILA is a 1.2 V, 2 mA low-dropout regulator for SKY130. It is the
 post-regulator after a 1.8 V buck and supplies the digital logic beside it.
 At every enable it trims the offset of its error amplifier, then soft-starts
-the output under a current clamp.
+the output under a current clamp, which it releases in steps once the loop
+holds the output.
 
 All figures below are from the schematic with estimated wire loads, in the
 sign-off run named in the README (``signoff run signoff/odila.toml``). No
@@ -55,7 +56,7 @@ Pins
    * - ready
      - output
      - vin logic
-     - high once the soft-start window has ended
+     - high once the clamp has been released and a settling count has run
 
 Operation
 ---------
@@ -74,10 +75,17 @@ half-step sink on the mirror side, so the search lands on the nearest code.
 
 The logic then closes the isolation gate, releases the pull-up, switches the
 OTA input back to the divider and unpowers the latch. The clamp holds the pass
-current near 5.5 mA while the output ramps. After 384 clocks the clamp is
-switched off and ready rises, about 405 us after en. With a 600 Ohm load the
-output is within 1 % of 1.2 V 308 to 351 us after en, and the input current
-peaks at 5.5 to 5.9 mA.
+current at 6.0 to 7.6 mA while the output ramps, at the pass device's own VSD.
+A current comparator on the clamp's follower (limit) is high while the clamp
+holds the pass gate. Once limit has been low for 8 clocks in a row, or after
+384 clocks at the latest, the logic lowers the clamp in 15 steps over 32
+clocks, then switches it off, and ready rises 8 clocks later.
+
+With a 600 Ohm load the output is within 1 % of 1.2 V 244 to 269 us after
+en, and ready rises 277 to 298 us after en. Into a 2 mA current sink the same
+figures are 282 to 314 us and 315 to 342 us. The input current peaks at 7.6
+to 7.9 mA with either load, and the output at the ready edge is within 0.014 %
+of its final value.
 
 The trim is kept until en falls. A new enable calibrates again.
 
@@ -92,13 +100,14 @@ Trim procedure
 --------------
 
 - Hold cal_en high and raise en with vin present and the clock running.
-- Wait for ready (about 405 clocks).
+- Wait for ready: 277 to 364 clocks with a 2 mA load in the sign-off run, and
+  436 clocks at most, when the clamp never lets go.
 - For production test of the untrimmed part, hold cal_en low. The search is
   then skipped and the trim stays at 10000.
 
-The DAC step is about 1.3 mV at the input at tt. The code range reaches 16.2
-to 18.0 mV either side of mid-code at ss_cold, the narrowest corner, and 21.2
-to 23.3 mV at ss_hot.
+The DAC step is about 1.4 mV at the input at tt. The code range reaches 16.9
+to 18.8 mV either side of mid-code at ss_cold, the narrowest corner, and 21.8
+to 24.1 mV at ss_hot.
 
 Electrical characteristics
 --------------------------
@@ -111,70 +120,72 @@ Electrical characteristics
      - Worst over corners
      - Limit
    * - Output after start-up
-     - 2 mA
-     - 1.1955 V
+     - 2 mA, 600 Ohm or current sink
+     - 1.1951 V
      - 1.188 to 1.212 V
    * - Output error after calibration
      - 1 mA, VIN 1.8 V
-     - 1.34 mV (2.19 mV over 20 mismatch samples)
+     - 2.93 mV (7.54 mV over 20 mismatch samples)
      - 10 mV
    * - Output error calibrated at one temperature end, run at the other
      - 1 mA, VIN 1.8 V
-     - 1.34 mV (5.26 mV over 20 samples)
+     - 1.51 mV (6.20 mV over 20 samples)
      - 10 mV
    * - Start-up time
-     - en to within 1 %, 600 Ohm
-     - 351 us
+     - en to within 1 %, 600 Ohm / current sink
+     - 269 / 314 us
      - 500 us
    * - Inrush
-     - 600 Ohm
-     - 5.9 mA
+     - 600 Ohm or current sink
+     - 7.9 mA
      - 10 mA
    * - Phase margin
      - 10 uA and 2 mA, both ESR ends, VIN 1.62 and 1.98 V
-     - 80.9 deg
+     - 74.8 deg
      - 45 deg
    * - Loop crossing at 2 mA
      - both ESR ends, VIN 1.62 and 1.98 V
-     - 58 to 87 kHz
+     - 72 to 100 kHz
      -
    * - OTA output pole at 2 mA
      - same
-     - 0.40 to 0.64 MHz, at least 5.3 times the crossing
+     - 0.27 to 0.35 MHz, at least 3.26 times the crossing
      - twice the crossing
    * - OTA gain
      - 1 mA balance
-     - 30.9 to 32.2 dB
+     - 28.97 to 29.61 dB
      - 28 to 34 dB
    * - PSRR, 10 Hz to 10 MHz
      - 2 mA, VIN 1.62 V
-     - 40.7 dB
-     - 40 dB
+     - 51.3 dB
+     - 40 dB (50 dB stretch)
    * - Dropout
      - 2 mA
-     - 307 mV (259 mV at tt)
-     - 200 mV, not met
+     - 159 mV (97 mV at tt)
+     - 200 mV
    * - Load-step undershoot
      - 10 uA to 2 mA in 100 ns
-     - 15.1 mV
+     - 17.7 mV
      - 25 mV
    * - Quiescent current
      - no load, tt
-     - 18.3 uA
+     - 18.6 uA
      - 20 uA
    * - Output noise, .noise estimate
      - 10 Hz to 100 kHz, 2 mA
-     - 50.8 uVrms
+     - 46.1 uVrms
      - 50 uVrms (stretch)
 
 Untrimmed offset
 ----------------
 
 Over 20 fixed-seed mismatch samples at tt the untrimmed input offset of the
-error amplifier has a sigma of 5.2 mV, against 2 to 3 mV expected in the
-specification. The output error with the trim held at mid-code spans 0.6 to
-15.5 mV over the same samples. The loads are one 3.5/0.35 pass unit each, and
-their mismatch dominates.
+error amplifier has a sigma of 3.9 mV, against 2 to 3 mV expected in the
+specification. The output error with the trim held at mid-code spans 0.01 to
+14.0 mV over the same samples. The PMOS loads set most of it. Each is three
+3.5/0.25 pass units, and with two units a side the sigma was 5.6 mV. A
+review run of the first cut found that the load devices also gave most of its
+output noise (28 to 29 uV each of 50.8 uV at ss_hot, nearly all flicker).
 
 Area
 ----
@@ -183,5 +194,7 @@ The core is not drawn yet, so no area is given.
 
 Start-up at tt
 --------------
+
+Into 600 Ohm and into a 2 mA current sink, from ``make run`` (schematic):
 
 .. image:: startup.png

@@ -166,7 +166,8 @@ specification. These findings came with a failing case.
      - serious
      - The start-up was rebuilt as T1 to T4 below.
      - startup_sink_regulation, startup_sink_settling, startup_sink_inrush,
-       inrush_fast_hot_low_supply and ready_edge, every corner
+       inrush_fast_hot_low_supply, ready_edge and ready_edge_sink, every
+       corner
    * - C3
      - PSRR had 0.7 dB of margin on the schematic (40.7 dB at ss_cold),
        because at 1.62 V the pass device sat near dropout.
@@ -181,7 +182,7 @@ specification. These findings came with a failing case.
      - The trim, drift, latch, iq and startup benches list such figures in
        as_printed.
      - output_error, output_error_mismatch, trim_drift, latch rows,
-       cmp_idle, ready_edge
+       cmp_idle, ready_edge, ready_edge_sink
    * - C5
      - The untrimmed offset was 5.2 mV sigma against the expected 2 to 3 mV,
        and the stretch noise row missed by 0.8 uV, both mostly from the
@@ -250,7 +251,7 @@ runs before it was built.
      - serious
      - ready rises 8 clocks after the graded release. The output at the
        ready edge is within 0.014 % of its final value.
-     - ready_edge, both loads, every corner; logic bench
+     - ready_edge and ready_edge_sink, every corner; logic bench
    * - T5
      - out and mir sit near 0.55 V at ss_cold and 1.62 V with the new unit,
        below the latch's specified 0.7 V.
