@@ -161,6 +161,7 @@ def test_loop(case, pole2, ota_pole):
     assert figures["ugf_hz"] == within(ugf)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
     assert figures["ota_pole_hz"] == within(corner_hz(ota_pole))
+    assert figures["pole_ratio"] == within(corner_hz(ota_pole) / ugf)
 
 
 def test_loop_margins_apart():
