@@ -28,12 +28,13 @@ meas tran vout_precal avg v(vout) from=460u to=480u
 meas tran vout_cal avg v(vout) from=960u to=980u
 let error_precal_mv = 1000*abs(vout_precal-1.2)
 let error_mv = 1000*abs(vout_cal-1.2)
+let error_signed_mv = 1000*(vout_cal-1.2)
 meas tran t0_v find v(xdut.t0) at=970u
 meas tran t1_v find v(xdut.t1) at=970u
 meas tran t2_v find v(xdut.t2) at=970u
 meas tran t3_v find v(xdut.t3) at=970u
 meas tran t4_v find v(xdut.t4) at=970u
 let trim_code = 16*(t4_v gt 0.9) + 8*(t3_v gt 0.9) + 4*(t2_v gt 0.9) + 2*(t1_v gt 0.9) + (t0_v gt 0.9)
-print error_mv error_precal_mv trim_code
+print error_mv error_precal_mv trim_code error_signed_mv
 .endc
 .end

@@ -71,18 +71,19 @@ def test_startup_ready_edge_error(case, at_ready, final):
 
 # TRIM
 
-# case, error_precal_mv, error_mv, trim_code
+# case, error_precal_mv, error_mv, error_signed_mv, trim_code
 TRIM = [
-    ("trim_high", 1000 * (1.2123 - 1.2), 1000 * (1.2008 - 1.2), 0b10110),
-    ("trim_low", 1000 * (1.2 - 1.1862), 1000 * (1.2 - 1.1993), 0b00011),
+    ("trim_high", 1000 * (1.2123 - 1.2), 1000 * (1.2008 - 1.2), 1000 * (1.2008 - 1.2), 0b10110),
+    ("trim_low", 1000 * (1.2 - 1.1862), 1000 * (1.2 - 1.1993), 1000 * (1.1993 - 1.2), 0b00011),
 ]
 
 
-@pytest.mark.parametrize("case, error_precal, error, code", TRIM, ids=case_names(TRIM))
-def test_trim(case, error_precal, error, code):
+@pytest.mark.parametrize("case, error_precal, error, signed, code", TRIM, ids=case_names(TRIM))
+def test_trim(case, error_precal, error, signed, code):
     figures = measure("trim", case)
     assert figures["error_precal_mv"] == within(error_precal)
     assert figures["error_mv"] == within(error)
+    assert figures["error_signed_mv"] == within(signed)
     assert figures["trim_code"] == code
 
 
