@@ -373,9 +373,168 @@ input figure), the most at ff_cold. The latch term in the error budget of ODILA
 architecture (section Budgets) is a random one, and this part is systematic
 with one sign.
 
-The latch is unchanged. A smaller pair throws less charge but raises the
-latch's own offset, and a capacitor on out also loads the loop in run. Neither
-is a small change to the latch alone.
+A smaller pair throws less charge but raises the latch's own offset, and a
+fixed capacitor on out also loads the loop in run. Capacitors switched onto both
+latch inputs during calibration avoid both, and the next section adds them.
+
+Calibration error over mismatch
+-------------------------------
+
+After the OTA was resized, the trim bench (``signoff sim signoff/odila.toml
+trim``, 20 fixed-seed mismatch samples at tt) left every calibrated sample low,
+from -7.54 to +0.62 mV with a mean of -3.05 mV, while the errors at mid-code
+averaged +0.71 mV. The first cut had stayed within 2.2 mV. We split the error
+with three kinds of run, all on the schematic at tt:
+
+- E. A DC deck of odila_analog with the control pins held through kit buffers,
+  as in the drift bench. At every code it solves the run state (loop closed,
+  1.2 kOhm) and the calibration state with the half step on. A search with an
+  ideal comparator is then read from the calibration table. Its samples draw the
+  same mismatch as the trim bench, since the mid-code errors agree to 0.01 mV.
+- F. Run C of the kickback study over 20 mismatch samples of its own, and for
+  each sample a second search with the latch inputs driven from ideal sources at
+  the same common mode, which gives the latch's own offset.
+- G. The trim bench itself, with one more line that prints the signed errors.
+
+Runs E to G are scratch decks and are not kept in the project.
+
+Contributors
+~~~~~~~~~~~~
+
+One code moves the output by 2.12 mV (2.06 to 2.18 over the samples) and moves
+out against mir by about 42 mV in calibration. The half step shifts the
+calibration balance by half a code, so an ideal comparator leaves the output
+within half a code of the run balance, apart from the terms that the
+calibration cannot see.
+
+.. list-table:: Output error contributors at tt, 20 samples (mV unless noted)
+   :header-rows: 1
+
+   * - Contributor
+     - Kind
+     - Figure (run)
+     - At the output
+   * - Latch kickback
+     - systematic
+     - 46.9 at the latch, 41.3 to 52.8; 1.56 at the OTA input, 1.72 for the
+       first decision of a search (F)
+     - 1.1 to 1.2 codes low
+   * - Latch own offset and its spread with the kickback
+     - random
+     - sigma 3.3 at the latch alone, 5.4 against the OTA (F)
+     - sigma 0.27
+   * - Divider ratio
+     - random
+     - -2.21 to +2.07, sigma 1.21 (E)
+     - the same, not seen by the calibration
+   * - DAC steps
+     - random
+     - single steps of 0.56 to 3.83, the carry at mid-code 1.00 to 3.83 (E)
+     - up to 0.9 beyond half a code
+   * - Pass device against the replica load
+     - random
+     - out minus mir in run -6.9 to +3.5, sigma 3.6 (E)
+     - sigma 0.18
+   * - Strobe timing
+     - none
+     - out and mir settle within each half period, and the first decision of a
+       search sees 0.16 more at the OTA input (F)
+     - part of the kickback
+   * - All but the latch, ideal comparator
+     - random
+     - -2.12 to +2.83, mean -0.13, sigma 1.48 (E)
+     -
+
+The kickback is the cause. The latch keeps a code only if out sits some 47 mV
+above mir, which is more than a whole code, so the search lands 0.6 to 1.6
+codes below the run balance instead of within half a code of it. In run G every
+sample ended 0 to 2 codes below the code of the ideal comparator in run E (1.35
+codes on average), and the mean error fell from -0.13 to -3.05 mV. The random
+part is the divider, the DAC steps and the quantization, as with an ideal
+comparator. The latch's own offset, at 0.1 code, hardly moves a decision.
+
+Sample 1 shows all three. At mid-code its out sits 62 mV above mir, and the
+first decision of the search, with its larger kickback, still drops the top
+bit. Code 15 then lies 3.83 mV (1.8 codes) below code 16 in this sample, and its
+divider is 1.49 mV low, so the output ends 7.54 mV low where the ideal
+comparator's code 17 gives -1.65 mV.
+
+Switched capacitors at the latch inputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While the latch is powered (pwr_n low), each input is joined to a 200 fF MIM
+capacitor through a transmission gate, an nfet_01v8_lvt of 4/0.15 with its
+gate on the inverted pwr_n and a pfet_01v8 of 8/0.15 with its gate on pwr_n.
+The capacitor takes up the pair's 18 fC, so both inputs dip by 70 to 80 mV
+rather than 280 mV (mir) and 470 mV (out), and out and mir move nearly together. The
+switches' resistance, 0.45 to 1.2 kOhm for the nfet at the OTA levels (gm/ID
+tables), gives 0.1 to 0.25 ns with the capacitor, below the decision time. The
+pfet keeps the gate closed up to 1.3 V of common mode at VIN 1.62 V, where the
+nfet is off. In run both switches are off, and out carries only their junctions
+and overlaps, about 10 fF beside the several picofarads of the pass gate. The capacitors
+stay behind the open switches, so nothing draws current from out in run. The
+inverter is 0.42/1 so that it adds little leakage to the unpowered latch.
+
+With the capacitors, run C gives these shifts (no mismatch, schematic):
+
+.. list-table:: Latch shift against the OTA with the switched capacitors
+   :header-rows: 1
+
+   * - Corner
+     - At the latch, before / after (mV)
+     - At the OTA input, before / after (mV)
+   * - tt
+     - 47.5 / 6.5
+     - 1.60 / 0.22
+   * - ss_cold
+     - 2.2 / 0.46
+     - 0.07 / 0.02
+   * - ss_hot
+     - 33.6 / 5.0
+     - 1.10 / 0.16
+   * - ff_cold
+     - 59.4 / 7.4
+     - 2.10 / 0.26
+
+The trim bench with one more line for the signed errors (run G, 20 samples at
+tt, schematic) gives the same draws before and after, since the mid-code errors
+agree:
+
+.. list-table:: Calibrated output error, 20 samples at tt
+   :header-rows: 1
+
+   * - Latch
+     - Range (mV)
+     - Mean (mV)
+     - Sigma (mV)
+     - Codes below the ideal comparator's
+   * - without the capacitors
+     - -7.54 to +0.62
+     - -3.05
+     - 1.61
+     - 1 in 11 samples, 2 in 8
+   * - with the capacitors
+     - -3.39 to +2.83
+     - -0.84
+     - 1.57
+     - 1 in 7 samples
+
+The worst sample is now 3.39 mV (sample 6, where the step from code 22 to 21 is
+2.3 mV), which leaves 6.6 mV to the 10 mV row. Sample 1 ends at -1.65 mV on
+code 17. The spread left is that of the ideal comparator (sigma 1.48 mV),
+chiefly the divider, which the calibration cannot reach by design.
+
+With no mismatch the trim bench gives the same codes and errors with and
+without the capacitors at all four corners: -1.06 mV at tt (code 15), -1.66 mV
+at ss_cold (15), -1.57 mV at ss_hot (15) and +0.12 mV at ff_cold (16). At tt
+the calibration balance falls within 0.13 mV (out against mir) of code 16, so
+any positive latch threshold gives code 15, and both codes lie 1.0 mV from the
+run balance. The latch bench at the four corners still gives trip points of 0
+to -0.06 mV at 0.5 to 1.3 V of common mode, decisions in 0.54 to 2.34 ns and
+0.10 to 0.74 nA unpowered. Its OTA source case (latch_kickback, printed) falls
+from 48.5 to 57.2 mV to 8.7 to 20.5 mV, except at ss_cold, where it gives
+37.3 mV because the case sits at 1.0 V and both switches are weak there at
+VIN 1.62 V. The OTA holds the latch inputs near 0.55 V at that corner.
 
 Crossings
 ---------
