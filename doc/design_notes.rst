@@ -453,7 +453,7 @@ codes on average), and the mean error fell from -0.13 to -3.05 mV. The random
 part is the divider, the DAC steps and the quantization, as with an ideal
 comparator. The latch's own offset, at 0.1 code, hardly moves a decision.
 
-Sample 1 shows all three. At mid-code its out sits 62 mV above mir, and the
+Sample 1 shows the kickback, a DAC step and the divider together. At mid-code its out sits 62 mV above mir, and the
 first decision of the search, with its larger kickback, still drops the top
 bit. Code 15 then lies 3.83 mV (1.8 codes) below code 16 in this sample, and its
 divider is 1.49 mV low, so the output ends 7.54 mV low where the ideal
@@ -466,14 +466,15 @@ While the latch is powered (pwr_n low), each input is joined to a 200 fF MIM
 capacitor through a transmission gate, an nfet_01v8_lvt of 4/0.15 with its
 gate on the inverted pwr_n and a pfet_01v8 of 8/0.15 with its gate on pwr_n.
 The capacitor takes up the pair's 18 fC, so both inputs dip by 70 to 80 mV
-rather than 280 mV (mir) and 470 mV (out), and out and mir move nearly together. The
-switches' resistance, 0.45 to 1.2 kOhm for the nfet at the OTA levels (gm/ID
-tables), gives 0.1 to 0.25 ns with the capacitor, below the decision time. The
-pfet keeps the gate closed up to 1.3 V of common mode at VIN 1.62 V, where the
-nfet is off. In run both switches are off, and out carries only their junctions
-and overlaps, about 10 fF beside the several picofarads of the pass gate. The capacitors
-stay behind the open switches, so nothing draws current from out in run. The
-inverter is 0.42/1 so that it adds little leakage to the unpowered latch.
+rather than 280 mV (mir) and 470 mV (out), and out and mir move nearly
+together. The switches' resistance, 0.45 to 1.2 kOhm for the nfet at the OTA
+levels (gm/ID tables), gives 0.1 to 0.25 ns with the capacitor, below the
+decision time. The pfet keeps the gate conducting up to 1.3 V of common mode at
+VIN 1.62 V, where the nfet turns off. In run both switches are off, and out
+carries only their junctions and overlaps, about 10 fF beside the several
+picofarads of the pass gate. The capacitors stay behind the open switches, so
+nothing draws current from out in run. The inverter is 0.42/1 so that it adds
+little leakage to the unpowered latch.
 
 With the capacitors, run C gives these shifts (no mismatch, schematic):
 
@@ -512,29 +513,35 @@ agree:
      - -7.54 to +0.62
      - -3.05
      - 1.61
-     - 1 in 11 samples, 2 in 8
+     - 1 in 11 samples, 2 in 8, 0 in 1
    * - with the capacitors
      - -3.39 to +2.83
      - -0.84
      - 1.57
-     - 1 in 7 samples
+     - 1 in 7 samples, 0 in 13
 
 The worst sample is now 3.39 mV (sample 6, where the step from code 22 to 21 is
 2.3 mV), which leaves 6.6 mV to the 10 mV row. Sample 1 ends at -1.65 mV on
 code 17. The spread left is that of the ideal comparator (sigma 1.48 mV),
 chiefly the divider, which the calibration cannot reach by design.
 
-With no mismatch the trim bench gives the same codes and errors with and
-without the capacitors at all four corners: -1.06 mV at tt (code 15), -1.66 mV
-at ss_cold (15), -1.57 mV at ss_hot (15) and +0.12 mV at ff_cold (16). At tt
-the calibration balance falls within 0.13 mV (out against mir) of code 16, so
-any positive latch threshold gives code 15, and both codes lie 1.0 mV from the
-run balance. The latch bench at the four corners still gives trip points of 0
-to -0.06 mV at 0.5 to 1.3 V of common mode, decisions in 0.54 to 2.34 ns and
-0.10 to 0.74 nA unpowered. Its OTA source case (latch_kickback, printed) falls
-from 48.5 to 57.2 mV to 8.7 to 20.5 mV, except at ss_cold, where it gives
-37.3 mV because the case sits at 1.0 V and both switches are weak there at
-VIN 1.62 V. The OTA holds the latch inputs near 0.55 V at that corner.
+With no mismatch, the trim bench at VIN 1.8 V, as its row runs it, gives
+-1.06 mV at tt (code 15), -1.51 mV at ss_cold (15), -1.40 mV at ss_hot (15) and
+-0.15 mV at ff_cold (16). Without the capacitors ff_cold gave -2.93 mV on code
+14 and ss_hot the same -1.40 mV. At the corners' own supplies (run G) the codes
+and errors are the same with and without the capacitors: -1.06, -1.66, -1.57
+and +0.12 mV. At tt the calibration balance falls within 0.13 mV (out against
+mir) of code 16, so any positive latch threshold gives code 15, and both codes
+lie 1.0 mV from the run balance.
+
+The latch bench (``signoff sim``, no mismatch, schematic) at the four corners
+still gives trip points of 0 to -0.06 mV at 0.5 to 1.3 V of common mode,
+decisions in 0.54 to 2.34 ns and 0.10 to 0.74 nA unpowered. Its OTA source case
+(latch_kickback, printed) gives 15.4, 20.5 and 8.7 mV at tt, ss_hot and
+ff_cold, against 55.3, 53.1 and 57.2 mV without the capacitors. At ss_cold it
+gives 37.3 mV against 48.5 mV, because the case sits at 1.0 V, where both
+switches are weak at VIN 1.62 V. The OTA holds the latch inputs near 0.55 V at
+that corner.
 
 Crossings
 ---------
