@@ -81,10 +81,10 @@ holds the pass gate. Once limit has been low for 8 clocks in a row, or after
 384 clocks at the latest, the logic lowers the clamp in 15 steps over 32
 clocks, then switches it off, and ready rises 8 clocks later.
 
-With a 600 Ohm load the output is within 1 % of 1.2 V 244 to 269 us after
-en, and ready rises 277 to 298 us after en. Into a 2 mA current sink the same
-figures are 282 to 314 us and 315 to 342 us. The input current peaks at 7.6
-to 7.9 mA with either load, and the output at the ready edge is within 0.014 %
+With a 600 Ohm load the output is within 1 % of 1.2 V 244 to 265 us after
+en, and ready rises 267 to 287 us after en. Into a 2 mA current sink the same
+figures are 282 to 309 us and 305 to 330 us. The input current peaks at 7.7
+to 7.9 mA with either load, and the output at the ready edge is within 0.016 %
 of its final value.
 
 The trim is kept until en falls. A new enable calibrates again.
@@ -100,7 +100,8 @@ Trim procedure
 --------------
 
 - Hold cal_en high and raise en with vin present and the clock running.
-- Wait for ready: 277 to 364 clocks with a 2 mA load in the sign-off run, and
+- Wait for ready: 267 to 351 clocks after en with a 2 mA load in the sign-off
+  run (ff at 85 C and 1.62 V into the current sink is the latest), and
   436 clocks at most, when the clamp never lets go.
 - For production test of the untrimmed part, hold cal_en low. The search is
   then skipped and the trim stays at 10000.
@@ -121,11 +122,11 @@ Electrical characteristics
      - Limit
    * - Output after start-up
      - 2 mA, 600 Ohm or current sink
-     - 1.1951 V
+     - 1.1957 V
      - 1.188 to 1.212 V
    * - Output error after calibration
      - 1 mA, VIN 1.8 V
-     - 2.93 mV (7.54 mV over 20 mismatch samples)
+     - 1.51 mV (3.39 mV over 20 mismatch samples, mean -0.84 mV)
      - 10 mV
    * - Output error calibrated at one temperature end, run at the other
      - 1 mA, VIN 1.8 V
@@ -133,7 +134,7 @@ Electrical characteristics
      - 10 mV
    * - Start-up time
      - en to within 1 %, 600 Ohm / current sink
-     - 269 / 314 us
+     - 265 / 309 us
      - 500 us
    * - Inrush
      - 600 Ohm or current sink
@@ -141,7 +142,7 @@ Electrical characteristics
      - 10 mA
    * - Phase margin
      - 10 uA and 2 mA, both ESR ends, VIN 1.62 and 1.98 V
-     - 74.8 deg
+     - 74.7 deg
      - 45 deg
    * - Loop crossing at 2 mA
      - both ESR ends, VIN 1.62 and 1.98 V
@@ -149,7 +150,7 @@ Electrical characteristics
      -
    * - OTA output pole at 2 mA
      - same
-     - 0.27 to 0.35 MHz, at least 3.26 times the crossing
+     - 0.28 to 0.33 MHz, at least 3.25 times the crossing
      - twice the crossing
    * - OTA gain
      - 1 mA balance

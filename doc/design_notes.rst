@@ -549,7 +549,10 @@ Crossings
 Each block's shortest bench ran once at the three crossings that the
 specification's ranges allow beside the sign-off corners, with ``make
 crossings`` (benches/crossings.toml adds the three corners, ``signoff sim``
-with no mismatch sample, schematic). The start-up ran with both loads.
+with no mismatch sample, schematic). The start-up ran with both loads. The
+latch and start-up benches ran again at the three crossings after the
+capacitors were added to the latch inputs, and their rows below are from
+those runs.
 
 .. list-table::
    :header-rows: 1
@@ -588,29 +591,30 @@ with no mismatch sample, schematic). The start-up ran with both loads.
      - 6.00 to 7.23
    * - Latch offsets at 0.5 to 1.3 V (10 mV)
      - 0
+     - 0 to 0.06
      - 0
-     - -0.06 to 0
    * - Latch supply current unpowered (10 nA)
-     - 8.50
-     - 0.09
+     - 8.52
+     - 0.10
      - 0.20
    * - Start-up inrush, 600 Ohm / sink (10 mA)
-     - 7.03 / 7.04
-     - 7.89 / 7.88
-     - 7.60 / 7.60
+     - 7.10 / 7.11
+     - 7.87 / 7.87
+     - 7.68 / 7.68
    * - Settling, 600 Ohm / sink (500 us)
-     - 291 / 343
+     - 287 / 338
      - 244 / 282
-     - 269 / 314
+     - 265 / 309
    * - Output at the end, 600 Ohm / sink (1.188 to 1.212 V)
-     - 1.1934 / 1.1933
+     - 1.1972 / 1.1972
      - 1.1963 / 1.1963
-     - 1.1951 / 1.1951
+     - 1.1980 / 1.1980
 
 Every figure meets its limit, so no block needed mending. Two stand close.
 The OTA gain is lowest fast and hot (0.7 dB above the floor), and the
 unpowered latch leaks 8.5 nA there, against 10 nA, through its header and
-off clamp. The fast, hot, low-supply case of the clamp and of the start-up
+off clamp, whether or not the input capacitors are there. It is recorded
+here and not kept as a row. The fast, hot, low-supply case of the clamp and of the start-up
 inrush is kept as rows on ff_cold with its temperature and supply moved
 (clamp_current_low_fast_hot_low_supply, clamp_current_high_fast_hot_low_supply
 and inrush_fast_hot_low_supply). The other two crossings need resistor and

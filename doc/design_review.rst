@@ -41,7 +41,7 @@ First review
        11 to 13 mA of inrush at ff_cold.
      - serious
      - Built with the revision (T2 below). The replica's drain is cascoded
-       to follow vout, and the inrush is 7.6 to 7.9 mA at the four corners.
+       to follow vout, and the inrush is 7.7 to 7.9 mA at the four corners.
      - clamp bench (clamp_current_low, clamp_current_high); startup bench,
        rows inrush and settling, every corner
    * - R4
@@ -57,15 +57,15 @@ First review
      - serious
      - Each load is three 3.5/0.25 pass units (C1, C5 below). The untrimmed
        input offset is 3.91 mV sigma over 20 samples, and the trim brings
-       every sample within 7.5 mV at the output.
+       every sample within 3.39 mV at the output.
      - offset_spread (20 samples); output_error_mismatch
    * - R6
      - A wide pass device at gm/ID 15 put the OTA pole below twice the loop
        crossing at the cold corners.
      - serious
-     - Pass device 1470/0.25 (420 units). At 2 mA the OTA pole is 0.27 to
-       0.35 MHz against a crossing of 72 to 100 kHz, a ratio of at least
-       3.26.
+     - Pass device 1470/0.25 (420 units). At 2 mA the OTA pole is 0.28 to
+       0.33 MHz against a crossing of 72 to 100 kHz, a ratio of at least
+       3.25.
      - loop bench (pm_deg, pole_ratio, ugf_hz, ota_pole_hz), rows
        phase_margin and second_pole, every corner, VIN end, load and ESR
        end
@@ -155,8 +155,8 @@ specification. These findings came with a failing case.
      - serious
      - Pass and load unit 3.5/0.25, three load units a side and 420 pass
        units. Dropout 159.0 mV at worst (ss_cold), gain
-       28.97 to 29.61 dB, pole ratio at least 3.26, phase margin
-       at least 74.8 deg. The attempts are in the design notes.
+       28.97 to 29.61 dB, pole ratio at least 3.25, phase margin
+       at least 74.7 deg. The attempts are in the design notes.
      - dropout, ota_gain, second_pole and phase_margin, every corner
    * - C2
      - The soft-start failed for a load that does not fall with the output.
@@ -197,10 +197,14 @@ specification. These findings came with a failing case.
      - moderate
      - Explained in the design notes: the pair's channel charge is drawn
        from out and mir, which recover at different rates. The bench case
-       now has the resized OTA's impedances and its mirror. The shift is
-       trimmed in as a fixed latch offset and leaves the output 0.1 to
-       3.2 mV low.
-     - latch_kickback (printed); output_error rows
+       now has the resized OTA's impedances and its mirror. The shift was
+       trimmed in as a fixed latch offset of more than one code, so every
+       mismatch sample ended 0.6 to 7.5 mV low. A 200 fF capacitor is now
+       switched onto each latch input while the latch is powered. The
+       calibrated error is 3.39 mV at worst over 20 samples, with a mean of
+       -0.84 mV.
+     - latch_kickback and calibration_bias (printed); output_error and
+       output_error_mismatch
 
 Review of the revision
 ----------------------
@@ -250,12 +254,12 @@ runs before it was built.
        on some untrimmed dies.
      - serious
      - ready rises 8 clocks after the graded release. The output at the
-       ready edge is within 0.014 % of its final value.
+       ready edge is within 0.016 % of its final value.
      - ready_edge and ready_edge_sink, every corner; logic bench
    * - T5
      - out and mir sit near 0.55 V at ss_cold and 1.62 V with the new unit,
        below the latch's specified 0.7 V.
      - moderate
-     - The latch is specified and benched from 0.5 to 1.3 V. It was not
-       changed.
+     - The latch is specified and benched from 0.5 to 1.3 V, and meets its
+       rows there with no change for this case.
      - latch_offset_common_mode_0p5, every corner

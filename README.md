@@ -18,21 +18,22 @@ The error amplifier is a five-transistor OTA with an nfet_01v8_lvt pair whose PM
 
 ## Results
 
-All figures come from the sign-off run `signoff run signoff/odila.toml` inside a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit eb90255, "Clamp rows: current band at the pass VSD, limit levels", on the schematic netlists with estimated wire loads. No layout is drawn yet and the Python model is not built, so no figure is extracted or from the model. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
+All figures come from the sign-off run `signoff run signoff/odila.toml` inside a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit c823756, "Calibration bias printed over the mismatch samples", on the schematic netlists with estimated wire loads. No layout is drawn yet and the Python model is not built, so no figure is extracted or from the model. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Output at the end of start-up, 600 Ohm | 1.188 to 1.212 V | 1.1951 V | ff_cold | met |
+| Output at the end of start-up, 600 Ohm | 1.188 to 1.212 V | 1.1957 V | ss_hot | met |
 | Same, typical | 1.188 to 1.212 V | 1.1965 V | tt | met |
-| Enable to within 1 % of 1.2 V, 600 Ohm | 500 us | 269.2 us | ff_cold | met |
-| Inrush, 600 Ohm | 10 mA | 7.89 mA | ss_cold | met |
-| Output error after calibration, 1 mA, VIN 1.8 V | 10 mV | 2.93 mV | ff_cold | met |
-| Same, 20 mismatch samples at tt | 10 mV | 7.54 mV | sample 1 | met |
+| Enable to within 1 % of 1.2 V, 600 Ohm | 500 us | 265.1 us | ff_cold | met |
+| Inrush, 600 Ohm | 10 mA | 7.87 mA | ss_cold | met |
+| Output error after calibration, 1 mA, VIN 1.8 V | 10 mV | 1.51 mV | ss_cold | met |
+| Same, 20 mismatch samples at tt | 10 mV | 3.39 mV | sample 6 | met |
+| Mean of the signed error after calibration, 20 samples | printed | -0.84 mV | tt | printed |
 | Output error before calibration, 20 samples | printed | 0.01 to 14.0 mV | tt | printed |
 | OTA gain at the 1 mA balance | 28 to 34 dB | 28.97 to 29.61 dB | ff_cold, ss_hot | met |
 | Untrimmed input offset, sigma of 20 samples | printed | 3.91 mV | tt | printed |
-| Phase margin, 10 uA and 2 mA, both ESR and VIN ends | 45 deg | 74.8 deg | ss_cold, 2 mA, 50 mOhm, 1.98 V | met |
-| OTA output pole over the loop crossing, 2 mA | 2 | 3.26 | ss_cold, 200 mOhm, 1.98 V | met |
+| Phase margin, 10 uA and 2 mA, both ESR and VIN ends | 45 deg | 74.7 deg | ss_cold, 2 mA, 50 mOhm, 1.98 V | met |
+| OTA output pole over the loop crossing, 2 mA | 2 | 3.25 | ss_cold, 200 mOhm, 1.98 V | met |
 | Least PSRR 10 Hz to 10 MHz, 2 mA, VIN 1.62 V | 40 dB | 51.3 dB | ss_cold | met |
 | Same, stretch | 50 dB | 51.3 dB | ss_cold | met (stretch) |
 | Dropout at 2 mA | 200 mV | 159.0 mV | ss_cold | met |
@@ -47,29 +48,29 @@ The project's own rows, beside the specification's:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Start-up into a 2 mA current sink: output at the end | 1.188 to 1.212 V | 1.1951 V | ff_cold | met |
-| Same: enable to within 1 % | 500 us | 313.7 us | ff_cold | met |
-| Same: inrush | 10 mA | 7.89 mA | ss_cold | met |
-| Inrush at ff, 85 C, 1.62 V, both loads | 10 mA | 7.04 mA | current sink | met |
-| Output at the ready edge against its final value, both loads | 1 % | 0.014 % | ff_cold, current sink | met |
+| Start-up into a 2 mA current sink: output at the end | 1.188 to 1.212 V | 1.1957 V | ss_hot | met |
+| Same: enable to within 1 % | 500 us | 308.6 us | ff_cold | met |
+| Same: inrush | 10 mA | 7.87 mA | ss_cold | met |
+| Inrush at ff, 85 C, 1.62 V, both loads | 10 mA | 7.11 mA | current sink | met |
+| Output at the ready edge against its final value, both loads | 1 % | 0.016 % | ff_cold, current sink | met |
 | Clamp current over vout 0 to 1.2 V | 5.5 to 8 mA | 5.99 to 7.57 mA | ff_cold, ss_cold | met |
 | Same at ff, 85 C, 1.62 V | 5.5 to 8 mA | 5.78 to 6.76 mA | | met |
 | limit with the clamp holding, with the loop holding | at least 1.4 V, at most 0.1 V | 1.62 V, 2.5 uV | ss_cold, ss_hot | met |
 | Calibrated at one temperature end, run at the other | 10 mV | 1.51 mV | ss_cold | met |
 | Same, 20 mismatch samples at tt | 10 mV | 6.20 mV | sample 20 | met |
-| Latch trip point at 0.5, 0.7, 1.0 and 1.3 V common mode, no mismatch | 10 mV | 0.06 mV | tt, ff_cold | met |
-| Latch decision, 1 mV past the trip point | 200 ns | 2.38 ns | ss_cold | met |
-| Latch supply current unpowered | 10 nA | 0.75 nA | ss_hot | met |
-| Latch trip point with the OTA's source impedances | printed | 48.5 to 57.2 mV | | printed |
+| Latch trip point at 0.5, 0.7, 1.0 and 1.3 V common mode, no mismatch | 10 mV | 0.06 mV | ss_cold | met |
+| Latch decision, 1 mV past the trip point | 200 ns | 2.34 ns | ss_cold | met |
+| Latch supply current unpowered | 10 nA | 0.74 nA | ss_hot | met |
+| Latch trip point with the OTA's source impedances | printed | 8.7 to 37.3 mV | | printed |
 | cmp level in run | 0.1 V | 0.8 uV | tt | met |
 
 The core's own configuration (signoff/odila_core.toml, kind analog) holds the ota_gain row on odila_core. With no layout yet it is met only on the schematic (28.97 dB at ff_cold) and stands on the pending list.
 
-The verdict of both configurations is SIGNOFF OPEN: every row that fails is on the pending list (signoff/pending), which CI prints. It holds the model rows, the flow rows, the drawn core and its layout fault, the model fault and the extracted-core runs, none of which is built yet. The calibration leaves every mismatch sample low, by 0.6 to 7.5 mV at the output, which the design notes take up. The crossings outside CI (`make crossings`) met every row they ran; their figures are in the design notes.
+The verdict of both configurations is SIGNOFF OPEN: every row that fails is on the pending list (signoff/pending), which CI prints. It holds the model rows, the flow rows, the drawn core and its layout fault, the model fault and the extracted-core runs, none of which is built yet. The latch's kickback once made the search land one or two codes low (every mismatch sample 0.6 to 7.5 mV low). Capacitors switched onto the latch inputs during calibration now take up that charge, and the design notes give the runs. The crossings outside CI (`make crossings`) met every row they ran; their figures are in the design notes.
 
 ### Run times
 
-That CI run took 9 min 15 s of wall time and 59 min of CPU time (user plus system), of which the spec check of `signoff run signoff/odila.toml` took 438 s and its two planted faults 31 s. CPU time of one run of each new bench at tt with no mismatch sample, from `/usr/bin/time signoff sim signoff/odila.toml BENCH --corner tt --samples 0` divided by the runs that it made (user plus system, in seconds, with other simulations running beside it): clamp 60, startup 32 for each load, latch 26, trim 58, iq 117.
+That CI run took 11 min 29 s of wall time and 74 min of CPU time (user plus system), of which the spec check of `signoff run signoff/odila.toml` took 549 s and its two planted faults 33 s. CPU time of one run at tt with no mismatch sample, from `/usr/bin/time signoff sim signoff/odila.toml BENCH --corner tt --samples 0` on commit c823756, divided by the runs that it made (user plus system, in seconds): clamp 64 (new), startup 37 for each load, latch 29, trim 61, and iq 117 (on commit eb90255, with other simulations running beside it).
 
 ## Commands
 
