@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work began, and
-a second review of the plan followed. The first cut was then reviewed in a
-fresh clone, and so was the revision of the plan that followed. Each finding
+a second review of the plan followed. The first cut was then run again in a
+fresh clone and read against the specification, and the revision of the plan
+that followed was read against the first cut as built. Each finding
 below was shown with a failing case. The table gives the case, its severity,
 the fix and the test or run that covers it. Figures are from the schematic, in
 the sign-off run that the README names, at the typical corner unless a row
@@ -209,8 +210,8 @@ specification. These findings came with a failing case.
 Review of the revision
 ----------------------
 
-The revision of the plan after the first cut was reviewed with single-device
-runs before it was built.
+The revision of the plan after the first cut was read against the first cut as
+built, with single-device runs, before it was built.
 
 .. list-table::
    :header-rows: 1
