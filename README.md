@@ -18,7 +18,7 @@ The error amplifier is a five-transistor OTA with an nfet_01v8_lvt pair whose PM
 
 ## Results
 
-All figures come from the sign-off run `signoff run signoff/odila.toml` inside a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit c823756, "Calibration bias printed over the mismatch samples", on the schematic netlists with estimated wire loads. No layout is drawn yet and the Python model is not built, so no figure is extracted or from the model. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
+All figures come from the sign-off run `signoff run signoff/odila.toml` inside a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit c823756, "Calibration bias printed over the mismatch samples", on the schematic netlists with estimated wire loads. Later commits change documents only. No layout is drawn yet and the Python model is not built, so no figure is extracted or from the model. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
