@@ -1,8 +1,9 @@
 .subckt odila_pass vin gnd vout out nbias ss cal calb limit rel0 rel1 rel2 rel3
 
 * PASS DEVICE
-* 420 units of 3.5/0.25, the OTA load unit, so 1 mA at 2.4 uA a unit. The short unit sets
-* the dropout, 159 mV at ss_cold.
+* 420 units of 3.5/0.25, the OTA load unit, so 1 mA at 2.4 uA a unit. At 2 mA it runs at
+* 1.4 uA/um, gm/ID near 13.5, with about 2.1 pF of gate. The short unit sets the dropout,
+* 159 mV at ss_cold.
 XMpass vout gate vin vin sky130_fd_pr__pfet_01v8 w=1470 l=0.25 nf=420 ad=213.2 as=214.3 pd=1592 ps=1599
 
 * ISOLATION GATE

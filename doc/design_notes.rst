@@ -224,6 +224,10 @@ samples at tt.
   70 fingers, on the belief that one instance of 420 fingers falls outside the
   model bins. A single instance of w=1470 nf=420 ran and gave the same dropout
   (97.5 mV at tt), so the pass device is one instance.
+- **No table for the new unit.** The gm/ID tables had no pfet_01v8 at
+  0.25 um, so the unit was first chosen from bench runs alone. The length is
+  now in the tables, and the sizing comments of the loads and the pass device
+  quote them (gm/ID near 15 at the balance and 13.5 at 2 mA, at tt).
 
 Latch kickback
 --------------

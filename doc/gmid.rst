@@ -20,7 +20,7 @@ Device                  Lengths (um)
 ======================  ===========================
 ``nfet_01v8``           0.15, 0.5, 1, 2, 4
 ``nfet_01v8_lvt``       0.15, 0.5, 1, 2, 4
-``pfet_01v8``           0.15, 0.35, 0.5, 1, 2
+``pfet_01v8``           0.15, 0.25, 0.35, 0.5, 1, 2
 ``pfet_01v8_lvt``       0.35, 0.5, 1
 ======================  ===========================
 
@@ -119,9 +119,11 @@ current density:
   is gm/ID near 19 with gm/gds near 82. At ``ss_hot`` the peak gm/ID of this
   device drops to 24 to 26 for L = 0.5 to 2 um, so the pair sits closer to
   weak inversion there.
-* The OTA loads and the pass device (``pfet_01v8``, units of 3.5/0.35) carry
-  7.2 uA a unit at the 1 mA balance, 2.1 uA/um and gm/ID near 11.5. At 2 mA
-  the pass device runs at 4.1 uA/um, gm/ID near 9, with about 2 fF of gate
-  per um of width.
+* The OTA loads and the pass device (``pfet_01v8``, units of 3.5/0.25) carry
+  2.4 uA a unit at the 1 mA balance, 0.69 uA/um and gm/ID near 15 with gm/gds
+  near 37. At 2 mA the pass device runs at 1.4 uA/um, gm/ID near 13.5, with
+  about 1.45 fF of gate per um of width (2.1 pF). The curve of this short
+  device has a hump: gm/ID reaches about 15 at 0.7 uA/um and then falls into
+  weak inversion at a lower VSG, so the table rows jump between 15 and 18.
 * The bias diode and every mirrored sink (``nfet_01v8``, L = 2 um) run at
   0.16 uA/um, gm/ID near 21.

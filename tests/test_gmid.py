@@ -151,7 +151,7 @@ def test_deck_polarity():
     assert "dc vg 0 1.8 0.01" in nfet and "vd d 0 0.6\n" in nfet
     assert "dc vg 0 -1.8 -0.01" in pfet and "vd d 0 -0.6\n" in pfet
     assert ".option num_threads=1" in pfet
-    assert pfet.count("sky130_fd_pr__pfet_01v8 w=5 l=") == 5
+    assert pfet.count("sky130_fd_pr__pfet_01v8 w=5 l=") == 6
     assert "ad=1.45 as=1.45 pd=10.58 ps=10.58" in pfet
     assert "@m.xl4.msky130_fd_pr__pfet_01v8[cgg]" in pfet
     with pytest.raises(gmid.GmidError, match="nokit"):
