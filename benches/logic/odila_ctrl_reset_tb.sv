@@ -34,20 +34,7 @@ module odila_ctrl_reset_tb;
         if (clock_running)
             clk = ~clk;
 
-    odila_ctrl dut (
-        .clk          (clk),
-        .en           (en),
-        .cal_en       (cal_en),
-        .cmp          (cmp),
-        .limit        (limit),
-        .trim         (trim),
-        .cal          (cal),
-        .on           (on),
-        .ss           (ss),
-        .strobe       (strobe),
-        .ready        (ready),
-        .release_step (release_step)
-    );
+    odila_ctrl dut (.*);
 
     // LATCH MODEL
     // cmp is unknown while the latch is unpowered and toggles on every

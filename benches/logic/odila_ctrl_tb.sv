@@ -39,20 +39,7 @@ module odila_ctrl_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    odila_ctrl dut (
-        .clk          (clk),
-        .en           (en),
-        .cal_en       (cal_en),
-        .cmp          (cmp),
-        .limit        (limit),
-        .trim         (trim),
-        .cal          (cal),
-        .on           (on),
-        .ss           (ss),
-        .strobe       (strobe),
-        .ready        (ready),
-        .release_step (release_step)
-    );
+    odila_ctrl dut (.*);
 
     // CHECKING
     task automatic check(input logic pass, input string what);
