@@ -18,7 +18,7 @@ The error amplifier is a five-transistor OTA with an nfet_01v8_lvt pair whose PM
 
 ## Results
 
-All figures come from the sign-off run `signoff run signoff/odila.toml` inside a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit 94cf16c, "gm/ID tables of pfet_01v8 at 0.25 um, quoted by the load and pass device comments", on the schematic netlists with estimated wire loads. A CI run of commit c823756, whose netlists differ only in comments, gave every figure the same. Later commits change documents only. No layout is drawn yet and the Python model is not built, so no figure is extracted or from the model. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
+All figures come from the sign-off run `signoff run signoff/odila.toml` inside a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit 9680ce0, "Logic benches connect the controller by name with .*", on the schematic netlists with estimated wire loads. CI runs of commits c823756 and 94cf16c, whose netlists differ only in comments, gave every figure the same. Later commits change documents only. No layout is drawn yet and the Python model is not built, so no figure is extracted or from the model. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -70,7 +70,7 @@ The verdict of both configurations is SIGNOFF OPEN: every row that fails is on t
 
 ### Run times
 
-That CI run took 11 min 36 s of wall time and 72 min of CPU time (user plus system), of which the spec check of `signoff run signoff/odila.toml` took 543 s and its two planted faults 45 s. CPU time of one run at tt with no mismatch sample, from `/usr/bin/time signoff sim signoff/odila.toml BENCH --corner tt --samples 0` on commit c823756, divided by the runs that it made (user plus system, in seconds): clamp 64 (new), startup 37 for each load, latch 29, trim 61, and iq 117 (on commit eb90255, with other simulations running beside it).
+That CI run took 11 min 59 s of wall time and 75 min of CPU time (user plus system), of which the spec check of `signoff run signoff/odila.toml` took 564 s and its two planted faults 42 s. CPU time of one run at tt with no mismatch sample, from `/usr/bin/time signoff sim signoff/odila.toml BENCH --corner tt --samples 0` on commit c823756, divided by the runs that it made (user plus system, in seconds): clamp 64 (new), startup 37 for each load, latch 29, trim 61, and iq 117 (on commit eb90255, with other simulations running beside it).
 
 ## Commands
 
