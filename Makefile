@@ -8,13 +8,14 @@ all: build
 include mk/gmid.mk
 include mk/logic.mk
 include mk/crossings.mk
+include mk/layout.mk
 
-build: logic gmid
+build: logic gmid gds
 
 # START-UP AT TYPICAL
 STARTUP_RUNS := build/signoff/odila.sim.startup/spec/startup
 
-run: logic
+run: logic gds
 	$(SIGNOFF) sim signoff/odila.toml startup --corner tt --samples 0 --at sink=0,1
 	$(PYTHON) scripts/plot_startup.py $(STARTUP_RUNS)/tt_sink_0.0/startup.txt $(STARTUP_RUNS)/tt_sink_1.0/startup.txt doc/startup.png
 
@@ -27,7 +28,7 @@ pytest:
 # Every configuration in signoff/ runs whole, and one that fails fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic
+signoff: logic gds
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:

@@ -53,6 +53,7 @@ save v(cmp) v(strobe) v(vdd) i(vsense)
 * SEARCH CASES
 * Vectors made before the first run sit in the constants plot and stay visible after every run.
 * The fourth case drives inp from the high-impedance OTA output and inn from its mirror node.
+* Its impedances are the extracted core's at tt in calibration, with the pass block and no latch.
 let cms = vector(5)
 let cms[0] = 1.0
 let cms[1] = 0.7
@@ -61,14 +62,14 @@ let cms[3] = 1.0
 let cms[4] = 0.5
 let rps = vector(5)
 let rps = rps*0 + 10e3
-let rps[3] = 220e3
+let rps[3] = 240e3
 let rns = rps
-let rns[3] = 6.5e3
+let rns[3] = 6.8e3
 let cps = vector(5)
 let cps = cps*0 + 1e-15
-let cps[3] = 40e-15
+let cps[3] = 71e-15
 let cns = cps
-let cns[3] = 65e-15
+let cns[3] = 103e-15
 let mirrors = vector(5)*0
 let mirrors[3] = 1
 let spans = vector(5)

@@ -8,8 +8,4 @@ XRbot2 mid gnd gnd sky130_fd_pr__res_high_po_0p35 l=200
 * end dummies of the interdigitated row
 XRdummy1 gnd gnd gnd sky130_fd_pr__res_high_po_0p35 l=200
 XRdummy2 gnd gnd gnd sky130_fd_pr__res_high_po_0p35 l=200
-
-* wire loads
-Cwire_vfb vfb gnd 5f
-Cwire_mid mid gnd 3f
 .ends odila_divider

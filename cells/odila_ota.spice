@@ -13,6 +13,10 @@ XMinvn onb on gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 * 12 uA, 30 diode widths in 15 fingers
 XMtail tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=75 l=2 nf=15 ad=11.6 as=13.1 pd=84.6 ps=95.8
 
+* end dummies of the tail row, held off
+XMtaild1 tail gnd tail gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.55 as=0.825 pd=10.62 ps=5.33
+XMtaild2 gnd gnd gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.55 as=0.825 pd=10.62 ps=5.33
+
 * INPUT MUX
 * vfb in run, vref in calibration; lvt so that 0.8 V passes at 1.62 V and ss_cold
 XMmuxfb vfb calb g1 gnd sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -23,6 +27,10 @@ XMmuxref vref cal g1 gnd sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0
 * 10 um2 each for about 1.5 mV of Vt spread
 XM1 mir g1 tail gnd sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16
 XM2 out vref tail gnd sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16
+
+* end dummies of the pair row (common centroid, mir tail out tail mir), held off
+XMpaird1 mir gnd mir gnd sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
+XMpaird2 mir gnd mir gnd sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
 
 * LOAD
 * three pass units each side, so the balanced output sits at the pass gate level of 1 mA;
@@ -36,10 +44,8 @@ XM4a out mir vin vin sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7
 XM4b out mir vin vin sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XM4c out mir vin vin sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
-* wire loads
-Cwire_out out gnd 10f
-Cwire_mir mir gnd 5f
-Cwire_tail tail gnd 5f
-Cwire_g1 g1 gnd 3f
-Cwire_nbias nbias gnd 10f
+* end dummies of the load row, held off
+XMloadd1 mir vin mir vin sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.085 as=0.578 pd=7.62 ps=4.16
+XMloadd2 out vin out vin sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.085 as=0.578 pd=7.62 ps=4.16
+
 .ends odila_ota

@@ -8,6 +8,10 @@ XMs2 s2 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=3
 XMs3 s3 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=2 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9
 XMs4 s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=8 l=2 nf=16 ad=1.16 as=1.305 pd=12.64 ps=14.22
 
+* end dummies of the unit row, held off
+XMsd1 s0 gnd s0 gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.155 as=0.083 pd=1.62 ps=0.83
+XMsd2 sh gnd sh gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.155 as=0.083 pd=1.62 ps=0.83
+
 * STEERING
 * a set bit sinks from out, a clear bit from mir
 XMo0 out t0 s0 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -39,7 +43,4 @@ XMi3n t3b t3 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 XMi4p t4b t4 vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMi4n t4b t4 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wire loads
-Cwire_out out gnd 8f
-Cwire_mir mir gnd 8f
 .ends odila_trim_dac

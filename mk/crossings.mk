@@ -7,7 +7,7 @@ CROSSING_BENCHES := core loop psrr dropout clamp latch
 
 .PHONY: crossings
 
-crossings: logic
+crossings: logic gds
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSING_CORNERS); do \
 	    for bench in $(CROSSING_BENCHES); do \

@@ -1,0 +1,435 @@
+#!/usr/bin/env python3
+import argparse
+from collections import defaultdict
+
+import gdstk
+
+# LAYERS
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NWELL = (64, 20)
+LVTN = (125, 44)
+NPC = (95, 20)
+RPM = (86, 20)
+RES_MARK = (66, 13)
+MET1_LABEL = (68, 5)
+
+# RULES
+GRID = 0.005
+CUT = 0.17             # licon and mcon
+CUT_PITCH = 0.34       # licon
+MCON_PITCH = 0.36
+END_STRIP = 0.31       # source or drain strip at the end of a row of fingers
+MID_STRIP = 0.33       # strip shared by two fingers
+GATE_TO_CUT = 0.08
+PAD = 0.33             # poly and li around a gate contact
+BAR_GAP = 0.34         # diffusion to a gate bar, so the bar clears other fingers' end caps
+ENDCAP = 0.13
+RAIL = 0.26            # met1 riser, and met2 track height
+TRACK_PITCH = 0.40
+TRACK_GAP = 0.6        # between the end vias of two nets on one track
+PAD_OFFSET = 0.335     # diffusion edge to a side gate contact
+DEVICE_GAP = 1.4       # diffusion to diffusion inside a row, so gate contacts keep npc spacing
+GROUP_GAP = 3.0        # between an nfet group and an n-well group
+TAP_GAP = 0.3          # far gate bar to the substrate or well tap
+TAP_HEIGHT = 0.41
+RES_WIDTH = 0.35
+RES_HEAD = 2.08        # poly past the resistor marker at each end
+RES_SLOT = 2.0
+RES_PITCH = 1.0
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Layout:
+    def __init__(self, name):
+        self.library = gdstk.Library(unit=1e-6, precision=5e-9)
+        self.cell = self.library.new_cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                                      (snap(max(x0, x1)), snap(max(y0, y1))),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=MET1_LABEL[0], texttype=MET1_LABEL[1]))
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, 0.15)
+        self.box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+    def poly_contact(self, x, y):
+        """Poly pad with licon, npc, li and mcon, centred on (x, y)."""
+        self.square(POLY, x, y, PAD)
+        self.square(LICON, x, y, CUT)
+        self.square(NPC, x, y, CUT + 0.2)
+        self.square(LI, x, y, PAD)
+        self.square(MCON, x, y, CUT)
+
+    def write(self, path):
+        self.library.write_gds(path)
+
+
+class Spine:
+    """Horizontal met2 tracks under a row; risers come down to them on met1.
+
+    Nets whose extents do not overlap share a track. The packing comes from a first pass
+    (plan=None, one track a net), since no x position depends on the tracks.
+    """
+
+    def __init__(self, layout, y_bottom, nets, plan=None):
+        self.layout = layout
+        self.nets = nets
+        self.plan = plan or {net: i for i, net in enumerate(nets)}
+        count = max(self.plan.values()) + 1
+        self.top = y_bottom + TRACK_PITCH * count
+        self.y = {net: self.top - 0.2 - TRACK_PITCH * self.plan[net] for net in nets}
+        self.x = defaultdict(list)
+
+    def riser(self, net, x, y_from):
+        y = self.y[net]
+        self.layout.box(MET1, x - RAIL / 2, y - 0.16, x + RAIL / 2, y_from)
+        self.via(net, x)
+
+    def via(self, net, x):
+        self.layout.via1(x, self.y[net])
+        self.x[net].append(x)
+
+    def packed(self, bottom=()):
+        """Left-edge packing of the nets' extents; the nets in bottom keep the lowest tracks.
+
+        A channel line rises to its tracks from below, so no riser from the row may end under them.
+        """
+        ends = []
+        plan = {}
+        shared = [net for net in self.nets if net not in bottom]
+        for net in sorted(shared, key=lambda n: (min(self.x[n]), self.nets.index(n))):
+            start = min(self.x[net])
+            track = next((i for i, end in enumerate(ends) if end + TRACK_GAP < start), len(ends))
+            if track == len(ends):
+                ends.append(0.0)
+            ends[track] = max(self.x[net])
+            plan[net] = track
+        for net in bottom:
+            plan[net] = len(ends)
+            ends.append(max(self.x[net]))
+        return plan
+
+    def draw(self):
+        for net, xs in self.x.items():
+            y = self.y[net]
+            self.layout.box(MET2, min(xs) - 0.16, y - RAIL / 2, max(xs) + 0.16, y + RAIL / 2)
+
+
+class Row:
+    """Devices standing on one baseline, near side down to their spine, taps along the far side."""
+
+    def __init__(self, layout, spine, y, height):
+        self.layout = layout
+        self.spine = spine
+        self.y = y
+        self.tap_y = y + height + BAR_GAP + PAD + TAP_GAP
+        self.top = self.tap_y + TAP_HEIGHT
+        self.x = 0.0
+
+    def tap_li_top(self):
+        return self.tap_y + 0.37
+
+    def tap(self, x0, x1, well):
+        """Tap strip from x0 to x1 with its riser at x0 + 0.2; well is 'p' (substrate, gnd) or 'n' (vin)."""
+        layout = self.layout
+        y0, y1 = self.tap_y, self.tap_y + TAP_HEIGHT
+        layout.box(TAP, x0, y0, x1, y1)
+        layout.box(NSDM if well == "n" else PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        count = int((x1 - x0 - 0.24 - CUT) / CUT_PITCH + 1e-6) + 1
+        for i in range(count):
+            layout.square(LICON, x0 + 0.12 + CUT / 2 + i * CUT_PITCH, (y0 + y1) / 2, CUT)
+        layout.box(LI, x0, y0 + 0.04, x1, y1 - 0.04)
+        riser_x = x0 + 0.2
+        layout.square(MCON, riser_x, (y0 + y1) / 2, CUT)
+        self.spine.riser("vin" if well == "n" else "gnd", riser_x, (y0 + y1) / 2 + 0.145)
+
+    def mos(self, x, w, l, strips, gates, kind="n", lvt=False, routes=None, tapped=()):
+        """Fingers side by side from diffusion edge x; returns the right diffusion edge.
+
+        strips are the source and drain nets left to right, gates the finger nets (None for a
+        dummy, whose gate goes to the far tap). A gate net is contacted on the near side to the
+        left or right of the device, or on a far bar whose contact hops on met2 to the right.
+        Strips whose net is in tapped join the far tap on li instead of rising to the spine.
+        """
+        layout, spine, y = self.layout, self.spine, self.y
+        routes = routes or {}
+        nf = len(gates)
+        assert len(strips) == nf + 1
+
+        # STRIPS AND FINGERS
+        strip_x, gate_x = [], []
+        cursor = x
+        for i in range(nf + 1):
+            width = END_STRIP if i in (0, nf) else MID_STRIP
+            strip_x.append((cursor, cursor + width))
+            cursor += width
+            if i < nf:
+                gate_x.append(cursor)
+                cursor += l
+        right = cursor
+        layout.box(DIFF, x, y, right, y + w)
+        layout.box(NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
+        if lvt:
+            layout.box(LVTN, x - 0.18, y - 0.18, right + 0.18, y + w + 0.18)
+        if kind == "p":
+            layout.box(NWELL, x - 0.18, y - 0.18, right + 0.18, y + w + 0.18)
+
+        # STRIP CONTACTS
+        count = int((w - 0.12 - CUT) / CUT_PITCH + 1e-6) + 1
+        first = y + (w - (count * CUT + (count - 1) * (CUT_PITCH - CUT))) / 2
+        cut_y = [first + CUT / 2 + i * CUT_PITCH for i in range(count)]
+        mcons = int((cut_y[-1] - cut_y[0]) / MCON_PITCH + 1e-6) + 1
+        middle = (cut_y[0] + cut_y[-1]) / 2
+        mcon_y = [middle + (i - (mcons - 1) / 2) * MCON_PITCH for i in range(mcons)]
+        for i, net in enumerate(strips):
+            if i == 0:
+                cx = gate_x[0] - GATE_TO_CUT - CUT / 2
+            elif i == nf:
+                cx = gate_x[-1] + l + GATE_TO_CUT + CUT / 2
+            else:
+                cx = (strip_x[i][0] + strip_x[i][1]) / 2
+            for cy in cut_y:
+                layout.square(LICON, cx, cy, CUT)
+            li_top = self.tap_li_top() if net in tapped else cut_y[-1] + 0.17
+            layout.box(LI, cx - CUT / 2, cut_y[0] - 0.17, cx + CUT / 2, li_top)
+            if net in tapped:
+                continue
+            for cy in mcon_y:
+                layout.square(MCON, cx, cy, CUT)
+            spine.riser(net, cx, mcon_y[-1] + 0.145)
+
+        # FINGERS
+        near_lo, near_hi = y - BAR_GAP - PAD, y - BAR_GAP
+        far_lo, far_hi = y + w + BAR_GAP, y + w + BAR_GAP + PAD
+        groups = defaultdict(list)
+        for i, net in enumerate(gates):
+            g0, g1 = gate_x[i], gate_x[i] + l
+            if net is None:
+                layout.box(POLY, g0, y - ENDCAP, g1, far_hi)
+                cx, cy = (g0 + g1) / 2, (far_lo + far_hi) / 2
+                layout.square(POLY, cx, cy, PAD)
+                layout.square(LICON, cx, cy, CUT)
+                layout.square(NPC, cx, cy, CUT + 0.2)
+                layout.box(LI, cx - CUT / 2, cy - 0.165, cx + CUT / 2, self.tap_li_top())
+                continue
+            groups[net].append(i)
+            if routes.get(net, "left") == "far":
+                layout.box(POLY, g0, y - ENDCAP, g1, far_hi)
+            else:
+                layout.box(POLY, g0, near_lo, g1, y + w + ENDCAP)
+
+        # GATE CONTACTS
+        for net, fingers in groups.items():
+            route = routes.get(net, "left")
+            lo, hi = gate_x[min(fingers)], gate_x[max(fingers)] + l
+            if route == "left":
+                gx = x - PAD_OFFSET
+                layout.box(POLY, gx - PAD / 2, near_lo, hi, near_hi)
+            elif route == "right":
+                gx = right + PAD_OFFSET
+                layout.box(POLY, lo, near_lo, gx + PAD / 2, near_hi)
+            if route in ("left", "right"):
+                gy = (near_lo + near_hi) / 2
+                layout.poly_contact(gx, gy)
+                spine.riser(net, gx, gy + CUT / 2 + 0.06)
+                continue
+
+            # far bar, contact over its middle, hop on met2 to a riser right of the device
+            layout.box(POLY, lo, far_lo, hi, far_hi)
+            cx, cy = snap((lo + hi) / 2), (far_lo + far_hi) / 2
+            layout.poly_contact(cx, cy)
+            layout.box(MET1, cx - 0.16, cy - 0.145, cx + 0.16, cy + 0.145)
+            gx = right + PAD_OFFSET
+            layout.via1(cx, cy)
+            layout.via1(gx, cy)
+            layout.box(MET2, cx - 0.16, cy - RAIL / 2, gx + 0.16, cy + RAIL / 2)
+            spine.riser(net, gx, cy + 0.16)
+        return right
+
+
+def resistor(layout, x0, yc, length):
+    """A res_high_po_0p35 body from x0, with its two heads; returns the head pads' met1 x ranges."""
+    half = RES_WIDTH / 2
+    layout.box(POLY, x0 - RES_HEAD, yc - half, x0 + length + RES_HEAD, yc + half)
+    layout.box(RES_MARK, x0, yc - half, x0 + length, yc + half)
+    heads = []
+    for edge, direction in ((x0, -1), (x0 + length, 1)):
+        far = edge + direction * RES_SLOT
+        layout.box(LICON, edge, yc - 0.095, far, yc + 0.095)
+        layout.box(LI, edge, yc - half, edge + direction * RES_HEAD, yc + half)
+        for i in range(6):
+            layout.square(MCON, edge + direction * (0.1 + i * MCON_PITCH), yc, CUT)
+        layout.box(MET1, edge - direction * 0.05, yc - 0.145, far + direction * 0.05, yc + 0.145)
+        heads.append((edge, far))
+    return heads
+
+
+# DIVIDER
+# Two 100 um segments a unit, in the order T B1 B2 B2 B1 T between end dummies, so each unit's
+# centroid is the row's centre. Heads on the left and right are joined on met2 columns.
+DIVIDER_ORDER = ["dummy", "top", "bottom1", "bottom2", "bottom2", "bottom1", "top", "dummy"]
+DIVIDER_LENGTH = 100.0
+
+
+def divider(layout, x_body, y0):
+    """Returns the top of the divider and the met2 ground line's y."""
+    length = DIVIDER_LENGTH
+    yc = [y0 + i * RES_PITCH for i in range(len(DIVIDER_ORDER))]
+    heads = [resistor(layout, x_body, y, length) for y in yc]
+    layout.box(RPM, x_body - RES_HEAD - 0.2, yc[0] - 0.635, x_body + length + RES_HEAD + 0.2, yc[-1] + 0.635)
+    layout.box(PSDM, x_body - RES_HEAD - 0.2, yc[0] - 0.635, x_body + length + RES_HEAD + 0.2, yc[-1] + 0.635)
+    layout.box(NPC, x_body - RES_HEAD - 0.2, yc[0] - 0.635, x_body + length + RES_HEAD + 0.2, yc[-1] + 0.635)
+
+    left = x_body - RES_SLOT - 0.6
+    right = x_body + length + RES_SLOT + 0.6
+    # head joins: (segments, side, column offset from the heads)
+    joins = [
+        ((1, 6), "right", 2), ((2, 5), "right", 1), ((3, 4), "right", 0), ((0, 7), "right", 3),
+        ((2, 6), "left", 0), ((3, 5), "left", 1), ((0, 4, 7), "left", 2),
+    ]
+    for segments, side, offset in joins:
+        x = right + offset * 0.5 if side == "right" else left - offset * 0.5
+        for index in segments:
+            edge, far = heads[index][1] if side == "right" else heads[index][0]
+            layout.box(MET1, x + (0.16 if side == "right" else -0.16), yc[index] - 0.145, far, yc[index] + 0.145)
+            layout.via1(x, yc[index])
+        layout.box(MET2, x - RAIL / 2, yc[min(segments)] - 0.16, x + RAIL / 2, yc[max(segments)] + 0.16)
+
+    # ground line under the divider, joining both dummy columns
+    ground_y = yc[0] - 1.0
+    for x in (left - 1.0, right + 1.5):
+        layout.box(MET2, x - RAIL / 2, ground_y - RAIL / 2, x + RAIL / 2, yc[0])
+    layout.box(MET2, left - 1.0 - RAIL / 2, ground_y - RAIL / 2, right + 1.5 + RAIL / 2, ground_y + RAIL / 2)
+    layout.label("vout", heads[1][0][1] + 0.3, yc[1])
+    layout.label("fb", heads[6][0][1] + 0.3, yc[6])
+    return yc[-1] + 0.635, right + 1.5
+
+
+# CORE
+PORTS = ["vin", "gnd", "vfb", "vref", "ibias", "out", "mir", "nbias", "on", "cal", "calb",
+         "t0", "t1", "t2", "t3", "t4"]
+CHANNEL = ["gnd", "nbias", "s0", "s1", "s2", "s3", "s4", "sh"]
+
+
+def dac_array():
+    """Strip nets of the 32 unit sinks: bit k drains 2**k units, pairs placed about the centre."""
+    pair_bit = {8: "s1", 4: "s2", 12: "s2"}
+    drains = ["s0"] + [pair_bit.get(p, "s3" if p % 4 == 2 else "s4") for p in range(1, 16)] + ["sh"]
+    strips = ["s0"]
+    for i, net in enumerate(drains):
+        strips.append(net)
+        if i < len(drains) - 1:
+            strips.append("gnd")
+    strips.append("sh")
+    gates = [None] + ["nbias"] * 32 + [None]
+    return strips, gates
+
+
+def draw(plans=None):
+    plans = plans or [None, None]
+    layout = Layout("odila_core")
+
+    # DIVIDER
+    divider_top, ground_x = divider(layout, 6.0, 1.0)
+
+    # LOWER ROW: DAC UNIT SINKS
+    spine1 = Spine(layout, divider_top + 1.0, ["s0", "s1", "s2", "s3", "s4", "sh", "nbias", "gnd"], plans[0])
+    row1 = Row(layout, spine1, spine1.top + 0.97, 0.5)
+    strips, gates = dac_array()
+    right1 = row1.mos(2.0, 0.5, 2.0, strips, gates, tapped=("gnd",))
+    row1.tap(2.0 - 1.1, right1 + 0.6, "p")
+
+    # the divider's ground column rises on met2 to the lowest track, which is ground
+    spine1.x["gnd"].append(ground_x)
+    layout.box(MET2, ground_x - RAIL / 2, divider_top - 0.8, ground_x + RAIL / 2, spine1.y["gnd"])
+
+    # UPPER ROW: OTA, DAC SWITCHES, LOADS
+    spine2 = Spine(layout, row1.top + 0.6,
+                   ["tail", "g1", "vref", "vfb", "calb", "cal", "ibias", "on", "onb",
+                    "t0", "t1", "t2", "t3", "t4", "t0b", "t1b", "t2b", "t3b", "t4b",
+                    "s0", "s1", "s2", "s3", "s4", "sh", "mir", "out", "nbias", "vin", "gnd"], plans[1])
+    row2 = Row(layout, spine2, spine2.top + 0.97, 5.0)
+    x = 2.0
+    tail_strips = ["tail"] + [("tail" if i % 2 == 0 else "gnd") for i in range(16)] + ["gnd"]
+    x = row2.mos(x, 5.0, 2.0, tail_strips, [None] + ["nbias"] * 15 + [None], tapped=("gnd",)) + DEVICE_GAP
+    x = row2.mos(x, 5.0, 1.0, ["mir", "mir", "tail", "out", "tail", "mir", "mir"],
+                 [None, "g1", "vref", "vref", "g1", None], lvt=True, routes={"vref": "far"}) + DEVICE_GAP
+    x = row2.mos(x, 0.84, 0.15, ["vfb", "g1", "vref"], ["calb", "cal"], lvt=True,
+                 routes={"cal": "right"}) + DEVICE_GAP
+    x = row2.mos(x, 2.5, 2.0, ["ibias", "gnd"], ["ibias"], tapped=("gnd",)) + DEVICE_GAP
+    x = row2.mos(x, 0.42, 0.15, ["ibias", "nbias", "gnd"], ["on", "onb"], routes={"onb": "right"},
+                 tapped=("gnd",)) + DEVICE_GAP
+    x = row2.mos(x, 0.42, 0.15, ["onb", "gnd"], ["on"], tapped=("gnd",)) + DEVICE_GAP
+    for bit in range(5):
+        w = 0.84 if bit == 4 else 0.42
+        x = row2.mos(x, w, 0.15, ["out", f"s{bit}", "mir"], [f"t{bit}", f"t{bit}b"],
+                     routes={f"t{bit}b": "right"}) + DEVICE_GAP
+    x = row2.mos(x, 0.42, 0.15, ["mir", "sh"], ["cal"]) + DEVICE_GAP
+    for bit in range(5):
+        x = row2.mos(x, 0.42, 0.15, [f"t{bit}b", "gnd"], [f"t{bit}"], tapped=("gnd",)) + DEVICE_GAP
+    row2.tap(2.0 - 1.1, x - DEVICE_GAP + 0.6, "p")
+
+    x += GROUP_GAP - DEVICE_GAP
+    group = x
+    x = row2.mos(x, 0.42, 0.15, ["onb", "vin"], ["on"], kind="p", tapped=("vin",)) + DEVICE_GAP
+    for bit in range(5):
+        x = row2.mos(x, 0.42, 0.15, [f"t{bit}b", "vin"], [f"t{bit}"], kind="p", tapped=("vin",)) + DEVICE_GAP
+    x = row2.mos(x, 3.5, 0.25, ["mir", "mir", "vin", "out", "vin", "mir", "vin", "out", "out"],
+                 [None] + ["mir"] * 6 + [None], kind="p", tapped=("vin",))
+    right2 = x
+    row2.tap(group - 1.1, right2 + 0.6, "n")
+    layout.box(NWELL, group - 1.1 - 0.18, row2.y - 0.18, right2 + 0.6 + 0.18, row2.top + 0.18)
+
+    # CHANNEL
+    # beside the unit row, joining its spine to the upper one
+    spines = [spine1, spine2]
+    channel_x = right1 + 1.5
+    for i, net in enumerate(CHANNEL):
+        cx = channel_x + i * 0.5
+        ys = []
+        for spine in spines:
+            spine.via(net, cx)
+            ys.append(spine.y[net])
+        layout.box(MET1, cx - RAIL / 2, min(ys) - 0.16, cx + RAIL / 2, max(ys) + 0.16)
+
+    for spine in spines:
+        spine.draw()
+
+    # PORT LABELS
+    for net in PORTS:
+        spine = next(s for s in spines if s.x.get(net))
+        layout.label(net, spine.x[net][0], spine.y[net])
+    return layout, spines
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    _, spines = draw()
+    layout, _ = draw([spines[0].packed(), spines[1].packed(bottom=CHANNEL)])
+    layout.write(parser.parse_args().gds)
+
+
+if __name__ == "__main__":
+    main()
