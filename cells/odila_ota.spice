@@ -35,8 +35,8 @@ XMpaird2 mir gnd mir gnd sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.55 as=0.825 pd
 * LOAD
 * three pass units each side, so the balanced output sits at the pass gate level of 1 mA;
 * 2.4 uA in each 3.5/0.25 unit, 0.69 uA/um, gm/ID near 15 and gm/gds near 37. Three units
-* rather than two bring the untrimmed offset from 5.6 to 3.9 mV sigma and the output noise
-* under 50 uV, for 0.4 dB of gain.
+* rather than two give the loads half as much area again against offset and bring the output
+* noise under 50 uV, for 0.4 dB of gain.
 XM3a mir mir vin vin sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XM3b mir mir vin vin sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XM3c mir mir vin vin sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58

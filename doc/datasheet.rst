@@ -7,9 +7,10 @@ At every enable it trims the offset of its error amplifier, then soft-starts
 the output under a current clamp, which it releases in steps once the loop
 holds the output.
 
-All figures below are from the schematic with estimated wire loads, in the
-sign-off run named in the README (``signoff run signoff/odila.toml``). No
-layout is drawn yet, so no figure is extracted, and none is from the model.
+All figures below are from the sign-off run named in the README
+(``signoff run signoff/odila.toml``), with the drawn core (OTA, trim DAC and
+divider) extracted and the pass block and latch on their schematics with
+estimated wire loads. None is from the model, which is not built yet.
 
 Pins
 ----
@@ -75,16 +76,16 @@ half-step sink on the mirror side, so the search lands on the nearest code.
 
 The logic then closes the isolation gate, releases the pull-up, switches the
 OTA input back to the divider and unpowers the latch. The clamp holds the pass
-current at 6.0 to 7.6 mA while the output ramps, at the pass device's own VSD.
+current at 6.1 to 7.5 mA while the output ramps, at the pass device's own VSD.
 A current comparator on the clamp's follower (limit) is high while the clamp
 holds the pass gate. Once limit has been low for 8 clocks in a row, or after
 384 clocks at the latest, the logic lowers the clamp in 15 steps over 32
 clocks, then switches it off, and ready rises 8 clocks later.
 
-With a 600 Ohm load the output is within 1 % of 1.2 V 244 to 265 us after
-en, and ready rises 267 to 287 us after en. Into a 2 mA current sink the same
-figures are 282 to 309 us and 305 to 330 us. The input current peaks at 7.7
-to 7.9 mA with either load, and the output at the ready edge is within 0.016 %
+With a 600 Ohm load the output is within 1 % of 1.2 V 245 to 265 us after
+en, and ready rises 278 to 296 us after en. Into a 2 mA current sink the same
+figures are 283 to 309 us and 316 to 339 us. The input current peaks at 7.4
+to 7.6 mA with either load, and the output at the ready edge is within 0.016 %
 of its final value.
 
 The trim is kept until en falls. A new enable calibrates again.
@@ -100,15 +101,15 @@ Trim procedure
 --------------
 
 - Hold cal_en high and raise en with vin present and the clock running.
-- Wait for ready: 267 to 351 clocks after en with a 2 mA load in the sign-off
+- Wait for ready: 278 to 361 clocks after en with a 2 mA load in the sign-off
   run (ff at 85 C and 1.62 V into the current sink is the latest), and
   436 clocks at most, when the clamp never lets go.
 - For production test of the untrimmed part, hold cal_en low. The search is
   then skipped and the trim stays at 10000.
 
-The DAC step is about 1.4 mV at the input at tt. The code range reaches 16.9
-to 18.8 mV either side of mid-code at ss_cold, the narrowest corner, and 21.8
-to 24.1 mV at ss_hot.
+The DAC step is about 1.4 mV at the input at tt. The code range reaches 14.7
+and 15.7 mV either side of mid-code at ss_cold, the narrowest corner, and
+22.9 and 24.5 mV at ff_cold, the widest.
 
 Electrical characteristics
 --------------------------
@@ -122,15 +123,15 @@ Electrical characteristics
      - Limit
    * - Output after start-up
      - 2 mA, 600 Ohm or current sink
-     - 1.1957 V
+     - 1.1962 V
      - 1.188 to 1.212 V
    * - Output error after calibration
      - 1 mA, VIN 1.8 V
-     - 1.51 mV (3.39 mV over 20 mismatch samples, mean -0.84 mV)
+     - 1.38 mV (4.84 mV over 20 mismatch samples, mean -1.26 mV)
      - 10 mV
    * - Output error calibrated at one temperature end, run at the other
      - 1 mA, VIN 1.8 V
-     - 1.51 mV (6.20 mV over 20 samples)
+     - 1.40 mV (9.65 mV over 20 samples)
      - 10 mV
    * - Start-up time
      - en to within 1 %, 600 Ohm / current sink
@@ -138,23 +139,23 @@ Electrical characteristics
      - 500 us
    * - Inrush
      - 600 Ohm or current sink
-     - 7.9 mA
+     - 7.6 mA
      - 10 mA
    * - Phase margin
      - 10 uA and 2 mA, both ESR ends, VIN 1.62 and 1.98 V
-     - 74.7 deg
+     - 73.5 deg
      - 45 deg
    * - Loop crossing at 2 mA
      - both ESR ends, VIN 1.62 and 1.98 V
-     - 72 to 100 kHz
+     - 73 to 101 kHz
      -
    * - OTA output pole at 2 mA
      - same
-     - 0.28 to 0.33 MHz, at least 3.25 times the crossing
+     - 0.26 to 0.35 MHz, at least 3.01 times the crossing
      - twice the crossing
    * - OTA gain
      - 1 mA balance
-     - 28.97 to 29.61 dB
+     - 28.79 to 29.70 dB
      - 28 to 34 dB
    * - PSRR, 10 Hz to 10 MHz
      - 2 mA, VIN 1.62 V
@@ -162,11 +163,11 @@ Electrical characteristics
      - 40 dB (50 dB stretch)
    * - Dropout
      - 2 mA
-     - 159 mV (97 mV at tt)
+     - 160 mV (97 mV at tt)
      - 200 mV
    * - Load-step undershoot
      - 10 uA to 2 mA in 100 ns
-     - 17.7 mV
+     - 17.5 mV
      - 25 mV
    * - Quiescent current
      - no load, tt
@@ -174,28 +175,36 @@ Electrical characteristics
      - 20 uA
    * - Output noise, .noise estimate
      - 10 Hz to 100 kHz, 2 mA
-     - 46.1 uVrms
+     - 45.8 uVrms
      - 50 uVrms (stretch)
 
 Untrimmed offset
 ----------------
 
-Over 20 fixed-seed mismatch samples at tt the untrimmed input offset of the
-error amplifier has a sigma of 3.9 mV, against 2 to 3 mV expected in the
-specification. The output error with the trim held at mid-code spans 0.01 to
-14.0 mV over the same samples. The PMOS loads set most of it. Each is three
-3.5/0.25 pass units, and with two units a side the sigma was 5.6 mV. A
-review run of the first cut found that the load devices also gave most of its
-output noise (28 to 29 uV each of 50.8 uV at ss_hot, nearly all flicker).
+The untrimmed input offset of the error amplifier has a sigma near 5 mV at
+tt, against 2 to 3 mV expected in the specification. The sign-off row's 20
+fixed-seed samples on the extracted core give 6.25 mV. Runs of 100 samples of
+the core bench gave 5.68 mV on the extracted core and 5.25 mV on the
+schematic, each with about 7 % of sampling error. The output error with the
+trim held at mid-code spans 1.06 to 24.2 mV over the 20 samples. The PMOS
+loads, three 3.5/0.25 pass units a side, set most of the spread, and a
+review run of the first cut found that they also gave most of its output
+noise (28 to 29 uV each of 50.8 uV at ss_hot, nearly all flicker). The code
+range, at least 14.7 mV either side of mid-code, is 2.9 times a 5 mV sigma.
 
 Area
 ----
 
-The core is not drawn yet, so no area is given.
+The drawn core (OTA, trim DAC and divider) covers 3655 um2, a bounding box of
+110.3 by 33.1 um (odila_core.area_um2 in signoff/odila_core.toml). The pass
+block and the latch are not drawn.
+
+.. image:: layout.png
 
 Start-up at tt
 --------------
 
-Into 600 Ohm and into a 2 mA current sink, from ``make run`` (schematic):
+Into 600 Ohm and into a 2 mA current sink, from ``make run`` on commit
+89eb326 (extracted core):
 
 .. image:: startup.png

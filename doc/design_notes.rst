@@ -212,8 +212,10 @@ the 1 mA balance:
      - 46.1
 
 Both meet every row of the bench they were run on. We kept three units a side.
-It leaves 41 mV of dropout margin rather than 14 mV, and the larger load area
-brings the untrimmed offset near the specification's expected spread. It costs
+It leaves 41 mV of dropout margin rather than 14 mV, and it gives the loads
+half as much area again against offset. The offset figures of the table come
+from 20 samples each, which is within their sampling spread of each other
+(see Figures on the extracted core, where 100 samples give near 5 mV). It costs
 0.4 dB of gain, which leaves the lowest corner (ff_cold) 1 dB above the
 28 dB floor, and a smaller but ample pole ratio. The figures are from the
 schematic, in ``signoff sim`` runs of the dropout, core, loop, psrr and noise
@@ -624,3 +626,96 @@ inrush is kept as rows on ff_cold with its temperature and supply moved
 and inrush_fast_hot_low_supply). The other two crossings need resistor and
 capacitor settings that only the locked corners could add, so they stay a
 ``make crossings`` run.
+
+Core layout
+-----------
+
+The core is drawn by scripts/draw_core.py (``make gds``) with a few device
+functions on the kit's layers, and signoff/odila_core.toml takes it through
+DRC in Magic and KLayout, LVS in Netgen and a capacitance-only extraction.
+
+- The divider lies at the bottom as eight horizontal 100 um segments of
+  res_high_po_0p35, two in series for each unit, in the order T B1 B2 B2 B1 T
+  between two end dummies, so each unit's centroid is the row's centre. Met2
+  columns join the heads at each end.
+- Above it the DAC's 32 unit sinks (0.5/2) form one row with a dummy at each
+  end. The pairs of bits 4, 3, 2 and 1 are placed symmetrically about the
+  row's centre, and bit 0 and the half step are the single fingers at the ends.
+- The upper row holds the tail (15 fingers and two dummies), the lvt input
+  pair as dummy, A, B, B, A, dummy (g1 on a near gate bar and vref on a far
+  one), the input mux, the bias diode and its switches, the DAC's steering
+  switches and inverters, and an n-well with the inverters' pfets and the
+  loads (dummy, A B B A A B, dummy).
+- Sources tied to ground or vin join the tap strip along each row's far side
+  on li. Every other strip and gate rises on met1 to met2 tracks under its row.
+  Nets that do not overlap share a track, and a short channel beside the unit
+  row joins the two sets of tracks.
+
+The first plan had three device rows and a channel at the right edge, and
+covered 5407 um2 with DRC and LVS clean. Two rows gave 3964 um2 and the shared
+tracks 3655 um2.
+
+Failures met:
+
+- **mcon spacing.** The first drawing put the mcons on the licon pitch of
+  0.34 um. KLayout found 504 ct.2 and Magic 1012 mcon.2 errors (0.19 um
+  spacing). The mcons now have their own pitch of 0.36 um.
+- **Metal 1 area.** Each ground strip of the unit row had one mcon under a
+  0.26 by 0.29 um met1 pad, 0.075 um2 against 0.083 (m1.6). Strips that join
+  the tap on li now carry no mcon or met1.
+- **Spine over the divider.** The first spine counted its tracks down from a
+  top edge placed just above the divider, so its tracks ran over the
+  divider's heads (met1 and met2 spacing, met2 holes). A spine is now placed by
+  its bottom edge.
+- **Dummies kept by LVS.** Netgen drops a dummy only when all of its
+  terminals share one net. A dummy with its source and drain tied and its gate
+  held off is a device, so the layout had 30 nfet_01v8 against 27, 5 lvt
+  against 4 and 10 pfet_01v8 against 8. The row dummies are now devices of
+  odila_ota and odila_trim_dac, held off, as the divider's dummies already
+  were.
+- **Wire loads.** The estimated wire capacitors of the three blocks are ideal
+  elements, which LVS refuses. They were removed once the layout took over.
+- **Channel short after the packing.** The first packing let risers of the
+  upper row end below the tracks that the channel lines reach from below, and
+  a channel line shorted t2 to the DAC's drains (LVS found 29 nets against
+  32, and both decks met1 spacing). The channel's nets now keep the lowest
+  tracks.
+
+Figures on the extracted core
+-----------------------------
+
+The CI run of commit 89eb326 simulated the extracted core in every bench, and
+every row met before was met again. Three figures moved enough to note.
+
+- **Untrimmed offset.** The printed sigma over 20 samples rose from 3.91 to
+  6.25 mV. The layout did not cause it. The row dummies added to the
+  schematics (see above) change the order in which the mismatch draws reach
+  the devices, so the 20 samples are new ones. Runs of 100 samples of the core
+  bench at tt gave 4.48 mV on the schematic of commit 9680ce0, 5.25 mV on the
+  schematic of 89eb326 and 5.68 mV on its extracted core. A sigma from 100
+  samples carries about 7 % of sampling error, so the spread is near 5 mV and
+  the 3.91 mV of the last cut was a low draw. The same holds for the
+  comparison of two and three load units a side in the dropout entry, which
+  rested on 20 samples of each. Most of the spread still comes from the PMOS
+  loads (about 4 mV by hand from their area, against about 2 mV from the
+  pair). The calibrated error over 20 samples is 4.84 mV at worst, the mean of
+  its signed value -1.26 mV, and trim_drift over 20 samples 9.65 mV against
+  10, since the drift scales with the correction.
+- **DAC span.** At ss_cold the code range reaches 15.7 and 14.65 mV either
+  side of mid-code on the extracted core, against 18.8 and 16.9 mV on the
+  schematic. The schematic gives each bit as one instance with nf fingers
+  (bit 4 is w=8 nf=16). A copy of the schematic with each bit split into
+  separate 0.5/2 units gave 15.4 and 14.4 mV, so the single instance
+  simulates more current than the same fingers drawn apart, and the extracted
+  figure is the one that the drawn DAC has. The span stays above the 14 mV
+  that the first review asked for (R4). The runs were ``signoff sim
+  signoff/odila.toml core --corner ss_cold --samples 0``, with
+  ``--schematic`` on a scratch copy for the split units.
+- **Latch source.** A scratch AC run of the extracted core and the pass block
+  in calibration, with no latch, gave 240 kOhm and 71 fF at out and 6.8 kOhm
+  and 103 fF at mir at tt, against 24 fF and 53 fF on the schematic without
+  its wire loads. The latch bench's OTA source case now uses the extracted
+  values. Its trip point (latch_kickback, printed) is 13.5, 16.1, 8.6 and
+  23.4 mV at tt, ss_hot, ff_cold and ss_cold, against 15.4, 20.5, 8.7 and
+  37.3 mV with the old values, since the larger capacitances take up more of
+  the kickback charge.

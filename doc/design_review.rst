@@ -49,24 +49,27 @@ First review
      - With 0.7 uA of DAC full scale the span times the gain could not give
        both 28 dB and a span of 14 mV.
      - serious
-     - DAC unit 80 nA, full scale 2.5 uA. Gain 28.97 to 29.61 dB and span
-       at least 16.9 mV at every corner.
+     - DAC unit 80 nA, full scale 2.5 uA. On the extracted core the gain is
+       28.79 to 29.70 dB and the span at least 14.65 mV (ss_cold) at every
+       corner.
      - core bench (ota_gain, span_down_mv, span_up_mv), every corner
    * - R5
      - One tiny pass unit per side as load made the untrimmed offset 5 to
        6 mV sigma.
      - serious
      - Each load is three 3.5/0.25 pass units (C1, C5 below). The untrimmed
-       input offset is 3.91 mV sigma over 20 samples, and the trim brings
-       every sample within 3.39 mV at the output.
+       input offset is near 5 mV sigma (4.48 to 5.68 mV in 100-sample runs,
+       6.25 mV over the row's 20 samples on the extracted core), so the
+       3.5 mV that this fix set is not met, and the finding stays open. The
+       trim brings every sample within 4.84 mV at the output.
      - offset_spread (20 samples); output_error_mismatch
    * - R6
      - A wide pass device at gm/ID 15 put the OTA pole below twice the loop
        crossing at the cold corners.
      - serious
-     - Pass device 1470/0.25 (420 units). At 2 mA the OTA pole is 0.28 to
-       0.33 MHz against a crossing of 72 to 100 kHz, a ratio of at least
-       3.25.
+     - Pass device 1470/0.25 (420 units). At 2 mA, on the extracted core, the
+       OTA pole is 0.26 to 0.35 MHz against a crossing of 73 to 101 kHz, a
+       ratio of at least 3.01.
      - loop bench (pm_deg, pole_ratio, ugf_hz, ota_pole_hz), rows
        phase_margin and second_pole, every corner, VIN end, load and ESR
        end
@@ -115,9 +118,13 @@ Second review
        extracted core, and the loop break sits inside the core.
      - serious
      - The divider output (fb) and the OTA input (vfb) are separate pins of
-       ``odila_core``, joined one level up. The extracted-core runs wait for
-       the layout.
-     - listed as pending (core_layout, extracted_loop_rows)
+       ``odila_core``, joined one level up, so the loop bench breaks the loop
+       outside the extracted core. The core is drawn, and every bench of
+       signoff/odila.toml simulates its extracted netlist.
+     - loop (phase_margin, second_pole), psrr, trim (output_error,
+       output_error_mismatch) and the start-up rows on the extracted core;
+       ota_gain in signoff/odila_core.toml; the model comparison
+       (model_psrr_agreement) waits for the model and is pending
    * - S3
      - With en tied to vin there is no reset, and the logic can wake in run
        with a random code and no clamp.
@@ -155,9 +162,9 @@ specification. These findings came with a failing case.
        and the unit's length is the strongest lever on the pass VSG.
      - serious
      - Pass and load unit 3.5/0.25, three load units a side and 420 pass
-       units. Dropout 159.0 mV at worst (ss_cold), gain
-       28.97 to 29.61 dB, pole ratio at least 3.25, phase margin
-       at least 74.7 deg. The attempts are in the design notes.
+       units. On the extracted core, dropout 159.8 mV at worst (ss_cold),
+       gain 28.79 to 29.70 dB, pole ratio at least 3.01, phase margin
+       at least 73.5 deg. The attempts are in the design notes.
      - dropout, ota_gain, second_pole and phase_margin, every corner
    * - C2
      - The soft-start failed for a load that does not fall with the output.
@@ -189,8 +196,10 @@ specification. These findings came with a failing case.
        and the stretch noise row missed by 0.8 uV, both mostly from the
        small PMOS loads.
      - moderate
-     - Three load units a side. Offset sigma 3.91 mV over 20 samples,
-       noise 46.1 uV at worst (ss_hot).
+     - Three load units a side, with noise 45.8 uV at worst (ss_hot). The
+       3.91 mV over 20 samples first quoted here was a low draw. 100-sample
+       runs give 4.48 to 5.68 mV, so the offset stays above the expected
+       spread and this finding is open.
      - offset_spread, noise (both printed only)
    * - C6
      - The latch trip point moved 109 to 125 mV with OTA-like source
@@ -198,12 +207,12 @@ specification. These findings came with a failing case.
      - moderate
      - Explained in the design notes: the pair's channel charge is drawn
        from out and mir, which recover at different rates. The bench case
-       now has the resized OTA's impedances and its mirror. The shift was
+       now has the extracted core's impedances and its mirror. The shift was
        trimmed in as a fixed latch offset of more than one code, so every
        mismatch sample ended 0.6 to 7.5 mV low. A 200 fF capacitor is now
        switched onto each latch input while the latch is powered. The
-       calibrated error is 3.39 mV at worst over 20 samples, with a mean of
-       -0.84 mV.
+       calibrated error on the extracted core is 4.84 mV at worst over 20
+       samples, with a mean of -1.26 mV.
      - latch_kickback and calibration_bias (printed); output_error and
        output_error_mismatch
 

@@ -145,7 +145,6 @@ class Row:
         self.y = y
         self.tap_y = y + height + BAR_GAP + PAD + TAP_GAP
         self.top = self.tap_y + TAP_HEIGHT
-        self.x = 0.0
 
     def tap_li_top(self):
         return self.tap_y + 0.37

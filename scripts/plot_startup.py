@@ -44,7 +44,7 @@ def main():
     lower.set_ylabel("input current (mA)")
     lower.set_xlabel("time (us), en rises at 10 us")
     lower.legend(loc="upper right", fontsize=7)
-    figure.suptitle("ODILA start-up at tt into 600 Ohm and into a 2 mA sink (schematic)", fontsize=10)
+    figure.suptitle("ODILA start-up at tt into 600 Ohm and into a 2 mA sink (extracted core)", fontsize=10)
     figure.tight_layout()
     args.png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.png)

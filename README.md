@@ -18,80 +18,103 @@ The error amplifier is a five-transistor OTA with an nfet_01v8_lvt pair whose PM
 
 ## Results
 
-All figures come from the sign-off run `signoff run signoff/odila.toml` inside a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit 9680ce0, "Logic benches connect the controller by name with .*", on the schematic netlists with estimated wire loads. CI runs of commits c823756 and 94cf16c, whose netlists differ only in comments, gave every figure the same. Later commits change documents only. No layout is drawn yet and the Python model is not built, so no figure is extracted or from the model. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
+All figures come from the sign-off runs of a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit 89eb326, "Core drawn by a gdstk script; every bench simulates the extracted core". Every bench of `signoff run signoff/odila.toml` simulates the extracted netlist of the drawn core (odila_core: OTA, trim DAC and divider, capacitance only) with the pass block, the latch and the kit's logic cells on their schematics, which carry estimated wire loads. signoff's table calls such rows "met on the schematic", since part of the netlist is schematic. Later commits change documents and pictures only. The Python model is not built, so no figure is from the model. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Output at the end of start-up, 600 Ohm | 1.188 to 1.212 V | 1.1957 V | ss_hot | met |
+| Output at the end of start-up, 600 Ohm | 1.188 to 1.212 V | 1.1962 V | ss_hot | met |
 | Same, typical | 1.188 to 1.212 V | 1.1965 V | tt | met |
 | Enable to within 1 % of 1.2 V, 600 Ohm | 500 us | 265.1 us | ff_cold | met |
-| Inrush, 600 Ohm | 10 mA | 7.87 mA | ss_cold | met |
-| Output error after calibration, 1 mA, VIN 1.8 V | 10 mV | 1.51 mV | ss_cold | met |
-| Same, 20 mismatch samples at tt | 10 mV | 3.39 mV | sample 6 | met |
-| Mean of the signed error after calibration, 20 samples | printed | -0.84 mV | tt | printed |
-| Output error before calibration, 20 samples | printed | 0.01 to 14.0 mV | tt | printed |
-| OTA gain at the 1 mA balance | 28 to 34 dB | 28.97 to 29.61 dB | ff_cold, ss_hot | met |
-| Untrimmed input offset, sigma of 20 samples | printed | 3.91 mV | tt | printed |
-| Phase margin, 10 uA and 2 mA, both ESR and VIN ends | 45 deg | 74.7 deg | ss_cold, 2 mA, 50 mOhm, 1.98 V | met |
-| OTA output pole over the loop crossing, 2 mA | 2 | 3.25 | ss_cold, 200 mOhm, 1.98 V | met |
-| Least PSRR 10 Hz to 10 MHz, 2 mA, VIN 1.62 V | 40 dB | 51.3 dB | ss_cold | met |
-| Same, stretch | 50 dB | 51.3 dB | ss_cold | met (stretch) |
-| Dropout at 2 mA | 200 mV | 159.0 mV | ss_cold | met |
-| Load-step undershoot, 10 uA to 2 mA | 25 mV | 17.7 mV | ss_hot | met |
+| Inrush, 600 Ohm | 10 mA | 7.64 mA | ss_cold | met |
+| Output error after calibration, 1 mA, VIN 1.8 V | 10 mV | 1.38 mV | ff_cold | met |
+| Same, 20 mismatch samples at tt | 10 mV | 4.84 mV | sample 9 | met |
+| Mean of the signed error after calibration, 20 samples | printed | -1.26 mV | tt | printed |
+| Output error before calibration, 20 samples | printed | 1.06 to 24.2 mV | tt | printed |
+| OTA gain at the 1 mA balance | 28 to 34 dB | 28.79 to 29.70 dB | ff_cold, ss_hot | met |
+| Untrimmed input offset, sigma of 20 samples | printed | 6.25 mV | tt | printed |
+| Phase margin, 10 uA and 2 mA, both ESR and VIN ends | 45 deg | 73.5 deg | ss_cold, 2 mA, 50 mOhm, 1.98 V | met |
+| OTA output pole over the loop crossing, 2 mA | 2 | 3.01 | ss_cold, 200 mOhm, 1.98 V | met |
+| Least PSRR 10 Hz to 10 MHz, 2 mA, VIN 1.62 V | 40 dB | 51.3 dB | ff_cold | met |
+| Same, stretch | 50 dB | 51.3 dB | ff_cold | met (stretch) |
+| Dropout at 2 mA | 200 mV | 159.8 mV | ss_cold | met |
+| Load-step undershoot, 10 uA to 2 mA | 25 mV | 17.5 mV | ss_hot | met |
 | Quiescent current, no load | 20 uA | 18.55 uA | tt only | met |
-| Output noise 10 Hz to 100 kHz, .noise estimate | 50 uV | 46.1 uV | ss_hot | met (stretch) |
+| Output noise 10 Hz to 100 kHz, .noise estimate | 50 uV | 45.8 uV | ss_hot | met (stretch) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | met |
 | Model yield, model PSRR agreement | 99 %, 3 dB | | | not built, pending |
 | Logic flow slack and routing | 0 ns, 0 | | | not built, pending |
+
+The untrimmed offset over 20 samples was 3.91 mV sigma before the layout. That figure was a low draw. Runs of 100 samples of the core bench at tt gave 4.48 mV on the previous commit's schematic, 5.25 mV on this commit's schematic and 5.68 mV on the extracted core (`signoff sim signoff/odila.toml core --corner tt --samples 100`, with `--schematic` for the first two). A sigma from 100 samples carries about 7 % of sampling error, so the spread is near 5 mV. The design notes give the details.
 
 The project's own rows, beside the specification's:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Start-up into a 2 mA current sink: output at the end | 1.188 to 1.212 V | 1.1957 V | ss_hot | met |
+| Start-up into a 2 mA current sink: output at the end | 1.188 to 1.212 V | 1.1962 V | ss_hot | met |
 | Same: enable to within 1 % | 500 us | 308.6 us | ff_cold | met |
-| Same: inrush | 10 mA | 7.87 mA | ss_cold | met |
-| Inrush at ff, 85 C, 1.62 V, both loads | 10 mA | 7.11 mA | current sink | met |
-| Output at the ready edge against its final value, both loads | 1 % | 0.016 % | ff_cold, current sink | met |
-| Clamp current over vout 0 to 1.2 V | 5.5 to 8 mA | 5.99 to 7.57 mA | ff_cold, ss_cold | met |
-| Same at ff, 85 C, 1.62 V | 5.5 to 8 mA | 5.78 to 6.76 mA | | met |
+| Same: inrush | 10 mA | 7.63 mA | ss_cold | met |
+| Inrush at ff, 85 C, 1.62 V, both loads | 10 mA | 6.93 mA | 600 Ohm | met |
+| Output at the ready edge against its final value, both loads | 1 % | 0.015 % | ff_cold, current sink | met |
+| Clamp current over vout 0 to 1.2 V | 5.5 to 8 mA | 6.05 to 7.51 mA | ff_cold, ss_cold | met |
+| Same at ff, 85 C, 1.62 V | 5.5 to 8 mA | 5.82 to 6.80 mA | | met |
 | limit with the clamp holding, with the loop holding | at least 1.4 V, at most 0.1 V | 1.62 V, 2.5 uV | ss_cold, ss_hot | met |
-| Calibrated at one temperature end, run at the other | 10 mV | 1.51 mV | ss_cold | met |
-| Same, 20 mismatch samples at tt | 10 mV | 6.20 mV | sample 20 | met |
+| Calibrated at one temperature end, run at the other | 10 mV | 1.40 mV | ff_cold | met |
+| Same, 20 mismatch samples at tt | 10 mV | 9.65 mV | sample 13 | met |
 | Latch trip point at 0.5, 0.7, 1.0 and 1.3 V common mode, no mismatch | 10 mV | 0.06 mV | ss_cold | met |
 | Latch decision, 1 mV past the trip point | 200 ns | 2.34 ns | ss_cold | met |
 | Latch supply current unpowered | 10 nA | 0.74 nA | ss_hot | met |
-| Latch trip point with the OTA's source impedances | printed | 8.7 to 37.3 mV | | printed |
+| Latch trip point with the OTA's source impedances | printed | 8.6 to 23.4 mV | ff_cold, ss_cold | printed |
 | cmp level in run | 0.1 V | 0.8 uV | tt | met |
 
-The core's own configuration (signoff/odila_core.toml, kind analog) holds the ota_gain row on odila_core. With no layout yet it is met only on the schematic (28.97 dB at ff_cold) and stands on the pending list.
+The calibrated-at-one-end row over mismatch now sits at 9.65 mV against 10. It follows the untrimmed offset, since the drift is the temperature change of the correction.
 
-The verdict of both configurations is SIGNOFF OPEN: every row that fails is on the pending list (signoff/pending), which CI prints. It holds the model rows, the flow rows, the drawn core and its layout fault, the model fault and the extracted-core runs, none of which is built yet. The latch's kickback once made the search land one or two codes low (every mismatch sample 0.6 to 7.5 mV low). Capacitors switched onto the latch inputs during calibration now take up that charge, and the design notes give the runs. The crossings outside CI (`make crossings`) met every row they ran; their figures are in the design notes.
+The latch bench's OTA source case takes the impedances of out and mir of the extracted core in calibration at tt (240 kOhm and 71 fF, 6.8 kOhm and 103 fF), from a scratch AC run of the core and the pass block that is not kept. The row's text in the locked limits still names the values of the schematic (220 kOhm and 40 fF, 6.5 kOhm and 65 fF).
+
+### Drawn core
+
+![Layout of odila_core](doc/layout.png)
+
+The core is drawn by scripts/draw_core.py (`make gds`, GDS under build/gds, never committed), and the picture above comes from scripts/plot_layout.py (`make layout-png`). The divider lies at the bottom, the DAC's 32 unit sinks form the row above it, and the upper row holds the tail, the common-centroid input pair (dummy, A, B, B, A, dummy), the switches and, in an n-well at the right, the loads and the inverters' pfets. signoff/odila_core.toml (kind analog) gives SIGNOFF PASS in the same CI run:
+
+| Item | Result |
+|---|---|
+| DRC, Magic and KLayout | 0 errors |
+| LVS, Netgen | match (65 devices and 32 nets after merging) |
+| Area (bounding box, odila_core.area_um2) | 3655 um2, 110.3 by 33.1 um |
+| ota_gain on the extracted core | 28.79 to 29.70 dB (ff_cold, ss_hot) |
+| Layout fault (a DAC unit pair wired to the wrong bit) | caught by LVS |
+
+The extraction gives 347 capacitors. In calibration it adds about 48 fF to out and 50 fF to mir over the schematic without wire loads. The DAC's span at ss_cold is 15.7 and 14.7 mV either side of mid-code on the extracted core against 18.8 and 16.9 mV on the schematic, because the schematic gives each bit as one instance of nf fingers and the layout as separate 0.5 um fingers. The design notes give the run.
+
+The verdict of signoff/odila.toml is SIGNOFF OPEN: every row that fails is on the pending list (signoff/pending), which CI prints. It holds the model rows, the flow rows and the model fault, none of which is built yet. The crossings outside CI (`make crossings`) last ran on the schematic before the layout, and met every row that they ran. Their figures are in the design notes.
 
 ### Run times
 
-That CI run took 11 min 59 s of wall time and 75 min of CPU time (user plus system), of which the spec check of `signoff run signoff/odila.toml` took 564 s and its two planted faults 42 s. CPU time of one run at tt with no mismatch sample, from `/usr/bin/time signoff sim signoff/odila.toml BENCH --corner tt --samples 0` on commit c823756, divided by the runs that it made (user plus system, in seconds): clamp 64 (new), startup 37 for each load, latch 29, trim 61, and iq 117 (on commit eb90255, with other simulations running beside it).
+That CI run took 15 min 49 s of wall time and 100 min of CPU time (user plus system). The spec check of `signoff run signoff/odila.toml` took 773 s and its two planted faults 72 s. signoff/odila_core.toml took 9 s in all (DRC 5 s, LVS 1 s, extraction 1 s, the core bench at four corners 7 s, its layout fault 2 s). `/usr/bin/time signoff extract signoff/odila_core.toml odila_core` (extraction and match) took 2.4 s of CPU time, and drawing the GDS 0.9 s. CPU time of one run at tt with no mismatch sample, from `/usr/bin/time signoff sim signoff/odila.toml BENCH --corner tt --samples 0` on commit c823756 (schematic), divided by the runs that it made (user plus system, in seconds): clamp 64, startup 37 for each load, latch 29, trim 61, and iq 117 (on commit eb90255, with other simulations running beside it).
 
 ## Commands
 
 ```
-make run        # start-up at tt with both loads: prints its figures and writes doc/startup.png
-make test       # what CI runs: build, pytest, signoff run of each configuration, the pending list
-make crossings  # each block's shortest bench at the three crossings, outside CI
+make run         # start-up at tt with both loads: prints its figures and writes doc/startup.png
+make test        # what CI runs: build, pytest, signoff run of each configuration, the pending list
+make gds         # draws the core into build/gds/odila_core.gds
+make layout-png  # doc/layout.png, with KLayout's Python module ($PYTHON_EXE)
+make crossings   # each block's shortest bench at the three crossings, outside CI
 ```
 
 `make run` simulates the whole regulator at the typical corner, from enable through calibration, soft-start and the graded release, into 600 Ohm and into a 2 mA current sink:
 
 ![Start-up at tt](doc/startup.png)
 
-`make test` builds the logic image for d_cosim and the gm/ID tables, runs the project's own tests (`pytest`), runs `signoff run` on signoff/odila.toml and signoff/odila_core.toml, and prints signoff/pending. CI (`.ci/run`) installs the Python packages and calls `make test`.
+`make test` builds the logic image for d_cosim, the gm/ID tables and the core's GDS, runs the project's own tests (`pytest`), runs `signoff run` on signoff/odila.toml and signoff/odila_core.toml, and prints signoff/pending. CI (`.ci/run`) installs the Python packages and calls `make test`.
 
 ## Tools
 
 - `signoff`, the project's sign-off command, is required. Its last line is its verdict, and only SIGNOFF PASS is signed off.
 - ngspice 45 with d_cosim, and Icarus Verilog 13 with its ivlng VPI module for the co-simulation.
 - The SKY130 kit (sky130A) under `$PDK_ROOT`, with sky130_fd_pr and sky130_fd_sc_hd.
-- Python 3 with numpy, matplotlib and pytest (installed by `.ci/run`).
+- Python 3 with numpy, matplotlib, pytest and gdstk (installed by `.ci/run`), and KLayout's Python module for the layout picture.
+- Magic, Netgen and KLayout, which signoff runs for DRC, LVS and the extraction.
 
 ## Contents
 
@@ -101,6 +124,6 @@ make crossings  # each block's shortest bench at the three crossings, outside CI
 | rtl/ | odila_ctrl.sv, the calibration sequencer and SAR, and its single-vector wrapper for d_cosim |
 | benches/ | the ngspice benches that signoff runs, the Icarus benches of the logic (benches/logic), and crossings.toml, the three crossing corners for `make crossings` |
 | signoff/ | odila.toml (kind models) and odila_core.toml (kind analog, the drawn core), the locked odila.limits.toml and odila_core.limits.toml, and the pending list |
-| scripts/ | gmid.py (gm/ID tables of the kit's devices, `make gmid`) and plot_startup.py |
-| tests/ | pytest tests of the measurements, the logic bench and the gm/ID lookup; test decks in tests/cases; planted faults in tests/faults |
-| doc/ | datasheet, design review, design notes, logic, gm/ID tables |
+| scripts/ | draw_core.py (the core's layout, `make gds`), gmid.py (gm/ID tables of the kit's devices, `make gmid`), plot_startup.py and plot_layout.py |
+| tests/ | pytest tests of the measurements, the logic bench, the gm/ID lookup and the layout script's track packing and DAC unit table; test decks in tests/cases; planted faults in tests/faults |
+| doc/ | datasheet, design review, design notes, logic, gm/ID tables, start-up and layout pictures |
