@@ -18,7 +18,7 @@ The error amplifier is a five-transistor OTA with an nfet_01v8_lvt pair whose PM
 
 ## Results
 
-All figures come from the sign-off runs of a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit 89eb326, "Core drawn by a gdstk script; every bench simulates the extracted core". Every bench of `signoff run signoff/odila.toml` simulates the extracted netlist of the drawn core (odila_core: OTA, trim DAC and divider, capacitance only) with the pass block, the latch and the kit's logic cells on their schematics, which carry estimated wire loads. signoff's table calls such rows "met on the schematic", since part of the netlist is schematic. Later commits change documents and pictures only. The Python model is not built, so no figure is from the model. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
+All figures come from the sign-off runs of a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit 89eb326, "Core drawn by a gdstk script; every bench simulates the extracted core". Every bench of `signoff run signoff/odila.toml` simulates the extracted netlist of the drawn core (odila_core: OTA, trim DAC and divider, capacitance only) with the pass block, the latch and the kit's logic cells on their schematics, which carry estimated wire loads. signoff's table calls such rows "met on the schematic", since part of the netlist is schematic. The commit after it changes documents, pictures, comments, the start-up plot's title and the line numbers in the two circuit-fault patches, and drops an unused attribute from the layout script, whose polygons were compared with the old drawing and found equal. On that commit `signoff run signoff/odila_core.toml` gave SIGNOFF PASS again and `signoff run signoff/odila.toml --only faults` caught both planted faults. The Python model is not built, so no figure is from the model. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
