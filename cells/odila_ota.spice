@@ -10,8 +10,23 @@ XMinvp onb on vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 XMinvn onb on gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * TAIL
-* 12 uA, 30 diode widths in 15 fingers
-XMtail tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=75 l=2 nf=15 ad=11.6 as=13.1 pd=84.6 ps=95.8
+* 12 uA, 30 diode widths in 15 fingers. The fingers are instances of their own, as they are
+* drawn: one instance of nf fingers simulates up to 2 % more current at ss.
+XMtaila tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XMtailb tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XMtailc tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XMtaild tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XMtaile tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XMtailf tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XMtailg tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XMtailh tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XMtaili tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XMtailj tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XMtailk tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XMtaill tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XMtailm tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XMtailn tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XMtailo tail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=0.825 as=0.825 pd=5.33 ps=5.33
 
 * end dummies of the tail row, held off
 XMtaild1 tail gnd tail gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.55 as=0.825 pd=10.62 ps=5.33
@@ -25,8 +40,10 @@ XMmuxref vref cal g1 gnd sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0
 * INPUT PAIR
 * lvt, 6 uA in 10/1 is 0.6 uA/um, gm/ID near 19 and gm/gds near 82 at tt;
 * 10 um2 each for about 1.5 mV of Vt spread
-XM1 mir g1 tail gnd sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16
-XM2 out vref tail gnd sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16
+XM1a mir g1 tail gnd sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM1b mir g1 tail gnd sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM2a out vref tail gnd sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.825 as=0.825 pd=5.33 ps=5.33
+XM2b out vref tail gnd sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=0.825 as=0.825 pd=5.33 ps=5.33
 
 * end dummies of the pair row (common centroid, mir tail out tail mir), held off
 XMpaird1 mir gnd mir gnd sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.55 as=0.825 pd=10.62 ps=5.33

@@ -1,12 +1,39 @@
 .subckt odila_trim_dac vin gnd out mir nbias t0 t1 t2 t3 t4 cal
 
 * UNIT SINKS
-* unit 80 nA, one fifth of the bias diode; bit k has 2^k unit fingers
-XMs0 s0 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMs1 s1 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-XMs2 s2 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
-XMs3 s3 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=2 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9
-XMs4 s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=8 l=2 nf=16 ad=1.16 as=1.305 pd=12.64 ps=14.22
+* unit 80 nA, one fifth of the bias diode; bit k has 2^k units. Each unit is an instance of
+* its own, as drawn: one instance of nf narrow fingers simulates 21 % more current at ss_cold.
+XMs0 s0 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs1a s1 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs1b s1 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs2a s2 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs2b s2 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs2c s2 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs2d s2 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs3a s3 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs3b s3 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs3c s3 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs3d s3 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs3e s3 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs3f s3 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs3g s3 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs3h s3 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs4a s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs4b s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs4c s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs4d s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs4e s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs4f s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs4g s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs4h s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs4i s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs4j s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs4k s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs4l s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs4m s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs4n s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs4o s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
+XMs4p s4 nbias gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.0825 as=0.0825 pd=0.83 ps=0.83
 
 * end dummies of the unit row, held off
 XMsd1 s0 gnd s0 gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.155 as=0.083 pd=1.62 ps=0.83

@@ -701,16 +701,22 @@ every row met before was met again. Three figures moved enough to note.
   pair). The calibrated error over 20 samples is 4.84 mV at worst, the mean of
   its signed value -1.26 mV, and trim_drift over 20 samples 9.65 mV against
   10, since the drift scales with the correction.
-- **DAC span.** At ss_cold the code range reaches 15.7 and 14.65 mV either
+- **DAC span.** At ss_cold the code range reached 15.7 and 14.65 mV either
   side of mid-code on the extracted core, against 18.8 and 16.9 mV on the
-  schematic. The schematic gives each bit as one instance with nf fingers
-  (bit 4 is w=8 nf=16). A copy of the schematic with each bit split into
-  separate 0.5/2 units gave 15.4 and 14.4 mV, so the single instance
-  simulates more current than the same fingers drawn apart, and the extracted
-  figure is the one that the drawn DAC has. The span stays above the 14 mV
-  that the first review asked for (R4). The runs were ``signoff sim
-  signoff/odila.toml core --corner ss_cold --samples 0``, with
-  ``--schematic`` on a scratch copy for the split units.
+  schematic. The schematic gave each bit as one instance with nf fingers
+  (bit 4 was w=8 nf=16). At tt the two forms carry the same current, but the
+  ss corner models give a single instance of sixteen 0.5 um fingers 21 % more
+  current than sixteen separate fingers (4 % for 2.5 um fingers, 2 % for the
+  tail's 5 um ones), in a single-device run at ss_cold. The drawn DAC has
+  separate fingers, so the schematic was wrong. The DAC's units, the tail's
+  fingers and the pair's fingers are now instances of their own in the
+  schematics, and schematic and extracted core give the same span (15.7 and
+  14.65 mV) and offset (0.225 mV) at ss_cold. The span stays above the 14 mV
+  that the first review asked for (R4). The pass device is still one instance
+  of 420 fingers. It carries 3 % more at ss_cold and 3 % less at ff_cold than
+  420 separate units, which is left for its layout. The runs were ``signoff
+  sim signoff/odila.toml core --corner ss_cold --samples 0``, with and without
+  ``--schematic``, and scratch single-device decks.
 - **Latch source.** A scratch AC run of the extracted core and the pass block
   in calibration, with no latch, gave 240 kOhm and 71 fF at out and 6.8 kOhm
   and 103 fF at mir at tt, against 24 fF and 53 fF on the schematic without

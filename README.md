@@ -44,7 +44,7 @@ All figures come from the sign-off runs of a CI run (`.ci/run` in a fresh clone,
 | Model yield, model PSRR agreement | 99 %, 3 dB | | | not built, pending |
 | Logic flow slack and routing | 0 ns, 0 | | | not built, pending |
 
-The untrimmed offset over 20 samples was 3.91 mV sigma before the layout. That figure was a low draw. Runs of 100 samples of the core bench at tt gave 4.48 mV on the previous commit's schematic, 5.25 mV on this commit's schematic and 5.68 mV on the extracted core (`signoff sim signoff/odila.toml core --corner tt --samples 100`, with `--schematic` for the first two). A sigma from 100 samples carries about 7 % of sampling error, so the spread is near 5 mV. The design notes give the details.
+The untrimmed offset over 20 samples was 3.91 mV sigma before the layout. That figure was a low draw. Runs of 100 samples of the core bench at tt gave 4.48 mV on the schematic of commit 9680ce0, 5.25 mV on the schematic of 89eb326 and 5.68 mV on its extracted core (`signoff sim signoff/odila.toml core --corner tt --samples 100`, with `--schematic` for the first two). A sigma from 100 samples carries about 7 % of sampling error, so the spread is near 5 mV. The design notes give the details.
 
 The project's own rows, beside the specification's:
 
@@ -84,7 +84,7 @@ The core is drawn by scripts/draw_core.py (`make gds`, GDS under build/gds, neve
 | ota_gain on the extracted core | 28.79 to 29.70 dB (ff_cold, ss_hot) |
 | Layout fault (a DAC unit pair wired to the wrong bit) | caught by LVS |
 
-The extraction gives 347 capacitors. In calibration it adds about 48 fF to out and 50 fF to mir over the schematic without wire loads. The DAC's span at ss_cold is 15.7 and 14.7 mV either side of mid-code on the extracted core against 18.8 and 16.9 mV on the schematic, because the schematic gives each bit as one instance of nf fingers and the layout as separate 0.5 um fingers. The design notes give the run.
+The extraction gives 347 capacitors. In calibration it adds about 48 fF to out and 50 fF to mir over the schematic without wire loads. The DAC's span at ss_cold is 15.7 and 14.7 mV either side of mid-code on the extracted core. The schematic of 89eb326 gave 18.8 and 16.9 mV, because it stated each bit as one instance of nf fingers, which the ss corner models treat differently from the separate 0.5 um fingers that are drawn. The DAC's units and the tail's and pair's fingers are now separate instances in the schematics, which then give the extracted figures. The design notes give the runs.
 
 The verdict of signoff/odila.toml is SIGNOFF OPEN: every row that fails is on the pending list (signoff/pending), which CI prints. It holds the model rows, the flow rows and the model fault, none of which is built yet. The crossings outside CI (`make crossings`) last ran on the schematic before the layout, and met every row that they ran. Their figures are in the design notes.
 
