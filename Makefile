@@ -9,6 +9,8 @@ include mk/gmid.mk
 include mk/logic.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/flow.mk
+include mk/plots.mk
 
 build: logic gmid gds
 

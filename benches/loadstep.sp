@@ -13,6 +13,7 @@ Resr vesr 0 {esr}
 Iload vout 0 pwl(0 10u 20u 10u 20.1u 2m)
 
 .control
+save all @iload[current]
 tran 20n 120u
 meas tran vout_light avg v(vout) from=15u to=20u
 meas tran vout_low min v(vout) from=20u to=120u
@@ -21,5 +22,6 @@ let undershoot_mv = 1000*(vout_light-vout_low)
 let shift_mv = 1000*(vout_light-vout_heavy)
 meas tran t_low min_at v(vout) from=20u to=120u
 print undershoot_mv shift_mv
+wrdata loadstep.txt v(vout) @iload[current]
 .endc
 .end

@@ -36,5 +36,6 @@ meas ac ota_pole_hz when ota_db=ota_corner_db fall=1
 meas ac dc_loop_db find loop_db at=1
 let pole_ratio = ota_pole_hz/ugf_hz
 print pole_ratio
+wrdata loop.txt loop_db loop_phase
 .endc
 .end

@@ -26,5 +26,6 @@ let psrr = -db(v(vout)/v(vsrc))
 meas ac psrr_min_db min psrr from=10 to=10Meg
 meas ac psrr_min_hz when psrr=psrr_min_db
 meas ac psrr_100k_db find psrr at=100k
+wrdata psrr.txt psrr
 .endc
 .end
