@@ -124,7 +124,7 @@ Second review
      - loop (phase_margin, second_pole), psrr, trim (output_error,
        output_error_mismatch) and the start-up rows on the extracted core;
        ota_gain in signoff/odila_core.toml; the model comparison
-       (model_psrr_agreement) waits for the model and is pending
+       (model_psrr_agreement), whose transistor run is on the extracted core
    * - S3
      - With en tied to vin there is no reset, and the logic can wake in run
        with a random code and no clamp.

@@ -100,7 +100,7 @@ Running
 
 .. code-block:: sh
 
-   make gmid                        # all tables, two ngspice runs at a time
+   make gmid                        # all tables, one ngspice run a core
    python3 scripts/gmid.py generate --device pfet_01v8 --corner ss_hot
    python3 -m pytest tests/test_gmid.py
 

@@ -10,6 +10,6 @@ GMID_TABLES := $(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS)
 
 gmid: $(GMID_TABLES)
 
-# One script call runs every sweep with two ngspice jobs, whatever make's own -j is.
+# One script call runs every sweep with one ngspice job a core, whatever make's own -j is.
 $(GMID_TABLES) &: scripts/gmid.py
-	$(PYTHON) scripts/gmid.py generate --out $(GMID_DIR) --jobs 2
+	$(PYTHON) scripts/gmid.py generate --out $(GMID_DIR) --jobs $(shell nproc)

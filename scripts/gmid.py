@@ -30,7 +30,7 @@ WIDTH = 5.0      # um
 VDS = 0.6        # V, magnitude
 VGS_MAX = 1.8    # V
 VGS_STEP = 0.01  # V
-MAX_JOBS = 2
+MAX_JOBS = 8
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_DIR = ROOT / "build" / "gmid"

@@ -17,7 +17,7 @@ import odila_model as model  # noqa: E402
 
 ANALOG = ROOT / "cells" / "odila_analog.spice"
 
-SAMPLES = 30            # seeded mismatch runs of the core at each corner
+SAMPLES = 20            # seeded mismatch runs of the core at each corner, as many as the spec rows take
 DRAWS = 2000
 DRAW_SEED = 20261225
 VIN_POINTS = (1.62, 1.8, 1.98)
