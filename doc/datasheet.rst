@@ -7,10 +7,15 @@ At every enable it trims the offset of its error amplifier, then soft-starts
 the output under a current clamp, which it releases in steps once the loop
 holds the output.
 
-All figures below are from the sign-off run named in the README
-(``signoff run signoff/odila.toml``), with the drawn core (OTA, trim DAC and
-divider) extracted and the pass block and latch on their schematics with
-estimated wire loads. None is from the model, which is not built yet.
+Every figure below names its source. Transistor figures come from the CI run
+of commit eb14cd8 (``signoff run signoff/odila.toml``), which simulates the
+drawn core (OTA, trim DAC and divider) as extracted from its layout, with the
+pass block, the latch and the kit's logic cells on their schematics with
+estimated wire loads. Model figures come from the model bench of the same run,
+whose parameters are simulated on the same netlists at each corner. The logic's
+timing comes from the flow bench of that run. Each row gives the worst value
+over the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff
+1.98 V -40 C) unless it names one.
 
 Pins
 ----
@@ -107,76 +112,123 @@ Trim procedure
 - For production test of the untrimmed part, hold cal_en low. The search is
   then skipped and the trim stays at 10000.
 
-The DAC step is about 1.4 mV at the input at tt. The code range reaches 14.7
-and 15.7 mV either side of mid-code at ss_cold, the narrowest corner, and
-22.9 and 24.5 mV at ff_cold, the widest.
+The DAC step at the input is 0.98 to 1.55 mV over the corners (model bench),
+and the code range reaches 14.7 and 15.7 mV either side of mid-code at ss_cold,
+the narrowest corner, and 22.9 and 24.5 mV at ff_cold, the widest (core
+bench). cal_en low is meant for test and characterisation only: the output
+then carries the whole untrimmed offset (below).
 
 Electrical characteristics
 --------------------------
 
 .. list-table::
    :header-rows: 1
+   :widths: 22 22 24 14 18
 
    * - Parameter
      - Conditions
      - Worst over corners
      - Limit
+     - Source
    * - Output after start-up
      - 2 mA, 600 Ohm or current sink
      - 1.1962 V
      - 1.188 to 1.212 V
+     - extracted core
    * - Output error after calibration
      - 1 mA, VIN 1.8 V
-     - 1.38 mV (4.84 mV over 20 mismatch samples, mean -1.26 mV)
+     - 1.38 mV (4.84 mV over 20 mismatch samples at tt, mean -1.26 mV)
      - 10 mV
+     - extracted core
+   * - Output error after calibration, 2000 draws
+     - 1 mA, VIN 1.62 to 1.98 V
+     - 99.8 % within 10 mV (ss_cold), sigma 1.90 mV
+     - 99 %
+     - model
    * - Output error calibrated at one temperature end, run at the other
      - 1 mA, VIN 1.8 V
      - 1.40 mV (9.65 mV over 20 samples)
      - 10 mV
+     - extracted core
+   * - Line regulation
+     - 1 mA, VIN 1.62 to 1.98 V, code held
+     - 1.78 mV/V
+     -
+     - extracted core (model bench)
+   * - Load regulation
+     - 10 uA to 2 mA, VIN at the corner's supply
+     - 8.77 mV/mA
+     -
+     - extracted core (model bench)
    * - Start-up time
      - en to within 1 %, 600 Ohm / current sink
      - 265 / 309 us
      - 500 us
+     - extracted core
    * - Inrush
      - 600 Ohm or current sink
      - 7.6 mA
      - 10 mA
+     - extracted core
    * - Phase margin
      - 10 uA and 2 mA, both ESR ends, VIN 1.62 and 1.98 V
      - 73.5 deg
      - 45 deg
+     - extracted core
    * - Loop crossing at 2 mA
      - both ESR ends, VIN 1.62 and 1.98 V
      - 73 to 101 kHz
      -
+     - extracted core
    * - OTA output pole at 2 mA
      - same
      - 0.26 to 0.35 MHz, at least 3.01 times the crossing
      - twice the crossing
+     - extracted core
    * - OTA gain
      - 1 mA balance
      - 28.79 to 29.70 dB
      - 28 to 34 dB
+     - extracted core
    * - PSRR, 10 Hz to 10 MHz
      - 2 mA, VIN 1.62 V
      - 51.3 dB
      - 40 dB (50 dB stretch)
+     - extracted core
+   * - PSRR at 100 kHz, model against transistors
+     - 2 mA, VIN 1.62 V, ESR 0.1 Ohm
+     - 0.99 dB apart at worst (transistors 53.65 to 55.42 dB)
+     - 3 dB
+     - model and extracted core
    * - Dropout
      - 2 mA
      - 160 mV (97 mV at tt)
      - 200 mV
+     - extracted core
    * - Load-step undershoot
      - 10 uA to 2 mA in 100 ns
      - 17.5 mV
      - 25 mV
+     - extracted core
    * - Quiescent current
      - no load, tt
      - 18.6 uA
      - 20 uA
+     - extracted core
    * - Output noise, .noise estimate
      - 10 Hz to 100 kHz, 2 mA
      - 45.8 uVrms
      - 50 uVrms (stretch)
+     - extracted core
+   * - Logic timing
+     - 1 MHz clock, slow and fast corners, 5 % derate
+     - setup slack 297.2 ns, hold slack 0.129 ns, 0 routing violations
+     - 0 ns, 0
+     - ORFS flow, sky130hd
+
+The load step has no undershoot below its new level: the output falls smoothly
+to the 2 mA level in about 12 us, so the load-step row measures the load
+regulation (tt, from ``make plots``).
 
 Untrimmed offset
 ----------------
@@ -192,12 +244,39 @@ review run of the first cut found that they also gave most of its output
 noise (28 to 29 uV each of 50.8 uV at ss_hot, nearly all flicker). The code
 range, at least 14.7 mV either side of mid-code, is 2.9 times a 5 mV sigma.
 
+The model bench reads the offset that calibration sees from its own 20
+mismatch samples at each corner: 6.25 to 7.57 mV sigma at the input. These
+are estimates with about 16 % of sampling error.
+
 Area
 ----
 
 The drawn core (OTA, trim DAC and divider) covers 3655 um2, a bounding box of
-110.3 by 33.1 um (odila_core.area_um2 in signoff/odila_core.toml). The pass
-block and the latch are not drawn.
+110.3 by 33.1 um (odila_core.area_um2 in signoff/odila_core.toml). The rest is
+not drawn, and we estimate it as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Basis
+   * - odila_core
+     - 3655 um2
+     - drawn
+   * - pass block (pass device, isolation gate, clamp)
+     - about 4000 um2
+     - 1900 um2 of devices with their contacted diffusion, doubled for wells,
+       taps and wiring
+   * - latch
+     - about 200 um2
+     - 70 um2 of devices, tripled for wiring
+   * - logic
+     - about 6100 um2
+     - 2432 um2 of placed cells at 40 % utilisation (flow bench)
+   * - total
+     - about 0.014 mm2
+     - without the 1 uF output capacitor, which is off chip
 
 .. image:: layout.png
 
@@ -208,3 +287,218 @@ Into 600 Ohm and into a 2 mA current sink, from ``make run`` on commit
 89eb326 (extracted core):
 
 .. image:: startup.png
+
+Supply rejection, loop and load step
+------------------------------------
+
+From ``make plots`` on commit eb14cd8 (extracted core): the PSRR at tt,
+ss_cold and ff_cold, the loop and the load step at tt. Each picture names the
+command that made its data.
+
+.. image:: psrr.png
+
+.. image:: loop.png
+
+.. image:: loadstep.png
+
+Model
+-----
+
+The model (model/odila_model.py) predicts the output after calibration of a
+part drawn at random, its supply rejection and its output noise:
+
+- VOUT = 1.5 (1 + d_div)(VREF + V_os,res + V_sys).
+- V_os,res is what the 5-bit search leaves of the offset. The offset is drawn
+  with the spread that calibration sees, the search runs MSB first against the
+  DAC's own bit weights (drawn with their mismatch), and the fixed half unit
+  makes it land on the nearest code. The latch's trip point over the
+  calibration-state gain moves the decisions.
+- V_sys is the run-state error of a part trimmed exactly, with its spread
+  (the pass device against the OTA loads), and moves with VIN.
+- d_div is the divider's ratio error.
+- vout / vin = (gm (1 - k(s)) + gds) / (Y_out(s) + gm beta A(s)), with the
+  OTA gain A and its output pole, the share k of vin at the pass gate (the
+  loads below the pole, the gate capacitance above it), the pass device's gm
+  and gds, and Y_out from the divider, the load, the 1 uF capacitor and its
+  ESR.
+- The output noise is the core's input-referred .noise density through the
+  model's closed loop, so it is a .noise estimate.
+
+Its bench (benches/model/run.py, ``signoff sim signoff/odila.toml model``)
+simulates the extracted core, the pass block and the latch at the corner it is
+given: a nominal sweep of the 32 codes in calibration and of the bits in run,
+20 seeded mismatch samples, calibration and run points at VIN 1.62, 1.8 and
+1.98 V, load points at 10 uA, 1 mA and 2 mA, the source impedances of out and
+mir in calibration and the latch's trip point from them, two AC runs with the
+loop broken, a .noise run, and a transistor PSRR run at 2 mA and VIN 1.62 V.
+It then draws 2000 parts at 1 mA with VIN uniform from 1.62 to 1.98 V (fixed
+seeds). Parameters and results in the CI run of commit eb14cd8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Offset that calibration sees, sigma
+     - mV
+     - 6.68
+     - 6.82
+     - 6.25
+     - 7.57
+   * - DAC step (mean)
+     - mV
+     - 1.427
+     - 0.984
+     - 1.320
+     - 1.546
+   * - DAC span, code 0 to 31
+     - mV
+     - 44.2
+     - 30.5
+     - 40.9
+     - 47.9
+   * - Largest spread of a bit weight
+     - mV
+     - 0.673
+     - 0.558
+     - 0.517
+     - 0.975
+   * - Latch trip point, mean of both prior decisions
+     - mV
+     - 7.38
+     - 0.00
+     - 6.50
+     - 6.88
+   * - Latch term over the calibration gain
+     - mV
+     - -0.232
+     - 0.000
+     - -0.180
+     - -0.220
+   * - Run-state error of an exact trim, mean
+     - mV
+     - 0.519
+     - 0.048
+     - 0.510
+     - 0.448
+   * - Same, sigma
+     - mV
+     - 0.225
+     - 0.235
+     - 0.188
+     - 0.295
+   * - Divider ratio error, mean
+     - %
+     - -0.0454
+     - -0.0454
+     - -0.0454
+     - -0.0453
+   * - Same, sigma
+     - %
+     - 0.1332
+     - 0.1331
+     - 0.1332
+     - 0.1332
+   * - Line regulation, code held
+     - mV/V
+     - 1.64
+     - 0.94
+     - 1.02
+     - 1.78
+   * - Load regulation, 10 uA to 2 mA
+     - mV/mA
+     - 8.16
+     - 6.51
+     - 8.77
+     - 7.17
+   * - OTA gain, 2 mA, VIN 1.62 V
+     - dB
+     - 29.06
+     - 29.29
+     - 29.57
+     - 28.37
+   * - OTA output pole
+     - kHz
+     - 301
+     - 323
+     - 268
+     - 351
+   * - Share of vin at the pass gate, low / high frequency
+     - 
+     - 0.980 / 0.949
+     - 0.974 / 0.961
+     - 0.978 / 0.949
+     - 0.978 / 0.950
+   * - Pass gm, gds
+     - mS
+     - 26.92 / 0.71
+     - 31.92 / 0.74
+     - 23.56 / 0.63
+     - 32.43 / 0.86
+   * - Yield within 10 mV
+     - %
+     - 100.00
+     - 99.80
+     - 100.00
+     - 100.00
+   * - Output error, mean
+     - mV
+     - -1.30
+     - -1.12
+     - -0.95
+     - -1.81
+   * - Output error, sigma
+     - mV
+     - 1.79
+     - 1.90
+     - 1.72
+     - 1.86
+   * - Output error, largest
+     - mV
+     - 7.21
+     - 16.46
+     - 6.62
+     - 8.63
+   * - Draws at an end code
+     - %
+     - 0.20
+     - 2.90
+     - 0.20
+     - 0.30
+   * - PSRR at 100 kHz, model / transistors
+     - dB
+     - 54.04 / 54.87
+     - 53.42 / 53.97
+     - 54.43 / 55.42
+     - 53.05 / 53.65
+   * - Output noise, model / transistors
+     - uV
+     - 42.43 / 42.40
+     - 39.89 / 39.86
+     - 45.77 / 45.75
+     - 39.30 / 39.26
+   * - CPU time of the bench
+     - s
+     - 140
+     - 187
+     - 149
+     - 164
+
+At tt the model's mean output error, -1.30 mV, is close to the -1.26 mV mean
+of the trim bench's 20 transistor samples, and their largest error, 4.84 mV,
+lies 3.4 model sigmas from that mean. The latch term moves the mean by about
+-0.3 mV at tt. At ss_cold the latch trips 3.5 mV above mir after one prior
+decision and 3.5 mV below after the other, so its mean term is zero there. The
+model's output noise matches the transistors' .noise figure within 0.04 uV,
+which checks the closed-loop gain of the model rather than the noise itself,
+since both use the same densities. The planted fault (bit 3 with 4 unit
+sinks, bit 4 with 20) leaves the model 70.3 to 87.0 % within 10 mV.
+
+The histogram below comes from ``make plots`` on the same commit, whose model
+runs gave the same figures as the CI run.
+
+.. image:: model.png

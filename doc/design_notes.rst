@@ -725,3 +725,63 @@ every row met before was met again. Three figures moved enough to note.
   23.4 mV at tt, ss_hot, ff_cold and ss_cold, against 15.4, 20.5, 8.7 and
   37.3 mV with the old values, since the larger capacitances take up more of
   the kickback charge.
+
+Model
+-----
+
+The model (model/odila_model.py) and its bench (benches/model/run.py) are
+described in the datasheet. Its parameters come from runs of the extracted
+core, the pass block and the latch at the corner, which the bench makes
+itself. The failures below were met while the bench was built, at tt unless
+named.
+
+- **Copies in one deck.** The first bench put 20 copies of the regulator in
+  one deck, each with its own mismatch, to share one parse. The 32-code sweep
+  in calibration then took 445 s of CPU, against 13 s for two copies, and each
+  operating point from scratch needed gmin stepping. Each sample is now a run
+  of its own (one header with its own seed), about 5 s.
+- **Reset per point.** ``alterparam`` and ``reset`` before each operating
+  point re-read the circuit, 0.65 s a point. The bench now drives the logic
+  pins from sources that ``alter`` changes, 0.3 s a point.
+- **Compatibility mode.** A scratch deck run outside signoff stopped on the
+  pass device with "could not find a valid modelname" once mismatch was on.
+  The kit needs ngspice's hsa mode, which signoff sets through
+  SPICE_USERINIT_DIR. The bench's runs inherit it from signoff.
+- **Offset in code units.** The first bench read a sample's offset as the
+  fractional code where the calibration-state imbalance (out - mir) crosses
+  zero, which needs an imbalance that falls with every code. With a DAC whose
+  bits carry the wrong number of units (the planted fault) the imbalance
+  rises at some codes and the bench stopped. The imbalance is now read
+  against the run-state DAC shift of each code, along which it falls whatever
+  the bits are.
+- **Latch source impedance.** The latch term takes out's and mir's impedance
+  in calibration from an AC run of the core with test currents. Read at
+  10 MHz with the latch attached it gave 328 and 353 fF and a trip point of
+  1.25 mV. Without the latch, at 10 MHz mir still gave 375 fF, since its
+  diode load looks inductive up to about 1 MHz and the Miller effect of the
+  mirror adds to it, and the trip point was 29.5 mV. At 100 MHz, the band of
+  the kickback, the bench now reads 71 and 103 fF at tt with no latch, the
+  values of the latch bench's OTA source case, and the trip point is 7.4 mV.
+
+Two findings of the model runs are kept open:
+
+- **PSRR against the trim code.** With the planted DAC fault the PSRR at
+  100 kHz fell from 54.9 to 50.4 dB at tt at mid-code, because the unbalanced
+  DAC current at mid-code moves the loads' operating point (the share of vin
+  at the pass gate fell from 0.980 to 0.947). A calibrated part sits at any
+  code, and the supply-rejection row runs at mid-code only. A sweep of the
+  PSRR over the codes has not been run.
+- **Margin at ss_cold.** The code range is narrowest at ss_cold (30.5 mV
+  in all at the input). With 30 mismatch samples a corner the bench gave an
+  offset of 6.6 mV sigma there, 2.6 % of the draws ended at an end code, and
+  the yield was 99.8 % (commit 94540fe, CI run). With the 20 samples that the
+  bench now takes, the CI run of commit eb14cd8 gave 6.82 mV,
+  2.90 % and 99.80 %. The untrimmed offset, not the step,
+  sets the margin.
+- **CI time.** The bench took about 195 s of CPU time a corner with 30
+  samples in CI, and its planted fault reruns it at four corners. The CI run
+  of commit 94540fe took 32 min 55 s, over the 30 minutes that CI aims at, so
+  the bench now takes 20 samples a corner and the gm/ID tables are made with
+  one ngspice run a core. The CI run of commit eb14cd8 still took 34 min 3 s,
+  since the other benches ran slower in that run (the README gives the
+  figures), and that overrun stays open.

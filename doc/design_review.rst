@@ -61,8 +61,10 @@ First review
        input offset is near 5 mV sigma (4.48 to 5.68 mV in 100-sample runs,
        6.25 mV over the row's 20 samples on the extracted core), so the
        3.5 mV that this fix set is not met, and the finding stays open. The
-       trim brings every sample within 4.84 mV at the output.
-     - offset_spread (20 samples); output_error_mismatch
+       trim brings every sample within 4.84 mV at the output, and the
+       model's 2000 draws give 99.8 % within 10 mV at worst
+       (ss_cold).
+     - offset_spread (20 samples); output_error_mismatch; model_yield
    * - R6
      - A wide pass device at gm/ID 15 put the OTA pole below twice the loop
        crossing at the cold corners.
@@ -78,7 +80,8 @@ First review
      - moderate
      - A half-step sink on the mirror side during calibration only, so the
        search lands on the nearest code.
-     - trim rows
+     - trim rows; model_yield, whose search runs on the DAC's own bit
+       weights with the half step in the calibration-state target
    * - R8
      - Standard-threshold switches leave a dead band at VIN 1.62 V and
        ss_cold.

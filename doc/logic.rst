@@ -366,3 +366,39 @@ trial bit on the wrong level of cmp. ``tests/test_logic.py`` checks that it,
 and a few other slips of the sequence, make the testbench fail. Among them are
 a limit count that a high sample does not restart, a release_step that counts
 every clock, a single-flop limit synchroniser and a settling count of 7.
+
+Implementation
+--------------
+
+``flow/run.py`` (``make flow``, and the bench ``flow`` of signoff/odila.toml)
+runs the stock OpenROAD-flow-scripts flow on sky130hd from
+``flow/config.mk``, with the SDC ``flow/odila_ctrl.sdc``: the 1 MHz clock,
+200 ns input and output delays, 1 ns input transitions, 20 fF output loads
+and a 5 % derate (0.95 early, 1.05 late). The flow repairs at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a hold
+margin of 0.1 ns. The script then times the routed design in one OpenSTA
+session per corner, from 6_final.v, 6_final.sdc and 6_final.spef, because the
+flow's own report reads the SPEF once without a corner. Recovery and removal
+checks are on, since the worst hold is the removal check of the en
+synchroniser on the sequencer's reset. A report, a section or a number that is
+missing fails the bench.
+
+en, cal_en and limit are asynchronous and pass through their synchronisers.
+They keep the 200 ns input delay, so that no endpoint is left unconstrained.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - Slow
+     - Fast
+   * - Worst setup slack
+     - 297.158 ns
+     - 298.840 ns
+   * - Worst hold slack
+     - 0.233 ns
+     - 0.129 ns
+
+The routed design has 258 cells (44 registers and 67 taps) in 2432.3 um2 of cells, and the router ended with 0 violations. The
+flow took 163 s of wall time and 232 s of CPU time on 3 cores
+in the CI run of commit eb14cd8.

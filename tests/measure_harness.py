@@ -120,3 +120,13 @@ def run_bench(bench, case):
     title, _, body = path.read_text().partition("\n")
     _, _, circuit = case_circuit(case).partition("\n")
     return run_deck(title + "\n" + circuit + body)
+
+
+def two_pole_loop(dc_gain, pole1, pole2):
+    """Unity-gain frequency and phase margin of dc_gain / ((1 + s/pole1) (1 + s/pole2))."""
+    a = 1 / (pole1 * pole2) ** 2
+    b = 1 / pole1 ** 2 + 1 / pole2 ** 2
+    c = 1 - dc_gain ** 2
+    ugf = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(ugf / pole1) + math.atan(ugf / pole2))
+    return ugf, margin

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 import measure_harness as harness
-from measure_harness import MeasureError
+from measure_harness import MeasureError, two_pole_loop
 
 BENCH_NAMES = ("startup", "trim", "iq", "core", "loop", "psrr", "dropout", "loadstep", "noise",
                "latch", "drift", "clamp")
@@ -131,16 +131,6 @@ def test_core(case, offset, span_down, span_up, gain, pole):
 
 
 # LOOP
-
-def two_pole_loop(dc_gain, pole1, pole2):
-    """Unity-gain frequency and phase margin of dc_gain / ((1 + s/pole1) (1 + s/pole2))."""
-    a = 1 / (pole1 * pole2) ** 2
-    b = 1 / pole1 ** 2 + 1 / pole2 ** 2
-    c = 1 - dc_gain ** 2
-    ugf = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    margin = 180 - math.degrees(math.atan(ugf / pole1) + math.atan(ugf / pole2))
-    return ugf, margin
-
 
 def corner_hz(pole_hz):
     """Where a one-pole response is 3 dB under its value at 1 Hz."""

@@ -1,4 +1,3 @@
-import math
 import subprocess
 import sys
 from pathlib import Path
@@ -10,20 +9,11 @@ SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
 sys.path.insert(0, str(SCRIPTS))
 import plot_curves  # noqa: E402
 from plot_curves import DataError  # noqa: E402
+from measure_harness import two_pole_loop  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 LARGEST_PNG = 80_000
-
-
-def two_pole_loop(dc_gain, pole1, pole2):
-    """Unity-gain frequency and phase margin of dc_gain / ((1 + s/pole1) (1 + s/pole2))."""
-    a = 1 / (pole1 * pole2) ** 2
-    b = 1 / pole1 ** 2 + 1 / pole2 ** 2
-    c = 1 - dc_gain ** 2
-    ugf = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    margin = 180 - math.degrees(math.atan(ugf / pole1) + math.atan(ugf / pole2))
-    return ugf, margin
 
 
 def returned_signal(frequency, dc_gain, pole1, pole2):

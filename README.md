@@ -18,33 +18,39 @@ The error amplifier is a five-transistor OTA with an nfet_01v8_lvt pair whose PM
 
 ## Results
 
-All figures come from the sign-off runs of a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit 89eb326, "Core drawn by a gdstk script; every bench simulates the extracted core". Every bench of `signoff run signoff/odila.toml` simulates the extracted netlist of the drawn core (odila_core: OTA, trim DAC and divider, capacitance only) with the pass block, the latch and the kit's logic cells on their schematics, which carry estimated wire loads. signoff's table calls such rows "met on the schematic", since part of the netlist is schematic. The commit after it changes documents, pictures, comments, the start-up plot's title and the line numbers in the two circuit-fault patches, and drops an unused attribute from the layout script, whose polygons were compared with the old drawing and found equal. On that commit `signoff run signoff/odila_core.toml` gave SIGNOFF PASS again and `signoff run signoff/odila.toml --only faults` caught both planted faults. The Python model is not built, so no figure is from the model. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
+All figures come from the sign-off runs of a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit eb14cd8, "Model bench at 20 mismatch samples a corner, gm/ID tables on every core". Every bench of `signoff run signoff/odila.toml` simulates the extracted netlist of the drawn core (odila_core: OTA, trim DAC and divider, capacitance only) with the pass block, the latch and the kit's logic cells on their schematics, which carry estimated wire loads. signoff's table calls such rows "met on the schematic", since part of the netlist is schematic; the Source column below says "extracted core" for them. Model rows come from the model bench of the same run, whose parameters are simulated on the same netlists at each corner, and the flow rows from the logic's run through the stock OpenROAD flow in the same run. The commit after it changes documents and pictures, and moves a test helper that two test files shared into tests/measure_harness.py. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Output at the end of start-up, 600 Ohm | 1.188 to 1.212 V | 1.1962 V | ss_hot | met |
-| Same, typical | 1.188 to 1.212 V | 1.1965 V | tt | met |
-| Enable to within 1 % of 1.2 V, 600 Ohm | 500 us | 265.1 us | ff_cold | met |
-| Inrush, 600 Ohm | 10 mA | 7.64 mA | ss_cold | met |
-| Output error after calibration, 1 mA, VIN 1.8 V | 10 mV | 1.38 mV | ff_cold | met |
-| Same, 20 mismatch samples at tt | 10 mV | 4.84 mV | sample 9 | met |
-| Mean of the signed error after calibration, 20 samples | printed | -1.26 mV | tt | printed |
-| Output error before calibration, 20 samples | printed | 1.06 to 24.2 mV | tt | printed |
-| OTA gain at the 1 mA balance | 28 to 34 dB | 28.79 to 29.70 dB | ff_cold, ss_hot | met |
-| Untrimmed input offset, sigma of 20 samples | printed | 6.25 mV | tt | printed |
-| Phase margin, 10 uA and 2 mA, both ESR and VIN ends | 45 deg | 73.5 deg | ss_cold, 2 mA, 50 mOhm, 1.98 V | met |
-| OTA output pole over the loop crossing, 2 mA | 2 | 3.01 | ss_cold, 200 mOhm, 1.98 V | met |
-| Least PSRR 10 Hz to 10 MHz, 2 mA, VIN 1.62 V | 40 dB | 51.3 dB | ff_cold | met |
-| Same, stretch | 50 dB | 51.3 dB | ff_cold | met (stretch) |
-| Dropout at 2 mA | 200 mV | 159.8 mV | ss_cold | met |
-| Load-step undershoot, 10 uA to 2 mA | 25 mV | 17.5 mV | ss_hot | met |
-| Quiescent current, no load | 20 uA | 18.55 uA | tt only | met |
-| Output noise 10 Hz to 100 kHz, .noise estimate | 50 uV | 45.8 uV | ss_hot | met (stretch) |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | met |
-| Model yield, model PSRR agreement | 99 %, 3 dB | | | not built, pending |
-| Logic flow slack and routing | 0 ns, 0 | | | not built, pending |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Output at the end of start-up, 600 Ohm | 1.188 to 1.212 V | 1.1962 V | ss_hot | extracted core | met |
+| Same, typical | 1.188 to 1.212 V | 1.1965 V | tt | extracted core | met |
+| Enable to within 1 % of 1.2 V, 600 Ohm | 500 us | 265.1 us | ff_cold | extracted core | met |
+| Inrush, 600 Ohm | 10 mA | 7.64 mA | ss_cold | extracted core | met |
+| Output error after calibration, 1 mA, VIN 1.8 V | 10 mV | 1.38 mV | ff_cold | extracted core | met |
+| Same, 20 mismatch samples at tt | 10 mV | 4.84 mV | sample 9 | extracted core | met |
+| Mean of the signed error after calibration, 20 samples | printed | -1.26 mV | tt | extracted core | printed |
+| Output error before calibration, 20 samples | printed | 1.06 to 24.2 mV | tt | extracted core | printed |
+| OTA gain at the 1 mA balance | 28 to 34 dB | 28.79 to 29.70 dB | ff_cold, ss_hot | extracted core | met |
+| Untrimmed input offset, sigma of 20 samples | printed | 6.25 mV | tt | extracted core | printed |
+| Phase margin, 10 uA and 2 mA, both ESR and VIN ends | 45 deg | 73.5 deg | ss_cold, 2 mA, 50 mOhm, 1.98 V | extracted core | met |
+| OTA output pole over the loop crossing, 2 mA | 2 | 3.01 | ss_cold, 200 mOhm, 1.98 V | extracted core | met |
+| Least PSRR 10 Hz to 10 MHz, 2 mA, VIN 1.62 V | 40 dB | 51.3 dB | ff_cold | extracted core | met |
+| Same, stretch | 50 dB | 51.3 dB | ff_cold | extracted core | met (stretch) |
+| Dropout at 2 mA | 200 mV | 159.8 mV | ss_cold | extracted core | met |
+| Load-step undershoot, 10 uA to 2 mA | 25 mV | 17.5 mV | ss_hot | extracted core | met |
+| Quiescent current, no load | 20 uA | 18.55 uA | tt only | extracted core | met |
+| Output noise 10 Hz to 100 kHz, .noise estimate | 50 uV | 45.8 uV | ss_hot | extracted core | met (stretch) |
+| Share of 2000 draws within 10 mV after calibration, 1 mA, VIN 1.62 to 1.98 V | 99 % | 99.8 % | ss_cold | model | met |
+| Model PSRR at 100 kHz against the transistors | 3 dB | 0.99 dB | ss_hot | model and extracted core | met |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | logic | met |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 297.2 ns, 0.129 ns | hold at fast | ORFS flow | met |
+| Detailed-routing violations | 0 | 0 | | ORFS flow | met |
 
 The untrimmed offset over 20 samples was 3.91 mV sigma before the layout. That figure was a low draw. Runs of 100 samples of the core bench at tt gave 4.48 mV on the schematic of commit 9680ce0, 5.25 mV on the schematic of 89eb326 and 5.68 mV on its extracted core (`signoff sim signoff/odila.toml core --corner tt --samples 100`, with `--schematic` for the first two). A sigma from 100 samples carries about 7 % of sampling error, so the spread is near 5 mV. The design notes give the details.
+
+The model bench reads its own 20 mismatch samples at each corner and puts the offset that calibration sees at 6.25 to 7.57 mV sigma. Its 2000 draws at 1 mA over VIN 1.62 to 1.98 V give a mean output error of -1.81 to -0.95 mV and a sigma of 1.72 to 1.90 mV. At ss_cold, where the code range is narrowest, 2.90 % of the draws end at an end code, and that corner sets the yield. The model's output noise is within 0.04 uV of the transistors' .noise figure at every corner. The datasheet lists the model's parameters at each corner.
+
+![Model: calibrated output error at each corner](doc/model.png)
 
 The project's own rows, beside the specification's:
 
@@ -68,7 +74,7 @@ The project's own rows, beside the specification's:
 
 The calibrated-at-one-end row over mismatch now sits at 9.65 mV against 10. It follows the untrimmed offset, since the drift is the temperature change of the correction.
 
-The latch bench's OTA source case takes the impedances of out and mir of the extracted core in calibration at tt (240 kOhm and 71 fF, 6.8 kOhm and 103 fF), from a scratch AC run of the core and the pass block that is not kept. The row's text in the locked limits still names the values of the schematic (220 kOhm and 40 fF, 6.5 kOhm and 65 fF).
+The latch bench's OTA source case takes the impedances of out and mir of the extracted core in calibration at tt (240 kOhm and 71 fF, 6.8 kOhm and 103 fF). The model bench now derives the same values at each corner from an AC run of the core and the pass block in calibration (R at 10 Hz, C at 100 MHz), and uses them for the latch term at the core's own calibration level. The row's text in the locked limits still names the values of the schematic (220 kOhm and 40 fF, 6.5 kOhm and 65 fF).
 
 ### Drawn core
 
@@ -86,11 +92,31 @@ The core is drawn by scripts/draw_core.py (`make gds`, GDS under build/gds, neve
 
 The extraction gives 347 capacitors. In calibration it adds about 48 fF to out and 50 fF to mir over the schematic without wire loads. The DAC's span at ss_cold is 15.7 and 14.7 mV either side of mid-code on the extracted core. The schematic of 89eb326 gave 18.8 and 16.9 mV, because it stated each bit as one instance of nf fingers, which the ss corner models treat differently from the separate 0.5 um fingers that are drawn. The DAC's units and the tail's and pair's fingers are now separate instances in the schematics, which then give the extracted figures. The design notes give the runs.
 
-The verdict of signoff/odila.toml is SIGNOFF OPEN: every row that fails is on the pending list (signoff/pending), which CI prints. It holds the model rows, the flow rows and the model fault, none of which is built yet. The crossings outside CI (`make crossings`) last ran on the schematic before the layout, and met every row that they ran. Their figures are in the design notes.
+### Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| The OTA's feedback and reference inputs exchanged, in schematic and layout | tests/faults/ota_inputs_swapped.patch | regulation_typical |
+| The trim DAC's bit 3 given 4 unit sinks and bit 4 given 20, in schematic and layout | tests/faults/dac_bit_units_wrong.patch | model_yield (71.0 % at tt) |
+| The logic keeps a trial bit on the wrong comparator level | tests/faults/logic_sar_keep_inverted.patch | logic_bench |
+| A DAC unit pair wired to the wrong bit in the layout only (odila_core.toml) | tests/faults/layout_dac_pair_on_wrong_bit.patch | LVS |
+
+### Verdict and open items
+
+In that CI run, signoff/odila.toml gave SIGNOFF PASS and signoff/odila_core.toml SIGNOFF PASS. The pending list (signoff/pending), which CI prints, is empty: every row of the specification is built and met.
+
+`signoff run --release` ran once on each configuration, in the clone of that CI run after it: signoff/odila.toml gave SIGNOFF PASS with the release bars met and nothing open (spec 1583 s, faults 215 s), and signoff/odila_core.toml SIGNOFF PASS. Their notes name what the checks leave out: rows that the specification gives at fewer corners (quiescent current, cmp level and the logic's rows at one), the crossings kept as rows, the commands whose figures are taken as printed (model, logic, flow), and for the core that antenna rules are not run, density rules run only on cells marked for them, and the core bench runs without mismatch.
+
+Open items, none of them a row of the specification:
+
+- CI took 34 min 3 s, over the 30 minutes that it aims at (see the run times below).
+- The untrimmed offset is near 5 mV sigma (6.25 to 7.57 mV in the model bench's 20 samples a corner) against the 3.5 mV that review finding R5 set, so R5 stays open. At ss_cold, where the code range is narrowest, the model's yield is 99.8 % against 99.
+- The PSRR has been judged at mid-code only. The design notes describe a run in which an unbalanced DAC moved it by 4.5 dB at 100 kHz, and a sweep over the trim codes has not been run.
+- The crossings outside CI (`make crossings`) last ran on the schematic before the layout, and met every row that they ran. Their figures are in the design notes.
 
 ### Run times
 
-That CI run took 15 min 49 s of wall time and 100 min of CPU time (user plus system). The spec check of `signoff run signoff/odila.toml` took 773 s and its two planted faults 72 s. signoff/odila_core.toml took 9 s in all (DRC 5 s, LVS 1 s, extraction 1 s, the core bench at four corners 7 s, its layout fault 2 s). `/usr/bin/time signoff extract signoff/odila_core.toml odila_core` (extraction and match) took 2.4 s of CPU time, and drawing the GDS 0.9 s. CPU time of one run at tt with no mismatch sample, from `/usr/bin/time signoff sim signoff/odila.toml BENCH --corner tt --samples 0` on commit c823756 (schematic), divided by the runs that it made (user plus system, in seconds): clamp 64, startup 37 for each load, latch 29, trim 61, and iq 117 (on commit eb90255, with other simulations running beside it).
+That CI run took 34 min 3 s of wall time and 230 min of CPU time (user plus system), over the 30 minutes that CI aims at. The spec check of `signoff run signoff/odila.toml` took 1675 s and its three planted faults 258 s, and signoff/odila_core.toml took 22 s in all. The model bench took 140 to 187 s of CPU time at each corner (printed as model.cpu_s), and the planted model fault reruns it at every corner. The flow bench took 232 s of CPU time and 163 s of wall time on 3 cores. The model and flow benches with their fault add about 30 min of CPU time. The other benches took about 200 min here against 100 min in the CI run of commit 89eb326 in an earlier session, and the cause was not found: one start-up run at tt took 92 s of CPU time here (`/usr/bin/time signoff sim signoff/odila.toml startup --corner tt --samples 0 --at sink=0`, two runs in 184 s), against 37 s recorded earlier for the schematic of commit c823756. The whole-circuit benches (startup, trim with its 20 samples, drift, iq) take most of the time. The CI run of commit 94540fe, with 30 model samples a corner, took 32 min 55 s. `/usr/bin/time signoff extract signoff/odila_core.toml odila_core` (extraction and match) took 2.4 s of CPU time in an earlier run, and drawing the GDS 0.9 s.
 
 ## Commands
 
@@ -100,6 +126,8 @@ make test        # what CI runs: build, pytest, signoff run of each configuratio
 make gds         # draws the core into build/gds/odila_core.gds
 make layout-png  # doc/layout.png, with KLayout's Python module ($PYTHON_EXE)
 make crossings   # each block's shortest bench at the three crossings, outside CI
+make flow        # the logic through the stock OpenROAD flow, with one timing session a corner
+make plots       # the datasheet's PSRR, loop, load-step and model pictures, from their benches
 ```
 
 `make run` simulates the whole regulator at the typical corner, from enable through calibration, soft-start and the graded release, into 600 Ohm and into a 2 mA current sink:
@@ -115,6 +143,7 @@ make crossings   # each block's shortest bench at the three crossings, outside C
 - The SKY130 kit (sky130A) under `$PDK_ROOT`, with sky130_fd_pr and sky130_fd_sc_hd.
 - Python 3 with numpy, matplotlib, pytest and gdstk (installed by `.ci/run`), and KLayout's Python module for the layout picture.
 - Magic, Netgen and KLayout, which signoff runs for DRC, LVS and the extraction.
+- OpenROAD-flow-scripts under `$FLOW_HOME` with the sky130hd platform, OpenROAD, Yosys and OpenSTA, for the logic's flow.
 
 ## Contents
 
@@ -122,8 +151,10 @@ make crossings   # each block's shortest bench at the three crossings, outside C
 |---|---|
 | cells/ | one SPICE subcircuit a block: odila_ota, odila_trim_dac, odila_divider, odila_pass, odila_latch; the levels odila_core, odila_analog and odila; odila_logic, the d_cosim wrapper of the logic |
 | rtl/ | odila_ctrl.sv, the calibration sequencer and SAR, and its single-vector wrapper for d_cosim |
-| benches/ | the ngspice benches that signoff runs, the Icarus benches of the logic (benches/logic), and crossings.toml, the three crossing corners for `make crossings` |
+| benches/ | the ngspice benches that signoff runs, the model bench (benches/model), the Icarus benches of the logic (benches/logic), and crossings.toml, the three crossing corners for `make crossings` |
 | signoff/ | odila.toml (kind models) and odila_core.toml (kind analog, the drawn core), the locked odila.limits.toml and odila_core.limits.toml, and the pending list |
-| scripts/ | draw_core.py (the core's layout, `make gds`), gmid.py (gm/ID tables of the kit's devices, `make gmid`), plot_startup.py and plot_layout.py |
-| tests/ | pytest tests of the measurements, the logic bench, the gm/ID lookup and the layout script's track packing and DAC unit table; test decks in tests/cases; planted faults in tests/faults |
-| doc/ | datasheet, design review, design notes, logic, gm/ID tables, start-up and layout pictures |
+| model/ | odila_model.py, the Python model of the calibrated output, the supply rejection and the noise |
+| flow/ | the logic's ORFS settings, its SDC and run.py, the flow bench |
+| scripts/ | draw_core.py (the core's layout, `make gds`), gmid.py (gm/ID tables of the kit's devices, `make gmid`), plot_startup.py, plot_layout.py and plot_curves.py (the datasheet's curves) |
+| tests/ | pytest tests of the measurements, the model and its bench's readers, the flow's report readers, the plot scripts, the logic bench, the gm/ID lookup and the layout script's track packing and DAC unit table; test inputs in tests/cases; planted faults in tests/faults |
+| doc/ | datasheet, design review, design notes, logic, gm/ID tables, and the datasheet's pictures |
