@@ -774,7 +774,8 @@ Two findings of the model runs are kept open:
 - **Margin at ss_cold.** The code range is narrowest at ss_cold (30.5 mV
   in all at the input). With 30 mismatch samples a corner the bench gave an
   offset of 6.6 mV sigma there, 2.6 % of the draws ended at an end code, and
-  the yield was 99.8 % (commit 94540fe, CI run). With the 20 samples that the
+  the yield was 99.8 % (``signoff sim`` of the model bench at four corners on
+  the tree of commit 94540fe). With the 20 samples that the
   bench now takes, the CI run of commit eb14cd8 gave 6.82 mV,
   2.90 % and 99.80 %. The untrimmed offset, not the step,
   sets the margin.
@@ -783,5 +784,5 @@ Two findings of the model runs are kept open:
   of commit 94540fe took 32 min 55 s, over the 30 minutes that CI aims at, so
   the bench now takes 20 samples a corner and the gm/ID tables are made with
   one ngspice run a core. The CI run of commit eb14cd8 still took 34 min 3 s,
-  since the other benches ran slower in that run (the README gives the
-  figures), and that overrun stays open.
+  and that of commit 8a9621f, with the same benches, 28 min 60 s. The README
+  gives the figures. CI time stays an open item.
