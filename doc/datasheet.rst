@@ -191,10 +191,15 @@ Electrical characteristics
      - 28 to 34 dB
      - extracted core
    * - PSRR, 10 Hz to 10 MHz
-     - 2 mA, VIN 1.62 V
+     - 2 mA, VIN 1.62 V, trim at mid-code
      - 51.3 dB
      - 40 dB (50 dB stretch)
      - extracted core
+   * - Same, at the end codes
+     - trim at code 0 / code 31, no mismatch
+     - 44.6 dB / 39.7 dB (ss_cold), under the limit at code 31
+     - 40 dB
+     - extracted core (runs of the PSRR bench at those codes)
    * - PSRR at 100 kHz, model against transistors
      - 2 mA, VIN 1.62 V, ESR 0.1 Ohm
      - 0.99 dB apart at worst (transistors 53.65 to 55.42 dB)
@@ -225,6 +230,11 @@ Electrical characteristics
      - setup slack 297.2 ns, hold slack 0.129 ns, 0 routing violations
      - 0 ns, 0
      - ORFS flow, sky130hd
+
+The supply rejection falls as the trim code rises, because every unit sink
+of a set bit hangs on the OTA's high-impedance output. At code 31, which
+1.25 % of parts need at ss_cold by the model, it is 39.7 dB at ss_cold and
+39.8 dB at ff_cold, under the 40 dB limit. The design notes give the runs.
 
 The load step has no undershoot below its new level: the output falls smoothly
 to the 2 mA level in about 12 us, so the load-step row measures the load

@@ -766,11 +766,48 @@ named.
 Two findings of the model runs are kept open:
 
 - **PSRR against the trim code.** With the planted DAC fault the PSRR at
-  100 kHz fell from 54.9 to 50.4 dB at tt at mid-code, because the unbalanced
-  DAC current at mid-code moves the loads' operating point (the share of vin
-  at the pass gate fell from 0.980 to 0.947). A calibrated part sits at any
-  code, and the supply-rejection row runs at mid-code only. A sweep of the
-  PSRR over the codes has not been run.
+  100 kHz fell from 54.9 to 50.4 dB at tt at mid-code, and the share of vin at
+  the pass gate fell from 0.980 to 0.947. The supply-rejection bench was then
+  run at other codes (``signoff sim signoff/odila.toml psrr --corner ...
+  --samples 0 --at vdd=1.62 --at esr=0.1`` with ``--at b0=...`` to ``b4``,
+  commit 8a9621f, extracted core, no mismatch). The least PSRR from 10 Hz to
+  10 MHz falls as the code rises:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Code
+       - ss_cold
+       - ff_cold
+     * - 0
+       - 44.6 dB
+       - 45.4 dB
+     * - 16 (the row's own point)
+       - 51.9 dB
+       - 51.3 dB
+     * - 24
+       - 43.6 dB
+       - 43.6 dB
+     * - 28
+       - 41.2 dB
+       - 41.2 dB
+     * - 30
+       - 40.2 dB
+       - 40.2 dB
+     * - 31
+       - 39.7 dB
+       - 39.8 dB
+
+  At code 31 the figure is 40.5 dB at tt and 40.7 dB at ss_hot, and both ESR
+  ends give the same, since the least value lies at low frequency. So the
+  40 dB limit is missed at the top code at ss_cold and ff_cold. A part needs
+  that code when its offset sits at the end of the code range, as 1.25 % of
+  the model's draws do at ss_cold and 0.10 % at ff_cold. At code 31 every unit
+  sink hangs on out, the OTA's high-impedance node, and none on mir, and code 0
+  (all on mir, which the diode load holds) costs far less. We think the sinks'
+  output conductance on out pulls the gate off vin, and the next cut should
+  cascode the unit sinks or the steering switches. The supply-rejection row
+  still runs at mid-code only, and this is an open item, not a fix.
 - **Margin at ss_cold.** The code range is narrowest at ss_cold (30.5 mV
   in all at the input). With 30 mismatch samples a corner the bench gave an
   offset of 6.6 mV sigma there, 2.6 % of the draws ended at an end code, and

@@ -36,6 +36,7 @@ All figures come from the sign-off runs of a CI run (`.ci/run` in a fresh clone,
 | OTA output pole over the loop crossing, 2 mA | 2 | 3.01 | ss_cold, 200 mOhm, 1.98 V | extracted core | met |
 | Least PSRR 10 Hz to 10 MHz, 2 mA, VIN 1.62 V | 40 dB | 51.3 dB | ff_cold | extracted core | met |
 | Same, stretch | 50 dB | 51.3 dB | ff_cold | extracted core | met (stretch) |
+| Same at trim code 31, no row (`signoff sim` of the PSRR bench at that code, commit 8a9621f) | 40 dB | 39.7 dB | ss_cold | extracted core | missed, open |
 | Dropout at 2 mA | 200 mV | 159.8 mV | ss_cold | extracted core | met |
 | Load-step undershoot, 10 uA to 2 mA | 25 mV | 17.5 mV | ss_hot | extracted core | met |
 | Quiescent current, no load | 20 uA | 18.55 uA | tt only | extracted core | met |
@@ -103,15 +104,15 @@ The extraction gives 347 capacitors. In calibration it adds about 48 fF to out a
 
 ### Verdict and open items
 
-In that CI run, signoff/odila.toml gave SIGNOFF PASS and signoff/odila_core.toml SIGNOFF PASS. The pending list (signoff/pending), which CI prints, is empty: every row of the specification is built and met.
+In that CI run, signoff/odila.toml gave SIGNOFF PASS and signoff/odila_core.toml SIGNOFF PASS. The pending list (signoff/pending), which CI prints, is empty: every row of the specification is built and met where it is judged. The supply rejection at the top trim code, which no row judges, misses the 40 dB limit (below).
 
 `signoff run --release` ran once on each configuration, in the clone of that CI run after it: signoff/odila.toml gave SIGNOFF PASS with the release bars met and nothing open (spec 1583 s, faults 215 s), and signoff/odila_core.toml SIGNOFF PASS. Their notes name what the checks leave out: rows that the specification gives at fewer corners (quiescent current, cmp level and the logic's rows at one), the crossings kept as rows, the commands whose figures are taken as printed (model, logic, flow), and for the core that antenna rules are not run, density rules run only on cells marked for them, and the core bench runs without mismatch.
 
-Open items, none of them a row of the specification:
+Open items:
 
 - CI sits at the 30 minutes that it aims at: 34 min 3 s in the run of eb14cd8 and 28 min 60 s in the run of 8a9621f, whose benches are the same (see the run times below).
 - The untrimmed offset is near 5 mV sigma (6.25 to 7.57 mV in the model bench's 20 samples a corner) against the 3.5 mV that review finding R5 set, so R5 stays open. At ss_cold, where the code range is narrowest, the model's yield is 99.8 % against 99.
-- The PSRR has been judged at mid-code only. The design notes describe a run in which an unbalanced DAC moved it by 4.5 dB at 100 kHz, and a sweep over the trim codes has not been run.
+- The supply-rejection row runs at mid-code only. Runs of its bench at other codes (extracted core, no mismatch) show the least PSRR falling as the code rises, to 39.7 dB at code 31 at ss_cold and 39.8 dB at ff_cold, under the 40 dB limit (40.2 dB at code 30, 44.6 dB at code 0). 1.25 % of the model's draws need code 31 at ss_cold. The design notes give the runs and the likely cause, the unit sinks on the OTA's high-impedance output, and the next cut should cascode them. No row judges this yet.
 - The crossings outside CI (`make crossings`) last ran on the schematic before the layout, and met every row that they ran. Their figures are in the design notes.
 
 ### Run times
