@@ -256,6 +256,33 @@ def test_pole_of_a_single_pole_response():
     assert pole == pytest.approx(300e3, rel=0.01)
 
 
+def test_load_regulation_of_a_known_drop():
+    # 1.21 V at 10.08 uA and 1.19 V at 1.983 mA: 20 mV over 1.973 mA
+    expected = 0.02 / (1.19 / 600 - 1.21 / 120e3)
+    assert bench.load_regulation(1.21, 1.19) == pytest.approx(expected, rel=1e-9)
+    assert bench.load_regulation(1.21, 1.19) == pytest.approx(10.14, abs=0.01)
+
+
+def test_load_regulation_keeps_its_sign():
+    assert bench.load_regulation(1.19, 1.21) == pytest.approx(-0.02 / (1.21 / 600 - 1.19 / 120e3), rel=1e-9)
+
+
+def test_load_regulation_with_swapped_loads_fails():
+    with pytest.raises(bench.BenchError):
+        bench.load_regulation(1.2, 0.001)
+
+
+def test_line_regulation_from_the_end_points():
+    # 0.36 mV more at the input over 0.36 V is 1.5 mV/V at the output
+    assert bench.line_regulation([1e-3, 1.1e-3, 1.36e-3]) == pytest.approx(1.5e-3, rel=1e-9)
+    assert bench.line_regulation([1.36e-3, 1.1e-3, 1e-3]) == pytest.approx(-1.5e-3, rel=1e-9)
+
+
+def test_line_regulation_needs_every_vin_point():
+    with pytest.raises(bench.BenchError):
+        bench.line_regulation([1e-3, 1.36e-3])
+
+
 def test_agreement_is_the_same_in_both_orders():
     assert bench.agreement_db(54.0, 56.5) == pytest.approx(2.5)
     assert bench.agreement_db(56.5, 54.0) == pytest.approx(2.5)

@@ -67,7 +67,8 @@ def analog_wrapper(probes=False):
 
 
 def controls(state):
-    """Kit buffers drive the logic's pins from sources that the decks alter."""
+    """Kit buffers drive the logic's pins, as in run_controls, from top-level sources that the
+    decks alter between operating points without a reset."""
     levels = {f"b{bit}": 1 if bit == 4 else 0 for bit in range(5)}
     levels.update({"cal": 1 if state == "cal" else 0, "on": 1, "ss": 0, "strobe": 0})
     levels.update({f"rel{bit}": 1 for bit in range(4)})
@@ -193,16 +194,16 @@ def read_table(path, columns):
 
 
 # DECKS
-def regulator(vdd, load, state="run"):
+SUPPLY = ROOT / "benches" / "include" / "supply.sp"
+
+
+def regulator(vdd, load, state="run", subckt="model_analog", vfb="fb"):
+    """The regulator with the benches' own supply, reference and bias; vfb other than fb
+    leaves the loop open for a break."""
     return "\n".join([
         f".param vdd={vdd}",
-        "Vsupply vsrc 0 {vdd}",
-        "Rsupply vsrc vin 0.05",
-        "Vreference vref_src 0 0.8",
-        "Rreference vref_src vref 1k",
-        "Ibias vin ibias 400n",
-        "Rbias vin ibias 100Meg",
-        "Xdut vin 0 vout fb fb vref ibias t0 t1 t2 t3 t4 cal calb on ss strobe cmp limit rel0 rel1 rel2 rel3 model_analog",
+        f".include {SUPPLY}",
+        f"Xdut vin 0 vout fb {vfb} vref ibias t0 t1 t2 t3 t4 cal calb on ss strobe cmp limit rel0 rel1 rel2 rel3 {subckt}",
         controls(state),
         load,
     ])
@@ -253,7 +254,7 @@ def nominal_sweep(sim, vdd):
 
 def nominal_line_load(sim, vdd, codes):
     """Calibration-state imbalance and run-state error at two codes and three supplies, and
-    the run-state error at three loads, without mismatch."""
+    the output at a light and a heavy load, without mismatch."""
     control = []
     for index, vin in enumerate(VIN_POINTS):
         control += [f"alter Vsupply dc={vin}"]
@@ -261,17 +262,16 @@ def nominal_line_load(sim, vdd, codes):
             control += ["alter Vcal dc=0"] + code_lines(code, vdd) + ["op"] + run_probe(f"run_v{index}_c{step}")
             control += [f"alter Vcal dc={vdd}"] + ["op"] + cal_probe(f"cal_v{index}_c{step}")
     control += [f"alter Vsupply dc={vdd}", "alter Vcal dc=0"] + code_lines(16, vdd)
-    for name, ohm in (("light", 120e3), ("heavy", 600)):
+    for name, ohm in (("light", LIGHT_OHM), ("heavy", HEAVY_OHM)):
         control += [f"alter Rload = {ohm}", "op", "let v = v(vout)", f"echo @load_{name} $&v"]
-    control += [f"alter Rload = {LOAD_OHM}", "op", "let v = v(vout)", "echo @load_mid $&v"]
     found = sim.run("nominal_line_load", regulator(vdd, f"Rload vout 0 {LOAD_OHM}"), "\n".join(control))
     return found
 
 
 def cal_impedance(sim, vdd):
     """Source impedances of out and mir in calibration, at mid-code, for the latch."""
-    body = ".param aout=1 amir=0\n" + analog_wrapper(probes=True) + "\n" + regulator(vdd, f"Rload vout 0 {LOAD_OHM}", state="cal")
-    body = body.replace("model_analog\n", "model_analog_probed\n")
+    body = "\n".join([".param aout=1 amir=0", analog_wrapper(probes=True),
+                      regulator(vdd, f"Rload vout 0 {LOAD_OHM}", state="cal", subckt="model_analog_probed")])
     control = []
     for node in ("out", "mir"):
         if node == "mir":
@@ -340,9 +340,8 @@ def latch_trip(sim, vdd, source):
 def loop_runs(sim):
     """Broken loop at the supply-rejection point: the OTA from vfb, the gate and output from vin,
     and the pass current under both."""
-    body = regulator(PSRR_VIN, f"Vsense vout vext 0\nCout vext vesr {COUT}\nResr vesr 0 {PSRR_ESR}\nIload vext 0 {PSRR_LOAD}")
-    body = body.replace("vout fb fb vref", "vout fb vfb vref", 1)
-    body = body.replace("Vsupply vsrc 0 {vdd}", "Vsupply vsrc 0 dc {vdd} ac 0", 1)
+    body = regulator(PSRR_VIN, f"Vsense vout vext 0\nCout vext vesr {COUT}\nResr vesr 0 {PSRR_ESR}\nIload vext 0 {PSRR_LOAD}",
+                     vfb="vfb")
     body += "\nRbreak fb vfb 1G\nCbreak vfb vac 1\nVac vac 0 dc 0 ac 1"
     control = [
         "op",
@@ -384,8 +383,8 @@ def loop_runs(sim):
 def psrr_run(sim):
     """The transistors' supply rejection with the loop closed, as the supply-rejection bench."""
     body = regulator(PSRR_VIN, f"Cout vout vesr {COUT}\nResr vesr 0 {PSRR_ESR}\nIload vout 0 {PSRR_LOAD}")
-    body = body.replace("Vsupply vsrc 0 {vdd}", "Vsupply vsrc 0 dc {vdd} ac 1", 1)
     control = [
+        "alter Vsupply acmag=1",
         "op",
         "ac dec 20 10 10Meg",
         "let psrr = -db(v(vout)/v(vsrc))",
@@ -400,8 +399,8 @@ def psrr_run(sim):
 def noise_run(sim):
     """Input-referred noise density of the core at the supply-rejection point (.noise, sparse solver)."""
     body = ".option sparse\n" + regulator(PSRR_VIN, f"Cout vout vesr {COUT}\nResr vesr 0 {PSRR_ESR}\nIload vout 0 {PSRR_LOAD}")
-    body = body.replace("Vreference vref_src 0 0.8", "Vreference vref_src 0 dc 0.8 ac 1", 1)
     control = [
+        "alter Vreference acmag=1",
         "noise v(vout) Vreference dec 20 10 100k",
         "setplot noise1",
         "wrdata noise.txt inoise_spectrum",
@@ -531,6 +530,25 @@ def loop_parameters(loop):
         g_load=0.0, c_out=COUT, esr=PSRR_ESR)
 
 
+LIGHT_OHM = 120e3       # 10 uA at 1.2 V
+HEAVY_OHM = 600         # 2 mA
+
+
+def load_regulation(v_light, v_heavy):
+    """Output drop over the load change, in V/A, with each load current from its own output."""
+    change = v_heavy / HEAVY_OHM - v_light / LIGHT_OHM
+    if change <= 0:
+        raise BenchError("the heavy load does not draw more than the light one")
+    return (v_light - v_heavy) / change
+
+
+def line_regulation(errors):
+    """Output change over VIN at a held code, in V/V, from the run-state errors at the VIN points."""
+    if len(errors) != len(VIN_POINTS):
+        raise BenchError(f"need one error at each of {len(VIN_POINTS)} VIN points")
+    return model.GAIN * (errors[-1] - errors[0]) / (VIN_POINTS[-1] - VIN_POINTS[0])
+
+
 def agreement_db(model_db, transistor_db):
     return abs(model_db - transistor_db)
 
@@ -580,9 +598,8 @@ def main():
     noise_model = model.output_noise(loop, noise_density[:, 0], noise_density[:, 1])
 
     found = line["found"]
-    load_regulation = (need(found, "load_light") - need(found, "load_heavy")) / (2e-3 - 1e-5)
-    line_run = [found[f"run_v{index}_c0"][0] for index in range(len(VIN_POINTS))]
-    line_regulation = model.GAIN * (line_run[-1] - line_run[0]) / (VIN_POINTS[-1] - VIN_POINTS[0])
+    load = load_regulation(need(found, "load_light"), need(found, "load_heavy"))
+    line_terms = line_regulation([found[f"run_v{index}_c0"][0] for index in range(len(VIN_POINTS))])
 
     step = sum(trim.bit_weight) / (model.CODES - 1)
     print(f"yield_pct = {yield_pct:.2f}")
@@ -603,8 +620,8 @@ def main():
     print(f"sys_sigma_mv = {1e3 * trim.sys_sigma:.4f}")
     print(f"divider_sigma_pct = {100 * trim.divider_sigma:.4f}")
     print(f"divider_mean_pct = {100 * trim.divider_mean:.4f}")
-    print(f"line_regulation_mv_per_v = {1e3 * line_regulation:.3f}")
-    print(f"load_regulation_ohm = {load_regulation:.3f}")
+    print(f"line_regulation_mv_per_v = {1e3 * line_terms:.3f}")
+    print(f"load_regulation_ohm = {load:.3f}")
     print(f"ota_gain_db = {20 * math.log10(loop.ota_gain):.2f}")
     print(f"ota_pole_khz = {loop.ota_pole_hz / 1e3:.2f}")
     print(f"supply_low = {loop.supply_low:.4f}")

@@ -18,7 +18,7 @@ The error amplifier is a five-transistor OTA with an nfet_01v8_lvt pair whose PM
 
 ## Results
 
-All figures come from the sign-off runs of a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit eb14cd8, "Model bench at 20 mismatch samples a corner, gm/ID tables on every core". Every bench of `signoff run signoff/odila.toml` simulates the extracted netlist of the drawn core (odila_core: OTA, trim DAC and divider, capacitance only) with the pass block, the latch and the kit's logic cells on their schematics, which carry estimated wire loads. signoff's table calls such rows "met on the schematic", since part of the netlist is schematic; the Source column below says "extracted core" for them. Model rows come from the model bench of the same run, whose parameters are simulated on the same netlists at each corner, and the flow rows from the logic's run through the stock OpenROAD flow in the same run. The commits after it change documents and pictures, and one of them moves a test helper that two test files shared into tests/measure_harness.py. CI passed again on that commit (8a9621f) in a fresh clone. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
+All figures come from the sign-off runs of a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit eb14cd8, "Model bench at 20 mismatch samples a corner, gm/ID tables on every core". Every bench of `signoff run signoff/odila.toml` simulates the extracted netlist of the drawn core (odila_core: OTA, trim DAC and divider, capacitance only) with the pass block, the latch and the kit's logic cells on their schematics, which carry estimated wire loads. signoff's table calls such rows "met on the schematic", since part of the netlist is schematic; the Source column below says "extracted core" for them. Model rows come from the model bench of the same run, whose parameters are simulated on the same netlists at each corner, and the flow rows from the logic's run through the stock OpenROAD flow in the same run. The commits after it change documents and pictures, and one of them moves a test helper that two test files shared into tests/measure_harness.py. CI passed again on that commit (8a9621f) in a fresh clone. A later commit tidies the model bench (the benches' own supply include, the load regulation from each load's own current, 8.17 against 8.16 mV/mA at tt, with no other figure changed) and lists the open items in signoff/pending. CI ran once more on it, as the run times say. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -104,7 +104,7 @@ The extraction gives 347 capacitors. In calibration it adds about 48 fF to out a
 
 ### Verdict and open items
 
-In that CI run, signoff/odila.toml gave SIGNOFF PASS and signoff/odila_core.toml SIGNOFF PASS. The pending list (signoff/pending), which CI prints, is empty: every row of the specification is built and met where it is judged. The supply rejection at the top trim code, which no row judges, misses the 40 dB limit (below).
+In that CI run, signoff/odila.toml gave SIGNOFF PASS and signoff/odila_core.toml SIGNOFF PASS. Every row of the specification is built and met where it is judged. The pending list (signoff/pending), which CI prints, holds no row of the specification. It holds the project's own open items below: the supply rejection at the top trim code, which no row judges and which misses the 40 dB limit, the untrimmed offset against review finding R5, and the CI time.
 
 `signoff run --release` ran once on each configuration, in the clone of that CI run after it: signoff/odila.toml gave SIGNOFF PASS with the release bars met and nothing open (spec 1583 s, faults 215 s), and signoff/odila_core.toml SIGNOFF PASS. Their notes name what the checks leave out: rows that the specification gives at fewer corners (quiescent current, cmp level and the logic's rows at one), the crossings kept as rows, the commands whose figures are taken as printed (model, logic, flow), and for the core that antenna rules are not run, density rules run only on cells marked for them, and the core bench runs without mismatch.
 
