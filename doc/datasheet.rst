@@ -157,9 +157,9 @@ Electrical characteristics
      - extracted core (model bench)
    * - Load regulation
      - 10 uA to 2 mA, VIN at the corner's supply
-     - 8.77 mV/mA
+     - 8.78 mV/mA
      -
-     - extracted core (model bench)
+     - extracted core (model bench, CI run of commit 6ffe257)
    * - Start-up time
      - en to within 1 %, 600 Ohm / current sink
      - 265 / 309 us
@@ -419,12 +419,12 @@ seeds). Parameters and results in the CI run of commit eb14cd8:
      - 0.94
      - 1.02
      - 1.78
-   * - Load regulation, 10 uA to 2 mA
+   * - Load regulation, 10 uA to 2 mA (CI run of commit 6ffe257, each load's own current)
      - mV/mA
-     - 8.16
-     - 6.51
-     - 8.77
-     - 7.17
+     - 8.17
+     - 6.52
+     - 8.78
+     - 7.18
    * - OTA gain, 2 mA, VIN 1.62 V
      - dB
      - 29.06

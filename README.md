@@ -18,7 +18,7 @@ The error amplifier is a five-transistor OTA with an nfet_01v8_lvt pair whose PM
 
 ## Results
 
-All figures come from the sign-off runs of a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit eb14cd8, "Model bench at 20 mismatch samples a corner, gm/ID tables on every core". Every bench of `signoff run signoff/odila.toml` simulates the extracted netlist of the drawn core (odila_core: OTA, trim DAC and divider, capacitance only) with the pass block, the latch and the kit's logic cells on their schematics, which carry estimated wire loads. signoff's table calls such rows "met on the schematic", since part of the netlist is schematic; the Source column below says "extracted core" for them. Model rows come from the model bench of the same run, whose parameters are simulated on the same netlists at each corner, and the flow rows from the logic's run through the stock OpenROAD flow in the same run. The commits after it change documents and pictures, and one of them moves a test helper that two test files shared into tests/measure_harness.py. CI passed again on that commit (8a9621f) in a fresh clone. A later commit tidies the model bench (the benches' own supply include, the load regulation from each load's own current, 8.17 against 8.16 mV/mA at tt, with no other figure changed) and lists the open items in signoff/pending. CI ran once more on it, as the run times say. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
+All figures come from the sign-off runs of a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit eb14cd8, "Model bench at 20 mismatch samples a corner, gm/ID tables on every core". Every bench of `signoff run signoff/odila.toml` simulates the extracted netlist of the drawn core (odila_core: OTA, trim DAC and divider, capacitance only) with the pass block, the latch and the kit's logic cells on their schematics, which carry estimated wire loads. signoff's table calls such rows "met on the schematic", since part of the netlist is schematic; the Source column below says "extracted core" for them. Model rows come from the model bench of the same run, whose parameters are simulated on the same netlists at each corner, and the flow rows from the logic's run through the stock OpenROAD flow in the same run. The commits after it change documents and pictures, and one of them moves a test helper that two test files shared into tests/measure_harness.py. CI passed again on that commit (8a9621f) in a fresh clone. A later commit tidies the model bench (the benches' own supply include, the load regulation from each load's own current, 8.17 against 8.16 mV/mA at tt, with no other figure changed) and lists the open items in signoff/pending. CI ran once more on it (commit 6ffe257): exit 0, both configurations SIGNOFF PASS, 244 pytest tests, the same figures but the load regulation (8.78 mV/mA at worst, ss_hot), 29 min 10 s of wall time and 194 min of CPU time (spec 1433 s, faults 214 s). Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -110,7 +110,7 @@ In that CI run, signoff/odila.toml gave SIGNOFF PASS and signoff/odila_core.toml
 
 Open items:
 
-- CI sits at the 30 minutes that it aims at: 34 min 3 s in the run of eb14cd8 and 28 min 60 s in the run of 8a9621f, whose benches are the same (see the run times below).
+- CI sits at the 30 minutes that it aims at: 34 min 3 s in the run of eb14cd8, 28 min 60 s in the run of 8a9621f and 29 min 10 s in the run of 6ffe257, whose benches are the same (see the run times below).
 - The untrimmed offset is near 5 mV sigma (6.25 to 7.57 mV in the model bench's 20 samples a corner) against the 3.5 mV that review finding R5 set, so R5 stays open. At ss_cold, where the code range is narrowest, the model's yield is 99.8 % against 99.
 - The supply-rejection row runs at mid-code only. Runs of its bench at other codes (extracted core, no mismatch) show the least PSRR falling as the code rises, to 39.7 dB at code 31 at ss_cold and 39.8 dB at ff_cold, under the 40 dB limit (40.2 dB at code 30, 44.6 dB at code 0). 1.25 % of the model's draws need code 31 at ss_cold. The design notes give the runs and the likely cause, the unit sinks on the OTA's high-impedance output, and the next cut should cascode them. No row judges this yet.
 - The crossings outside CI (`make crossings`) last ran on the schematic before the layout, and met every row that they ran. Their figures are in the design notes.
