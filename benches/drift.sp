@@ -24,6 +24,9 @@ let temps[1] = 85
 let codes = vector(2)
 let errors = vector(4)
 let bias_vgs = vector(2)
+let ranges = vector(2)
+let range_index = 0
+let vout_code_0 = 0
 let cal_index = 0
 let run_index = 0
 let code = 0
@@ -73,7 +76,32 @@ repeat 2
   let cal_index = cal_index + 1
 end
 
+* CODE RANGE AT EACH EXTREME
+* The output moved from code 0 to code 31 in run gives the value of the whole code range.
+alterparam cal_level = 0
+repeat 2
+  foreach bit b0 b1 b2 b3 b4
+    alterparam $bit = 0
+  end
+  reset
+  let value = temps[range_index]
+  option temp = $&value
+  op
+  let vout_code_0 = v(vout)
+  foreach bit b0 b1 b2 b3 b4
+    alterparam $bit = 1
+  end
+  reset
+  option temp = $&value
+  op
+  let ranges[range_index] = 1000*abs(v(vout) - vout_code_0)
+  let range_index = range_index + 1
+end
+
 * FIGURES
+let code_range_cold_mv = ranges[0]
+let code_range_hot_mv = ranges[1]
+let code_value_change_pct = 100*(code_range_hot_mv/code_range_cold_mv - 1)
 let code_cold = codes[0]
 let code_hot = codes[1]
 let same_cold_mv = errors[0]
@@ -87,11 +115,12 @@ end
 
 * TEMPERATURE CHECK
 let bias_shift_mv = 1000*(bias_vgs[0] - bias_vgs[1])
-* The bias diode's VGS falls by about 90 mV from -40 C to 85 C. Without that shift the
+* The bias stack's VGS falls by about 200 mV from -40 C to 85 C. Without that shift the
 * temperature never changed, so the figures are withheld.
 if bias_shift_mv > 30
   print drift_error_mv drift_cold_to_hot_mv drift_hot_to_cold_mv same_cold_mv same_hot_mv
   print code_cold code_hot
+  print code_range_cold_mv code_range_hot_mv code_value_change_pct
 else
   echo "error: the bias VGS did not move with the temperature"
 end

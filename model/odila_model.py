@@ -106,6 +106,109 @@ def yield_pct(errors, limit=SPEC_ERROR):
     return 100.0 * np.mean(np.abs(errors) <= limit)
 
 
+# TEMPERATURE DRIFT
+ENDS = ("cold", "hot")
+
+
+@dataclass
+class End:
+    """Nominal trim terms at one temperature end, referred to the OTA input in volts."""
+
+    temp: float
+    bit_weight: list            # nominal run-state shift of each bit, LSB first
+    target: float               # nominal DAC shift that cancels the offset
+    latch_shift: float
+    sys_mean: float             # mean run-state error at the exact crossing
+
+    def check(self):
+        if len(self.bit_weight) != BITS:
+            raise ModelError(f"need {BITS} bit weights at each temperature end")
+        values = list(self.bit_weight) + [self.temp, self.target, self.latch_shift, self.sys_mean]
+        if not all(math.isfinite(v) for v in values):
+            raise ModelError("a temperature-end parameter is not a finite number")
+        if not all(w > 0 for w in self.bit_weight):
+            raise ModelError("the DAC shift must rise with every bit at each temperature end")
+
+
+@dataclass
+class Drift:
+    """Trim terms at both temperature ends. A draw's relative bit mismatch, its deviation from
+    the nominal target and from the mean run-state error at the hot end follow those at the cold end."""
+
+    cold: End
+    hot: End
+    bit_spread: list            # relative spread of each bit's weight at the cold end
+    bit_track: float            # hot relative bit mismatch per cold one
+    bit_drift_share: float      # spread of the hot one about that, in shares of bit_spread
+    offset_sigma: float         # spread of the cold target
+    target_track: float         # hot target deviation per cold one
+    target_drift_sigma: float   # spread of the hot target about that
+    sys_sigma: float            # spread of the cold run-state error
+    sys_track: float
+    sys_drift_sigma: float
+    divider_mean: float
+    divider_sigma: float
+
+    def check(self):
+        self.cold.check()
+        self.hot.check()
+        if self.cold.temp >= self.hot.temp:
+            raise ModelError("the cold end must lie below the hot end")
+        if len(self.bit_spread) != BITS:
+            raise ModelError(f"need {BITS} bit spreads")
+        spreads = list(self.bit_spread) + [self.bit_drift_share, self.offset_sigma, self.target_drift_sigma,
+                                           self.sys_sigma, self.sys_drift_sigma, self.divider_sigma]
+        values = spreads + [self.bit_track, self.target_track, self.sys_track, self.divider_mean]
+        if not all(math.isfinite(v) for v in values):
+            raise ModelError("a drift parameter is not a finite number")
+        if min(spreads) < 0:
+            raise ModelError("a spread is negative")
+
+
+def drift_error(drift, draws, rng):
+    """Output error of each draw calibrated at one end and run at either end with the code held.
+
+    Errors are keyed by (calibration end, run end), codes by calibration end. The draws take
+    the generator's numbers in the order calibrated_error does, so that the cold end of a
+    drift set with the cold terms of a Trim gives the same parts.
+    """
+    drift.check()
+    ends = {"cold": drift.cold, "hot": drift.hot}
+    spread = np.asarray(drift.bit_spread)
+    bits = rng.standard_normal((draws, BITS)) * spread
+    offset = drift.offset_sigma * rng.standard_normal(draws)
+    sys = drift.sys_sigma * rng.standard_normal(draws)
+    d_div = drift.divider_mean + drift.divider_sigma * rng.standard_normal(draws)
+
+    relative = {"cold": bits,
+                "hot": drift.bit_track * bits + drift.bit_drift_share * spread * rng.standard_normal((draws, BITS))}
+    weights = {end: np.asarray(ends[end].bit_weight) * (1 + relative[end]) for end in ENDS}
+    target = {"cold": drift.cold.target + offset,
+              "hot": drift.hot.target + drift.target_track * offset
+              + drift.target_drift_sigma * rng.standard_normal(draws)}
+    v_sys = {"cold": drift.cold.sys_mean + sys,
+             "hot": drift.hot.sys_mean + drift.sys_track * sys
+             + drift.sys_drift_sigma * rng.standard_normal(draws)}
+
+    errors, codes = {}, {}
+    for cal in ENDS:
+        codes[cal] = search(target[cal] + ends[cal].latch_shift, weights[cal])
+        for run in ENDS:
+            v_os_res = dac_shift(codes[cal], weights[run]) - target[run]
+            errors[cal, run] = GAIN * (1 + d_div) * (VREF + v_os_res + v_sys[run]) - VOUT
+    return errors, codes
+
+
+def drift_yield_pct(errors, limit=SPEC_ERROR):
+    """Yield of the worse direction, and the yield of each, calibrated at one end and run at the other."""
+    directions = (("cold", "hot"), ("hot", "cold"))
+    missing = [pair for pair in directions if pair not in errors]
+    if missing:
+        raise ModelError("no draws for " + ", ".join(f"{cal} to {run}" for cal, run in missing))
+    shares = {pair: yield_pct(errors[pair], limit) for pair in directions}
+    return min(shares.values()), shares
+
+
 # LOOP AND SUPPLY
 @dataclass
 class Loop:

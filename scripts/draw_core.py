@@ -142,6 +142,7 @@ class Row:
     def __init__(self, layout, spine, y, height):
         self.layout = layout
         self.spine = spine
+        self.above = None       # the next row's spine, for strips that rise across the tap
         self.y = y
         self.tap_y = y + height + BAR_GAP + PAD + TAP_GAP
         self.top = self.tap_y + TAP_HEIGHT
@@ -163,13 +164,14 @@ class Row:
         layout.square(MCON, riser_x, (y0 + y1) / 2, CUT)
         self.spine.riser("vin" if well == "n" else "gnd", riser_x, (y0 + y1) / 2 + 0.145)
 
-    def mos(self, x, w, l, strips, gates, kind="n", lvt=False, routes=None, tapped=()):
+    def mos(self, x, w, l, strips, gates, kind="n", lvt=False, routes=None, tapped=(), raised=()):
         """Fingers side by side from diffusion edge x; returns the right diffusion edge.
 
         strips are the source and drain nets left to right, gates the finger nets (None for a
         dummy, whose gate goes to the far tap). A gate net is contacted on the near side to the
         left or right of the device, or on a far bar whose contact hops on met2 to the right.
-        Strips whose net is in tapped join the far tap on li instead of rising to the spine.
+        Strips whose net is in tapped join the far tap on li instead of rising to the spine, and
+        those in raised go up across the tap to the spine above.
         """
         layout, spine, y = self.layout, self.spine, self.y
         routes = routes or {}
@@ -216,7 +218,10 @@ class Row:
                 continue
             for cy in mcon_y:
                 layout.square(MCON, cx, cy, CUT)
-            spine.riser(net, cx, mcon_y[-1] + 0.145)
+            if net in raised:
+                self.above.riser(net, cx, mcon_y[0] - 0.145)
+            else:
+                spine.riser(net, cx, mcon_y[-1] + 0.145)
 
         # FINGERS
         near_lo, near_hi = y - BAR_GAP - PAD, y - BAR_GAP
@@ -284,6 +289,12 @@ def resistor(layout, x0, yc, length):
     return heads
 
 
+def resistor_implants(layout, x0, x1, y0, y1):
+    """rpm, psdm and npc over resistor bodies whose heads span x0 to x1 and centre lines y0 to y1."""
+    for layer in (RPM, PSDM, NPC):
+        layout.box(layer, x0 - RES_HEAD - 0.2, y0 - 0.635, x1 + RES_HEAD + 0.2, y1 + 0.635)
+
+
 # DIVIDER
 # Two 100 um segments a unit, in the order T B1 B2 B2 B1 T between end dummies, so each unit's
 # centroid is the row's centre. Heads on the left and right are joined on met2 columns.
@@ -296,9 +307,7 @@ def divider(layout, x_body, y0):
     length = DIVIDER_LENGTH
     yc = [y0 + i * RES_PITCH for i in range(len(DIVIDER_ORDER))]
     heads = [resistor(layout, x_body, y, length) for y in yc]
-    layout.box(RPM, x_body - RES_HEAD - 0.2, yc[0] - 0.635, x_body + length + RES_HEAD + 0.2, yc[-1] + 0.635)
-    layout.box(PSDM, x_body - RES_HEAD - 0.2, yc[0] - 0.635, x_body + length + RES_HEAD + 0.2, yc[-1] + 0.635)
-    layout.box(NPC, x_body - RES_HEAD - 0.2, yc[0] - 0.635, x_body + length + RES_HEAD + 0.2, yc[-1] + 0.635)
+    resistor_implants(layout, x_body, x_body + length, yc[0], yc[-1])
 
     left = x_body - RES_SLOT - 0.6
     right = x_body + length + RES_SLOT + 0.6
@@ -328,89 +337,152 @@ def divider(layout, x_body, y0):
 # CORE
 PORTS = ["vin", "gnd", "vfb", "vref", "ibias", "out", "mir", "nbias", "on", "cal", "calb",
          "t0", "t1", "t2", "t3", "t4"]
-CHANNEL = ["gnd", "nbias", "s0", "s1", "s2", "s3", "s4", "sh"]
+BITS = [f"{prefix}{bit}" for prefix in "cs" for bit in [0, 1, 2, 3, 4, "h"]]
+LOWER_NETS = BITS[:6] + ["cd", "dbias", "gmref", "ibias", "gnd"]
+MIDDLE_NETS = BITS[:6] + ["cd", "dbias", "rt", "ra", "rx", "gmref", "ibias", "ibd", "nbias", "vin", "gnd"]
+UPPER_NETS = ["tail", "g1", "vref", "vfb", "calb", "cal", "ibd", "on", "onb",
+              "t0", "t1", "t2", "t3", "t4", "t0b", "t1b", "t2b", "t3b", "t4b"] + BITS[6:] + \
+             ["mir", "out", "nbias", "vin", "gnd"]
+CHANNEL = ["gnd", "gmref", "dbias", "cd"] + BITS[:6] + ["nbias", "vin", "ibd", "ibias"]
+CASCODES = [(0, 2.0, 1), (1, 4.0, 1), (2, 4.0, 2), (3, 4.0, 4), (4, 4.0, 8), ("h", 2.0, 1)]  # bit, width, fingers
+STEP_LENGTH = 99.0
 
 
 def dac_array():
     """Strip nets of the 32 unit sinks: bit k drains 2**k units, pairs placed about the centre."""
-    pair_bit = {8: "s1", 4: "s2", 12: "s2"}
-    drains = ["s0"] + [pair_bit.get(p, "s3" if p % 4 == 2 else "s4") for p in range(1, 16)] + ["sh"]
-    strips = ["s0"]
+    pair_bit = {8: "c1", 4: "c2", 12: "c2"}
+    drains = ["c0"] + [pair_bit.get(p, "c3" if p % 4 == 2 else "c4") for p in range(1, 16)] + ["ch"]
+    strips = ["c0"]
     for i, net in enumerate(drains):
         strips.append(net)
         if i < len(drains) - 1:
             strips.append("gnd")
-    strips.append("sh")
-    gates = [None] + ["nbias"] * 32 + [None]
+    strips.append("ch")
+    gates = [None] + ["dbias"] * 32 + [None]
     return strips, gates
 
 
+def cascode_strips(bit, fingers):
+    """Sources on the unit side at both ends, drains to the steering switches between them."""
+    return [f"c{bit}" if i % 2 == 0 else f"s{bit}" for i in range(fingers + 1)]
+
+
+def clear_x(spine, lo, hi, clearance=0.5):
+    """Rightmost x from hi down to lo that keeps clearance from every via on the spine."""
+    taken = [x for xs in spine.x.values() for x in xs]
+    x = snap(hi)
+    while x >= lo:
+        if all(abs(x - other) >= clearance for other in taken):
+            return x
+        x = snap(x - GRID)
+    raise ValueError(f"no clear x from {lo} to {hi}")
+
+
 def draw(plans=None):
-    plans = plans or [None, None]
+    plans = plans or [None, None, None]
     layout = Layout("odila_core")
 
-    # DIVIDER
+    # DIVIDER AND STEP RESISTOR
+    # The step resistor lies one pitch above the divider's top dummy, flush with its right end.
     divider_top, ground_x = divider(layout, 6.0, 1.0)
+    step_y = divider_top - 0.635 + RES_PITCH
+    step_x = 6.0 + DIVIDER_LENGTH - STEP_LENGTH
+    step_heads = resistor(layout, step_x, step_y, STEP_LENGTH)
+    resistor_implants(layout, step_x, step_x + STEP_LENGTH, step_y, step_y)
 
     # LOWER ROW: DAC UNIT SINKS
-    spine1 = Spine(layout, divider_top + 1.0, ["s0", "s1", "s2", "s3", "s4", "sh", "nbias", "gnd"], plans[0])
+    spine1 = Spine(layout, step_y + 0.635 + 1.0, LOWER_NETS, plans[0])
     row1 = Row(layout, spine1, spine1.top + 0.97, 0.5)
     strips, gates = dac_array()
-    right1 = row1.mos(2.0, 0.5, 2.0, strips, gates, tapped=("gnd",))
+    x = row1.mos(2.0, 0.5, 2.0, strips, gates, tapped=("gnd",)) + DEVICE_GAP
+    # the unit reference's four diode units, between grounded dummies like the row's
+    right1 = row1.mos(x, 0.5, 2.0, ["gnd", "gnd", "cd", "gnd", "cd", "gnd", "gnd"],
+                      [None, "dbias", "dbias", "dbias", "dbias", None], tapped=("gnd",))
     row1.tap(2.0 - 1.1, right1 + 0.6, "p")
 
-    # the divider's ground column rises on met2 to the lowest track, which is ground
+    # the divider's ground column rises on met2 to the ground track
     spine1.x["gnd"].append(ground_x)
     layout.box(MET2, ground_x - RAIL / 2, divider_top - 0.8, ground_x + RAIL / 2, spine1.y["gnd"])
 
-    # UPPER ROW: OTA, DAC SWITCHES, LOADS
-    spine2 = Spine(layout, row1.top + 0.6,
-                   ["tail", "g1", "vref", "vfb", "calb", "cal", "ibias", "on", "onb",
-                    "t0", "t1", "t2", "t3", "t4", "t0b", "t1b", "t2b", "t3b", "t4b",
-                    "s0", "s1", "s2", "s3", "s4", "sh", "mir", "out", "nbias", "vin", "gnd"], plans[1])
-    row2 = Row(layout, spine2, spine2.top + 0.97, 5.0)
+    # MIDDLE ROW: CASCODES AND UNIT REFERENCE
+    spine2 = Spine(layout, row1.top + 0.6, MIDDLE_NETS, plans[1])
+    row2 = Row(layout, spine2, spine2.top + 0.97, 4.0)
+    spine3 = Spine(layout, row2.top + 0.6, UPPER_NETS, plans[2])
+    row2.above = spine3
+
+    # The cascodes' drains rise straight to the upper spine's lowest tracks. They sit under
+    # the tail, whose risers all end on the top track, so nothing comes down to meet them.
     x = 2.0
-    tail_strips = ["tail"] + [("tail" if i % 2 == 0 else "gnd") for i in range(16)] + ["gnd"]
-    x = row2.mos(x, 5.0, 2.0, tail_strips, [None] + ["nbias"] * 15 + [None], tapped=("gnd",)) + DEVICE_GAP
-    x = row2.mos(x, 5.0, 1.0, ["mir", "mir", "tail", "out", "tail", "mir", "mir"],
-                 [None, "g1", "vref", "vref", "g1", None], lvt=True, routes={"vref": "far"}) + DEVICE_GAP
-    x = row2.mos(x, 0.84, 0.15, ["vfb", "g1", "vref"], ["calb", "cal"], lvt=True,
-                 routes={"cal": "right"}) + DEVICE_GAP
-    x = row2.mos(x, 2.5, 2.0, ["ibias", "gnd"], ["ibias"], tapped=("gnd",)) + DEVICE_GAP
-    x = row2.mos(x, 0.42, 0.15, ["ibias", "nbias", "gnd"], ["on", "onb"], routes={"onb": "right"},
-                 tapped=("gnd",)) + DEVICE_GAP
-    x = row2.mos(x, 0.42, 0.15, ["onb", "gnd"], ["on"], tapped=("gnd",)) + DEVICE_GAP
-    for bit in range(5):
-        w = 0.84 if bit == 4 else 0.42
-        x = row2.mos(x, w, 0.15, ["out", f"s{bit}", "mir"], [f"t{bit}", f"t{bit}b"],
-                     routes={f"t{bit}b": "right"}) + DEVICE_GAP
-    x = row2.mos(x, 0.42, 0.15, ["mir", "sh"], ["cal"]) + DEVICE_GAP
-    for bit in range(5):
-        x = row2.mos(x, 0.42, 0.15, [f"t{bit}b", "gnd"], [f"t{bit}"], tapped=("gnd",)) + DEVICE_GAP
+    for bit, w, fingers in CASCODES:
+        x = row2.mos(x, w, 0.5, cascode_strips(bit, fingers), ["nbias"] * fingers, lvt=True,
+                     raised=(f"s{bit}",)) + DEVICE_GAP
+    x = row2.mos(x, 2.5, 2.0, ["gnd", "rt"], ["nbias"], tapped=("gnd",)) + DEVICE_GAP
+    x = row2.mos(x, 2.5, 7.5, ["ra", "rt", "rx"], ["gmref", "ibias"], lvt=True,
+                 routes={"ibias": "right"}) + DEVICE_GAP
     row2.tap(2.0 - 1.1, x - DEVICE_GAP + 0.6, "p")
 
     x += GROUP_GAP - DEVICE_GAP
     group = x
-    x = row2.mos(x, 0.42, 0.15, ["onb", "vin"], ["on"], kind="p", tapped=("vin",)) + DEVICE_GAP
+    x = row2.mos(x, 4.0, 8.0, ["ra", "vin", "rx", "vin", "dbias", "vin"], ["ra", "ra", "rx", "rx", "rx"],
+                 kind="p", lvt=True, routes={"rx": "right"}, tapped=("vin",))
+    row2.tap(group - 1.1, x + 0.6, "n")
+    layout.box(NWELL, group - 1.1 - 0.18, row2.y - 0.18, x + 0.6 + 0.18, row2.top + 0.18)
+
+    x += GROUP_GAP
+    group = x
+    x = row2.mos(x, 4.0, 0.5, ["dbias", "cd", "dbias"], ["nbias", "nbias"], lvt=True) + DEVICE_GAP
+    right2 = row2.mos(x, 4.0, 1.0, ["ibd", "gmref", "ibd"], ["gmref", "gmref"], lvt=True)
+    row2.tap(group - 1.1, right2 + 0.6, "p")
+
+    # UPPER ROW: OTA, DAC SWITCHES, LOADS
+    row3 = Row(layout, spine3, spine3.top + 0.97, 5.0)
+    x = 2.0
+    tail_strips = ["tail"] + [("tail" if i % 2 == 0 else "gnd") for i in range(16)] + ["gnd"]
+    x = row3.mos(x, 5.0, 2.0, tail_strips, [None] + ["nbias"] * 15 + [None], tapped=("gnd",)) + DEVICE_GAP
+    x = row3.mos(x, 5.0, 1.0, ["mir", "mir", "tail", "out", "tail", "mir", "mir"],
+                 [None, "g1", "vref", "vref", "g1", None], lvt=True, routes={"vref": "far"}) + DEVICE_GAP
+    x = row3.mos(x, 0.84, 0.15, ["vfb", "g1", "vref"], ["calb", "cal"], lvt=True,
+                 routes={"cal": "right"}) + DEVICE_GAP
+    x = row3.mos(x, 2.5, 2.0, ["ibd", "gnd"], ["ibd"], tapped=("gnd",)) + DEVICE_GAP
+    x = row3.mos(x, 0.42, 0.15, ["ibd", "nbias", "gnd"], ["on", "onb"], routes={"onb": "right"},
+                 tapped=("gnd",)) + DEVICE_GAP
+    x = row3.mos(x, 0.42, 0.15, ["onb", "gnd"], ["on"], tapped=("gnd",)) + DEVICE_GAP
     for bit in range(5):
-        x = row2.mos(x, 0.42, 0.15, [f"t{bit}b", "vin"], [f"t{bit}"], kind="p", tapped=("vin",)) + DEVICE_GAP
-    x = row2.mos(x, 3.5, 0.25, ["mir", "mir", "vin", "out", "vin", "mir", "vin", "out", "out"],
+        w = 0.84 if bit == 4 else 0.42
+        x = row3.mos(x, w, 0.15, ["out", f"s{bit}", "mir"], [f"t{bit}", f"t{bit}b"],
+                     routes={f"t{bit}b": "right"}) + DEVICE_GAP
+    x = row3.mos(x, 0.42, 0.15, ["mir", "sh"], ["cal"]) + DEVICE_GAP
+    for bit in range(5):
+        x = row3.mos(x, 0.42, 0.15, [f"t{bit}b", "gnd"], [f"t{bit}"], tapped=("gnd",)) + DEVICE_GAP
+    row3.tap(2.0 - 1.1, x - DEVICE_GAP + 0.6, "p")
+
+    x += GROUP_GAP - DEVICE_GAP
+    group = x
+    x = row3.mos(x, 0.42, 0.15, ["onb", "vin"], ["on"], kind="p", tapped=("vin",)) + DEVICE_GAP
+    for bit in range(5):
+        x = row3.mos(x, 0.42, 0.15, [f"t{bit}b", "vin"], [f"t{bit}"], kind="p", tapped=("vin",)) + DEVICE_GAP
+    x = row3.mos(x, 3.5, 0.25, ["mir", "mir", "vin", "out", "vin", "mir", "vin", "out", "out"],
                  [None] + ["mir"] * 6 + [None], kind="p", tapped=("vin",))
-    right2 = x
-    row2.tap(group - 1.1, right2 + 0.6, "n")
-    layout.box(NWELL, group - 1.1 - 0.18, row2.y - 0.18, right2 + 0.6 + 0.18, row2.top + 0.18)
+    right3 = x
+    row3.tap(group - 1.1, right3 + 0.6, "n")
+    layout.box(NWELL, group - 1.1 - 0.18, row3.y - 0.18, right3 + 0.6 + 0.18, row3.top + 0.18)
 
     # CHANNEL
-    # beside the unit row, joining its spine to the upper one
-    spines = [spine1, spine2]
-    channel_x = right1 + 1.5
+    # right of the two lower rows, joining every spine that carries the net
+    spines = [spine1, spine2, spine3]
+    channel_x = max(right1, right2) + 1.5
     for i, net in enumerate(CHANNEL):
         cx = channel_x + i * 0.5
         ys = []
         for spine in spines:
-            spine.via(net, cx)
-            ys.append(spine.y[net])
+            if net in spine.nets:
+                spine.via(net, cx)
+                ys.append(spine.y[net])
         layout.box(MET1, cx - RAIL / 2, min(ys) - 0.16, cx + RAIL / 2, max(ys) + 0.16)
+
+    # step resistor heads rise to the lower spine between the unit row's risers
+    for net, (edge, far) in zip(["gmref", "ibias"], step_heads):
+        spine1.riser(net, clear_x(spine1, min(edge, far) + 0.2, max(edge, far) - 0.2), step_y)
 
     for spine in spines:
         spine.draw()
@@ -426,7 +498,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     _, spines = draw()
-    layout, _ = draw([spines[0].packed(), spines[1].packed(bottom=CHANNEL)])
+    # the steering nodes come up from the cascodes, so they take the very lowest tracks
+    bottom = [net for net in CHANNEL if net in spines[2].nets] + BITS[6:]
+    layout, _ = draw([spines[0].packed(), spines[1].packed(), spines[2].packed(bottom=bottom)])
     layout.write(parser.parse_args().gds)
 
 

@@ -322,6 +322,22 @@ def test_drift(case, code_cold, code_hot, balance_cold, balance_hot):
                                                    abs(code_hot - balance_cold)))
 
 
+# case, code range at -40 C and at 85 C in mV; 31 codes of 1 mV at -40 C
+CODE_RANGE = [
+    ("drift_cold_to_hot", 31.0, 31.0),
+    ("drift_growing_step", 31.0, 31.0 * 1.3),
+    ("drift_shrinking_step", 31.0, 31.0 * 0.9),
+]
+
+
+@pytest.mark.parametrize("case, cold, hot", CODE_RANGE, ids=case_names(CODE_RANGE))
+def test_drift_code_range(case, cold, hot):
+    figures = measure("drift", case)
+    assert figures["code_range_cold_mv"] == within(cold)
+    assert figures["code_range_hot_mv"] == within(hot)
+    assert figures["code_value_change_pct"] == pytest.approx(100 * (hot / cold - 1), abs=0.1)
+
+
 def test_drift_without_temperature_fails():
     with pytest.raises(MeasureError, match="did not move with the temperature"):
         harness.measure("drift", "drift_no_temperature")

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -121,6 +122,130 @@ def test_yield_of_no_draws_fails():
     with pytest.raises(model.ModelError):
         model.yield_pct([])
 
+
+
+# TEMPERATURE DRIFT
+def end(temp, weights=BINARY, target=16 * STEP, **changes):
+    values = dict(temp=temp, bit_weight=list(weights), target=target, latch_shift=0.0, sys_mean=0.0)
+    values.update(changes)
+    return model.End(**values)
+
+
+def drift(cold=None, hot=None, **changes):
+    values = dict(cold=cold or end(-40), hot=hot or end(85), bit_spread=[0.0] * model.BITS, bit_track=1.0,
+                  bit_drift_share=0.0, offset_sigma=0.0, target_track=1.0, target_drift_sigma=0.0,
+                  sys_sigma=0.0, sys_track=1.0, sys_drift_sigma=0.0, divider_mean=0.0, divider_sigma=0.0)
+    values.update(changes)
+    return model.Drift(**values)
+
+
+def test_equal_ends_give_exactly_the_calibrated_residual():
+    spread = [0.05, 0.04, 0.03, 0.02, 0.01]
+    terms = dict(target=16.3 * STEP, latch_shift=0.2 * STEP, sys_mean=1e-3)
+    same = drift(cold=end(-40, **terms), hot=end(85, **terms), bit_spread=spread, offset_sigma=4 * STEP,
+                 sys_sigma=0.5e-3, divider_mean=1e-3, divider_sigma=2e-3)
+    errors, codes = model.drift_error(same, 5000, np.random.default_rng(11))
+    assert np.array_equal(errors["cold", "hot"], errors["cold", "cold"])
+    assert np.array_equal(errors["hot", "cold"], errors["hot", "hot"])
+    assert np.array_equal(codes["cold"], codes["hot"])
+
+    # the cold end draws the same parts as calibrated_error
+    calibrated = trim(bit_sigma=[share * weight for share, weight in zip(spread, BINARY)], offset_sigma=4 * STEP,
+                      sys_sigma=0.5e-3, divider_mean=1e-3, divider_sigma=2e-3, **terms)
+    reference, reference_codes = model.calibrated_error(calibrated, np.full(5000, 1.8), np.random.default_rng(11))
+    assert np.array_equal(codes["cold"], reference_codes)
+    assert errors["cold", "cold"] == pytest.approx(reference, abs=1e-15)
+
+
+def test_hot_weights_half_as_large_again():
+    # 10.2 mV calibrates to code 10 at 1 mV a code, worth 15 mV at the hot end, and to code 6
+    # at 1.5 mV a code, worth 6 mV at the cold end
+    hot = end(85, weights=[1.5 * w for w in BINARY], target=10.2 * STEP)
+    errors, codes = model.drift_error(drift(cold=end(-40, target=10.2 * STEP), hot=hot), 4, np.random.default_rng(12))
+    assert np.all(codes["cold"] == 10)
+    assert np.all(codes["hot"] == 6)
+    assert errors["cold", "hot"] == pytest.approx(np.full(4, model.GAIN * (0.5 * 10 - 0.2) * STEP), abs=1e-12)
+    assert errors["hot", "cold"] == pytest.approx(np.full(4, model.GAIN * (6 - 10.2) * STEP), abs=1e-12)
+    assert errors["cold", "cold"] == pytest.approx(np.full(4, model.GAIN * -0.2 * STEP), abs=1e-12)
+
+
+def test_hot_target_follows_the_cold_deviation():
+    terms = drift(cold=end(-40, target=16 * STEP), hot=end(85, target=15 * STEP), offset_sigma=5 * STEP,
+                  target_track=0.5)
+    errors, codes = model.drift_error(terms, 2000, np.random.default_rng(13))
+    shift = model.dac_shift(codes["cold"], BINARY)
+    cold_target = shift - errors["cold", "cold"] / model.GAIN
+    hot_target = 15 * STEP + 0.5 * (cold_target - 16 * STEP)
+    assert errors["cold", "hot"] / model.GAIN == pytest.approx(shift - hot_target, abs=1e-12)
+
+
+def test_hot_bit_mismatch_follows_the_cold_one():
+    # with no tracking the hot weights are exactly the nominal ones
+    terms = drift(bit_spread=[0.1] * model.BITS, bit_track=0.0)
+    errors, codes = model.drift_error(terms, 500, np.random.default_rng(14))
+    assert np.all(codes["hot"] == 16)
+    assert np.all(errors["hot", "hot"] == 0.0)
+    expected = model.GAIN * (model.dac_shift(codes["cold"], BINARY) - 16 * STEP)
+    assert errors["cold", "hot"] == pytest.approx(expected, abs=1e-12)
+    assert np.std(errors["cold", "cold"]) > 0
+
+
+@pytest.mark.parametrize("name", ["target_drift_sigma", "sys_drift_sigma"])
+def test_drift_spread_moves_the_held_output(name):
+    errors, _ = model.drift_error(drift(**{name: 2e-3}), 40000, np.random.default_rng(15))
+    change = errors["cold", "hot"] - errors["cold", "cold"]
+    assert np.std(change) == pytest.approx(model.GAIN * 2e-3, rel=0.02)
+    assert np.mean(change) == pytest.approx(0.0, abs=0.05e-3)
+
+
+def test_worse_direction_is_the_drift_yield():
+    # 16 mV at the cold end: 24 mV of hot DAC shift (+12 mV out), or at the hot end 10.67 mV
+    # of cold shift (-8 mV out)
+    larger = [1.5 * w for w in BINARY]
+    hot_larger = drift(hot=end(85, weights=larger))
+    errors, _ = model.drift_error(hot_larger, 10, np.random.default_rng(16))
+    worst, shares = model.drift_yield_pct(errors)
+    assert shares == {("cold", "hot"): 0.0, ("hot", "cold"): 100.0}
+    assert worst == 0.0
+
+    cold_larger = drift(cold=end(-40, weights=larger))
+    errors, _ = model.drift_error(cold_larger, 10, np.random.default_rng(16))
+    worst, shares = model.drift_yield_pct(errors)
+    assert shares == {("cold", "hot"): 100.0, ("hot", "cold"): 0.0}
+    assert worst == 0.0
+
+
+def test_drift_yield_picks_the_lower_share_in_either_order():
+    good, bad = np.zeros(4), np.array([0.0, 0.0, 0.02, 0.0])
+    assert model.drift_yield_pct({("cold", "hot"): bad, ("hot", "cold"): good})[0] == pytest.approx(75.0)
+    assert model.drift_yield_pct({("cold", "hot"): good, ("hot", "cold"): bad})[0] == pytest.approx(75.0)
+
+
+@pytest.mark.parametrize("errors", [
+    {("cold", "hot"): np.zeros(3)},
+    {("cold", "hot"): np.zeros(3), ("hot", "cold"): np.array([0.0, float("nan"), 0.0])},
+    {("cold", "hot"): np.zeros(3), ("hot", "cold"): np.array([])},
+])
+def test_missing_or_bad_drift_draws_fail(errors):
+    with pytest.raises(model.ModelError):
+        model.drift_yield_pct(errors)
+
+
+@pytest.mark.parametrize("change", [
+    {"cold": end(-40, weights=BINARY[:4])},
+    {"hot": end(85, weights=BINARY + [STEP])},
+    {"hot": end(85, target=float("nan"))},
+    {"cold": end(-40, weights=[STEP, -2 * STEP, 4 * STEP, 8 * STEP, 16 * STEP])},
+    {"cold": end(85), "hot": end(-40)},
+    {"bit_spread": [0.0] * 4},
+    {"bit_spread": [0.0, 0.0, -0.1, 0.0, 0.0]},
+    {"target_track": float("nan")},
+    {"sys_drift_sigma": -1e-3},
+    {"bit_track": float("inf")},
+])
+def test_bad_drift_parameters_fail(change):
+    with pytest.raises(model.ModelError):
+        model.drift_error(drift(**change), 3, np.random.default_rng(17))
 
 # SUPPLY REJECTION AND NOISE
 def loop(**changes):
@@ -335,3 +460,148 @@ def test_latch_trip_above_mir_stops_the_search_early():
     low = bench.trim_parameters(nominal, samples, line, -0.0205, 1.8)
     assert high.latch_shift == pytest.approx(-0.5 * 1.42e-3, rel=1e-6)
     assert low.latch_shift == pytest.approx(0.5 * 1.42e-3, rel=1e-6)
+
+
+# DRIFT TERMS FROM THE RUNS
+def test_tracking_through_zero():
+    cold = np.array([1.0, -1.0, 2.0, -2.0])
+    rest = np.array([0.1, 0.1, -0.1, -0.1])
+    slope, sigma = bench.tracking(cold, 0.5 * cold + rest, centred=False)
+    assert slope == pytest.approx(0.5, rel=1e-12)
+    assert sigma == pytest.approx(math.sqrt(0.04 / 3), rel=1e-12)
+
+
+def test_tracking_about_the_means():
+    cold = np.array([1.0, -1.0, 2.0, -2.0])
+    rest = np.array([0.1, 0.1, -0.1, -0.1])
+    slope, sigma = bench.tracking(cold + 3.0, 0.5 * cold + rest - 7.0, centred=True)
+    assert slope == pytest.approx(0.5, rel=1e-12)
+    assert sigma == pytest.approx(math.sqrt(0.04 / 2), rel=1e-12)
+
+
+@pytest.mark.parametrize("cold, hot", [
+    ([1.0, 2.0, 3.0], [1.0, 2.0]),
+    ([1.0, -1.0], [1.0, -1.0]),
+    ([0.0, 0.0, 0.0], [1.0, 2.0, 3.0]),
+    ([1.0, float("nan"), 3.0], [1.0, 2.0, 3.0]),
+])
+def test_tracking_without_a_fit_fails(cold, hot):
+    with pytest.raises(bench.BenchError):
+        bench.tracking(cold, hot, centred=True)
+
+
+END_STEP = {"cold": 1.40e-3, "hot": 2.10e-3}
+END_ERROR0 = {"cold": -21e-3, "hot": -23e-3}
+
+
+def drift_runs(deviations, bit_mismatch, sys_extra, target_track=0.8, bit_scale=1.1, bit_track=0.83,
+               sys_track=0.5, slope=0.041):
+    """Nominal and sample runs at the corner and both temperature ends, with known target
+    deviations (V), relative bit-4 mismatch and run-state errors."""
+    nominal, samples, line = synthetic_runs([0.0] * len(deviations))
+    codes = np.arange(32)
+    nominal["ends"] = {end: {"error": {code: END_ERROR0[end] + END_STEP[end] * code for code in bench.BIT_CODES},
+                             "ratio": 1.5, "cal": slope * (16.0 - codes)} for end in model.ENDS}
+    for sample, deviation, mismatch, extra in zip(samples, deviations, bit_mismatch, sys_extra):
+        sample["error"][16] += 16 * 1.42e-3 * mismatch
+        values = {"cold": (deviation, bit_scale * mismatch, extra),
+                  "hot": (target_track * deviation, bit_track * bit_scale * mismatch, sys_track * extra)}
+        sample["ends"] = {}
+        for end, (offset, relative, run_extra) in values.items():
+            step = END_STEP[end]
+            weight = 16 * step * (1 + relative)
+            target = 16 * step + offset
+            error0 = END_ERROR0[end] + 16 * step + run_extra - target
+            sample["ends"][end] = {"error": {0: error0, 16: error0 + weight},
+                                   "cal16": -slope * (weight - target) / step}
+    return nominal, samples, bench.trim_parameters(nominal, samples, line, 0.0, 1.8)
+
+
+def test_drift_parameters_recover_known_terms():
+    deviations = [-4e-3, -1e-3, 0.5e-3, 2e-3, 3.5e-3]
+    mismatch = [0.05, -0.1, 0.0, 0.08, -0.02]
+    extra = [0.2e-3, -0.1e-3, 0.0, 0.3e-3, -0.4e-3]
+    nominal, samples, trim_terms = drift_runs(deviations, mismatch, extra)
+    terms = bench.drift_parameters(nominal, samples, 0.0205, trim_terms)
+    for end in model.ENDS:
+        ends = getattr(terms, end)
+        step = END_STEP[end]
+        assert ends.bit_weight == pytest.approx([step * (1 << bit) for bit in range(5)], rel=1e-9)
+        assert ends.target == pytest.approx(16 * step, rel=1e-9)
+        assert ends.latch_shift == pytest.approx(-0.5 * step, rel=1e-6)
+    assert terms.cold.sys_mean == pytest.approx(END_ERROR0["cold"] + 16 * END_STEP["cold"] + np.mean(extra), abs=1e-12)
+    assert terms.target_track == pytest.approx(0.8, rel=1e-9)
+    assert terms.target_drift_sigma == pytest.approx(0.0, abs=1e-12)
+    assert terms.offset_sigma == pytest.approx(np.std(deviations, ddof=1), rel=1e-9)
+    assert terms.sys_track == pytest.approx(0.5, rel=1e-9)
+    assert terms.sys_drift_sigma == pytest.approx(0.0, abs=1e-12)
+    assert terms.sys_sigma == pytest.approx(np.std(extra, ddof=1), rel=1e-9)
+    assert terms.bit_track == pytest.approx(0.83, rel=1e-9)
+    assert terms.bit_drift_share == pytest.approx(0.0, abs=1e-9)
+    assert terms.bit_spread[4] == pytest.approx(1.1 * np.std(mismatch, ddof=1), rel=1e-9)
+    assert terms.bit_spread[:4] == pytest.approx([0.0] * 4, abs=1e-12)
+
+
+def test_drift_parameters_without_a_cold_spread_fail():
+    nominal, samples, trim_terms = drift_runs([0.0] * 4, [0.05, -0.05, 0.1, 0.0], [0.0] * 4)
+    with pytest.raises(bench.BenchError):
+        bench.drift_parameters(nominal, samples, 0.0, trim_terms)
+
+
+class TaggedRuns:
+    """Stands in for the simulator: every echoed tag gets a plausible value."""
+
+    def __init__(self, drop=(), bias=(1.2, 1.0)):
+        self.drop = drop
+        self.bias = dict(zip(("cold_bias", "hot_bias"), bias))
+        self.control = ""
+
+    def run(self, name, body, control, seed=None):
+        self.control = control
+        lines = []
+        for tag in re.findall(r"echo @(\w+)", control):
+            if tag in self.drop:
+                continue
+            code = re.search(r"(\d+)$", tag)
+            if "run" in tag:
+                lines.append(f"@{tag} {-0.02 + 1e-3 * int(code.group(1))} 1.5")
+            elif "cal" in tag:
+                lines.append(f"@{tag} {0.04 * (16 - int(code.group(1)))}")
+            else:
+                lines.append(f"@{tag} {self.bias.get(tag, 1.1)}")
+        return bench.parse_tagged("\n".join(lines), name)
+
+
+def test_sample_run_reads_both_ends_in_order():
+    runs = TaggedRuns()
+    sample = bench.sample_run(runs, 1, 1.62)
+    assert sample["ends"]["hot"]["error"] == pytest.approx({0: -0.02, 16: -0.004})
+    assert sample["ends"]["cold"]["cal16"] == pytest.approx(0.0)
+    control = runs.control
+    assert control.index("option temp = -40") < control.index("@cold_run0") < control.index("option temp = 85")
+    assert control.index("option temp = 85") < control.index("@hot_run0")
+    assert "alter Vsupply dc=1.8" in control
+
+
+def test_nominal_sweep_reads_both_ends():
+    nominal = bench.nominal_sweep(TaggedRuns(), 1.8)
+    for end in model.ENDS:
+        assert nominal["ends"][end]["cal"].size == model.CODES
+        assert bench.bit_weights(nominal["ends"][end]["error"]) == pytest.approx([1e-3 * (1 << bit) for bit in range(5)])
+
+
+@pytest.mark.parametrize("tag", ["hot_cal16", "cold_run16", "hot_bias"])
+def test_sample_run_with_a_missing_end_value_fails(tag):
+    with pytest.raises(bench.BenchError):
+        bench.sample_run(TaggedRuns(drop=(tag,)), 1, 1.8)
+
+
+@pytest.mark.parametrize("tag", ["cold_cal31", "hot_run8", "cold_bias"])
+def test_nominal_sweep_with_a_missing_end_value_fails(tag):
+    with pytest.raises(bench.BenchError):
+        bench.nominal_sweep(TaggedRuns(drop=(tag,)), 1.8)
+
+
+def test_ends_at_one_temperature_fail():
+    with pytest.raises(bench.BenchError):
+        bench.sample_run(TaggedRuns(bias=(1.1, 1.1)), 1, 1.8)

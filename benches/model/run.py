@@ -20,6 +20,7 @@ ANALOG = ROOT / "cells" / "odila_analog.spice"
 SAMPLES = 20            # seeded mismatch runs of the core at each corner, as many as the spec rows take
 DRAWS = 2000
 DRAW_SEED = 20261225
+DRIFT_SEED = 20261226
 VIN_POINTS = (1.62, 1.8, 1.98)
 LOAD_OHM = 1200         # 1 mA at 1.2 V
 PSRR_VIN = 1.62         # the supply-rejection row's point
@@ -28,6 +29,12 @@ PSRR_ESR = 0.1
 COUT = 1e-6
 PSRR_FREQ = 100e3
 NGSPICE_TIMEOUT_S = 600
+TEMPERATURE_ENDS = (("cold", -40), ("hot", 85))
+DRIFT_VIN = 1.8         # the drift rows' point, at 1 mA as LOAD_OHM
+END_CODES = (0, 16)
+# The bias stack's VGS falls by about 200 mV from -40 C to 85 C, so a smaller shift than this
+# means the temperature never moved.
+BIAS_SHIFT_V = 0.03
 
 LINE = re.compile(r"^(@\w+)((?:\s+\S+)+)\s*$")
 
@@ -84,6 +91,14 @@ def controls(state):
 
 def code_lines(code, vdd):
     return [f"alter Vb{bit} dc={vdd * ((code >> bit) & 1):.4f}" for bit in range(5)]
+
+
+def end_lines(temp, vin):
+    """Temperature and supply of a temperature end, with the controls' high levels at the supply.
+    option temp takes effect at the next op, so no reset is needed and the seeded mismatch stays."""
+    high = ["on"] + [f"rel{bit}" for bit in range(4)]
+    return [f"option temp = {temp}", f"alter Vsupply dc={vin}", "alter Vcal dc=0"] + [
+        f"alter V{name} dc={vin}" for name in high]
 
 
 class Simulator:
@@ -217,39 +232,77 @@ def cal_probe(tag):
     return ["let d = v(xdut.out)-v(xdut.mir)", f"echo @{tag} $&d"]
 
 
+def bias_probe(tag):
+    return ["let b = v(ibias)", f"echo @{tag} $&b"]
+
+
+def check_ends(found, name):
+    """The bias VGS must fall from the cold end to the hot end, or the temperature never moved."""
+    shift = need(found, "cold_bias") - need(found, "hot_bias")
+    if shift <= BIAS_SHIFT_V:
+        raise BenchError(f"{name}: the bias VGS moved {1e3 * shift:.1f} mV from cold to hot")
+
+
 BIT_CODES = (0, 1, 2, 4, 8, 16)
 
 
 def sample_run(sim, seed, vdd):
     """One mismatch sample: the run-state error at code 0 and each bit, the divider ratio, and
-    the calibration-state imbalance at mid-code."""
+    the calibration-state imbalance at mid-code. At each temperature end, the run-state error
+    at code 0 and mid-code and the imbalance at mid-code."""
     control = []
     for code in BIT_CODES:
         control += code_lines(code, vdd) + ["op"] + run_probe(f"run{code}")
     control += [f"alter Vcal dc={vdd}"] + code_lines(16, vdd) + ["op"] + cal_probe("cal16")
-    found = sim.run(f"sample{seed}", regulator(vdd, f"Rload vout 0 {LOAD_OHM}"), "\n".join(control), seed=seed)
+    for end, temp in TEMPERATURE_ENDS:
+        control += end_lines(temp, DRIFT_VIN)
+        for code in END_CODES:
+            control += code_lines(code, DRIFT_VIN) + ["op"] + run_probe(f"{end}_run{code}")
+        control += bias_probe(f"{end}_bias")
+        control += [f"alter Vcal dc={DRIFT_VIN}", "op"] + cal_probe(f"{end}_cal16")
+    name = f"sample{seed}"
+    found = sim.run(name, regulator(vdd, f"Rload vout 0 {LOAD_OHM}"), "\n".join(control), seed=seed)
+    check_ends(found, name)
     run = {code: need(found, f"run{code}", 2) for code in BIT_CODES}
+    ends = {}
+    for end, _ in TEMPERATURE_ENDS:
+        ends[end] = {"error": {code: need(found, f"{end}_run{code}", 2)[0] for code in END_CODES},
+                     "cal16": need(found, f"{end}_cal16")}
     return {
         "error": {code: run[code][0] for code in BIT_CODES},
         "ratio": run[16][1],
         "cal16": need(found, "cal16"),
+        "ends": ends,
     }
 
 
 def nominal_sweep(sim, vdd):
-    """Calibration-state imbalance at every code, and the run-state bit shifts, without mismatch."""
-    control = []
-    for code in BIT_CODES:
-        control += code_lines(code, vdd) + ["op"] + run_probe(f"run{code}")
-    control.append(f"alter Vcal dc={vdd}")
-    for code in range(model.CODES):
-        control += code_lines(code, vdd) + ["op"] + cal_probe(f"cal{code}")
+    """Calibration-state imbalance at every code, and the run-state bit shifts, without mismatch,
+    at the corner and at each temperature end."""
+    def sweep(prefix, level):
+        lines = []
+        for code in BIT_CODES:
+            lines += code_lines(code, level) + ["op"] + run_probe(f"{prefix}run{code}")
+        lines += bias_probe(f"{prefix}bias") + [f"alter Vcal dc={level}"]
+        for code in range(model.CODES):
+            lines += code_lines(code, level) + ["op"] + cal_probe(f"{prefix}cal{code}")
+        return lines
+
+    def read(found, prefix):
+        return {
+            "error": {code: need(found, f"{prefix}run{code}", 2)[0] for code in BIT_CODES},
+            "ratio": need(found, f"{prefix}run16", 2)[1],
+            "cal": np.array([need(found, f"{prefix}cal{code}") for code in range(model.CODES)]),
+        }
+
+    control = sweep("", vdd)
+    for end, temp in TEMPERATURE_ENDS:
+        control += end_lines(temp, DRIFT_VIN) + sweep(f"{end}_", DRIFT_VIN)
     found = sim.run("nominal_sweep", regulator(vdd, f"Rload vout 0 {LOAD_OHM}"), "\n".join(control))
-    return {
-        "error": {code: need(found, f"run{code}", 2)[0] for code in BIT_CODES},
-        "ratio": need(found, "run16", 2)[1],
-        "cal": np.array([need(found, f"cal{code}") for code in range(model.CODES)]),
-    }
+    check_ends(found, "nominal_sweep")
+    result = read(found, "")
+    result["ends"] = {end: read(found, f"{end}_") for end, _ in TEMPERATURE_ENDS}
+    return result
 
 
 def nominal_line_load(sim, vdd, codes):
@@ -463,6 +516,14 @@ def fit_pole(table):
     return gain, 10 ** (logf[0] + (level - db[0]) * (logf[1] - logf[0]) / (db[1] - db[0]))
 
 
+def latch_shift_at(curve, latch_trip_v):
+    """The latch reads out above mir by its trip voltage, so the search stops that voltage over
+    the imbalance gain short of the target."""
+    low, high = (shift_at(curve, level) for level in (1e-3, -1e-3))
+    gain = 2e-3 / (high - low)
+    return -latch_trip_v / gain
+
+
 def trim_parameters(nominal, samples, line, latch_trip_v, vdd):
     weights = bit_weights(nominal["error"])
     if not all(weight > 0 for weight in weights):
@@ -484,11 +545,7 @@ def trim_parameters(nominal, samples, line, latch_trip_v, vdd):
         sample_weights.append(w)
     sample_weights = np.array(sample_weights)
 
-    # The latch reads out above mir by its trip voltage, so the search stops that voltage over
-    # the imbalance gain short of the target.
-    low, high = (shift_at(curve, level) for level in (1e-3, -1e-3))
-    gain = 2e-3 / (high - low)
-    latch_shift = -latch_trip_v / gain
+    latch_shift = latch_shift_at(curve, latch_trip_v)
 
     line_target, line_sys = [], []
     lower, upper = line["codes"]
@@ -516,6 +573,80 @@ def trim_parameters(nominal, samples, line, latch_trip_v, vdd):
         line_vin=list(VIN_POINTS),
         line_target=[value - reference_target for value in line_target],
         line_sys=[value - reference_sys for value in line_sys],
+    )
+
+
+def tracking(cold, hot, centred):
+    """Slope of the hot deviations on the cold ones, least squares, and the spread left about it.
+    Deviations from a nominal are fitted through zero, deviations from a mean about the means."""
+    cold = np.asarray(cold, dtype=float)
+    hot = np.asarray(hot, dtype=float)
+    if cold.shape != hot.shape or cold.ndim != 1:
+        raise BenchError("need one hot value for every cold one")
+    fitted = 2 if centred else 1
+    if cold.size <= fitted:
+        raise BenchError(f"need more than {fitted} samples to fit the drift")
+    if not np.all(np.isfinite(cold)) or not np.all(np.isfinite(hot)):
+        raise BenchError("a drift sample is not finite")
+    if centred:
+        cold = cold - cold.mean()
+        hot = hot - hot.mean()
+    power = float(np.sum(cold ** 2))
+    # a spread under 1e-12, in volts or as a share, is rounding
+    if math.sqrt(power / cold.size) <= 1e-12:
+        raise BenchError("the cold samples have no spread to fit the drift against")
+    slope = float(np.sum(cold * hot)) / power
+    rest = hot - slope * cold
+    return slope, math.sqrt(float(np.sum(rest ** 2)) / (cold.size - fitted))
+
+
+def drift_parameters(nominal, samples, latch_trip_v, trim):
+    """Trim terms at each temperature end from the nominal sweeps there and each sample's
+    run-state error and imbalance there.
+
+    Only bit 4 is measured at the ends. Every bit's relative mismatch is taken as the corner's,
+    scaled to the cold end and tracked to the hot end as bit 4's is, since the bits are made
+    of the same unit sinks.
+    """
+    ends, targets, systematic, bit4 = {}, {}, {}, {}
+    for end, temp in TEMPERATURE_ENDS:
+        weights = bit_weights(nominal["ends"][end]["error"])
+        if not all(weight > 0 for weight in weights):
+            raise BenchError(f"a nominal bit lowers the run-state error at the {end} end")
+        curve = imbalance_curve(nominal["ends"][end]["cal"], weights)
+        target_nominal = shift_at(curve, 0.0)
+
+        targets[end], systematic[end], bit4[end] = [], [], []
+        for sample in samples:
+            error = sample["ends"][end]["error"]
+            weight = error[16] - error[0]
+            target = weight - (shift_at(curve, sample["ends"][end]["cal16"]) - target_nominal)
+            targets[end].append(target - target_nominal)
+            systematic[end].append(error[0] + target)
+            bit4[end].append(weight / weights[4] - 1)
+        ends[end] = model.End(temp=temp, bit_weight=weights, target=target_nominal,
+                              latch_shift=float(latch_shift_at(curve, latch_trip_v)),
+                              sys_mean=float(np.mean(systematic[end])))
+
+    corner_bit4 = [bit_weights(sample["error"])[4] / trim.bit_weight[4] - 1 for sample in samples]
+    scale = np.std(bit4["cold"], ddof=1) / np.std(corner_bit4, ddof=1)
+    bit_track, bit_drift_sigma = tracking(bit4["cold"], bit4["hot"], centred=False)
+    target_track, target_drift_sigma = tracking(targets["cold"], targets["hot"], centred=False)
+    sys_track, sys_drift_sigma = tracking(systematic["cold"], systematic["hot"], centred=True)
+    return model.Drift(
+        cold=ends["cold"],
+        hot=ends["hot"],
+        bit_spread=[float(scale * sigma / weight) for sigma, weight in zip(trim.bit_sigma, trim.bit_weight)],
+        bit_track=bit_track,
+        bit_drift_share=float(bit_drift_sigma / np.std(bit4["cold"], ddof=1)),
+        offset_sigma=float(np.std(targets["cold"], ddof=1)),
+        target_track=target_track,
+        target_drift_sigma=target_drift_sigma,
+        sys_sigma=float(np.std(systematic["cold"], ddof=1)),
+        sys_track=sys_track,
+        sys_drift_sigma=sys_drift_sigma,
+        divider_mean=trim.divider_mean,
+        divider_sigma=trim.divider_sigma,
     )
 
 
@@ -581,6 +712,7 @@ def main():
     trip = latch_trip(sim, vdd, source)
     samples = [sample_run(sim, seed, vdd) for seed in range(1, SAMPLES + 1)]
     trim = trim_parameters(nominal, samples, line, trip, vdd)
+    drift = drift_parameters(nominal, samples, trip, trim)
 
     loop_data = loop_runs(sim)
     loop = loop_parameters(loop_data)
@@ -596,6 +728,15 @@ def main():
     yield_pct = model.yield_pct(errors)
     psrr_model = float(model.psrr_db(loop, PSRR_FREQ))
     noise_model = model.output_noise(loop, noise_density[:, 0], noise_density[:, 1])
+
+    drift_rng = np.random.default_rng(DRIFT_SEED)
+    drift_errors, drift_codes = model.drift_error(drift, DRAWS, drift_rng)
+    np.savetxt(folder / "drift_draws.txt",
+               np.column_stack([drift_errors["cold", "hot"], drift_errors["hot", "cold"],
+                                drift_codes["cold"], drift_codes["hot"]]),
+               fmt="%.6g", header="cold_to_hot_error_v hot_to_cold_error_v code_cold code_hot")
+    drift_yield, drift_shares = model.drift_yield_pct(drift_errors)
+    held = np.concatenate([drift_errors["cold", "hot"], drift_errors["hot", "cold"]])
 
     found = line["found"]
     load = load_regulation(need(found, "load_light"), need(found, "load_heavy"))
@@ -630,6 +771,27 @@ def main():
     print(f"pass_gds_ms = {1e3 * loop.gds:.4f}")
     print(f"noise_model_uv = {1e6 * noise_model:.2f}")
     print(f"noise_transistor_uv = {1e6 * onoise:.2f}")
+    print(f"drift_yield_pct = {drift_yield:.2f}")
+    for (cal, run), share in drift_shares.items():
+        print(f"drift_{cal}_to_{run}_yield_pct = {share:.2f}")
+        print(f"drift_{cal}_to_{run}_mean_mv = {1e3 * float(np.mean(drift_errors[cal, run])):.3f}")
+    for end in model.ENDS:
+        print(f"same_{end}_yield_pct = {model.yield_pct(drift_errors[end, end]):.2f}")
+    print(f"drift_worst_mv = {1e3 * float(np.max(np.abs(held))):.3f}")
+    for end in model.ENDS:
+        terms = getattr(drift, end)
+        print(f"step_{end}_mv = {1e3 * sum(terms.bit_weight) / (model.CODES - 1):.4f}")
+        print(f"target_{end}_mv = {1e3 * terms.target:.3f}")
+        print(f"sys_mean_{end}_mv = {1e3 * terms.sys_mean:.4f}")
+    print(f"offset_sigma_cold_mv = {1e3 * drift.offset_sigma:.3f}")
+    print(f"target_track = {drift.target_track:.4f}")
+    print(f"target_drift_sigma_mv = {1e3 * drift.target_drift_sigma:.4f}")
+    print(f"sys_sigma_cold_mv = {1e3 * drift.sys_sigma:.4f}")
+    print(f"sys_track = {drift.sys_track:.4f}")
+    print(f"sys_drift_sigma_mv = {1e3 * drift.sys_drift_sigma:.4f}")
+    print(f"bit4_spread_cold_pct = {100 * drift.bit_spread[4]:.3f}")
+    print(f"bit_track = {drift.bit_track:.4f}")
+    print(f"bit_drift_share = {drift.bit_drift_share:.4f}")
     print(f"samples = {SAMPLES}")
     print(f"cpu_s = {sim.cpu_s:.1f}")
     print(f"wall_s = {time.time() - start:.1f}")
