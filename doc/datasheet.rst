@@ -8,7 +8,7 @@ the output under a current clamp, which it releases in steps once the loop
 holds the output.
 
 Every figure below names its source. Transistor figures come from the CI run
-of commit eb14cd8 (``signoff run signoff/odila.toml``), which simulates the
+of commit 31399f9 (``signoff run signoff/odila.toml``), which simulates the
 drawn core (OTA, trim DAC and divider) as extracted from its layout, with the
 pass block, the latch and the kit's logic cells on their schematics with
 estimated wire loads. Model figures come from the model bench of the same run,
@@ -46,7 +46,10 @@ Pins
    * - ibias
      - input
      - 400 nA
-     - bias current, sunk by an NMOS diode
+     - bias current, sunk by an NMOS diode through a stacked lvt diode and a
+       99 um res_high_po resistor, so the pin sits at 1.12 V at tt and
+       1.28 V at ss_cold and 1.62 V (schematic); the source needs about
+       0.35 V of headroom at 1.62 V
    * - clk
      - input
      - vin logic
@@ -87,10 +90,10 @@ holds the pass gate. Once limit has been low for 8 clocks in a row, or after
 384 clocks at the latest, the logic lowers the clamp in 15 steps over 32
 clocks, then switches it off, and ready rises 8 clocks later.
 
-With a 600 Ohm load the output is within 1 % of 1.2 V 245 to 265 us after
-en, and ready rises 278 to 296 us after en. Into a 2 mA current sink the same
-figures are 283 to 309 us and 316 to 339 us. The input current peaks at 7.4
-to 7.6 mA with either load, and the output at the ready edge is within 0.016 %
+With a 600 Ohm load the output is within 1 % of 1.2 V 249 to 268 us after
+en, and ready rises 281 to 299 us after en. Into a 2 mA current sink the same
+figures are 289 to 313 us and 320 to 343 us. The input current peaks at 7.4
+to 7.6 mA with either load, and the output at the ready edge is within 0.013 %
 of its final value.
 
 The trim is kept until en falls. A new enable calibrates again.
@@ -106,17 +109,22 @@ Trim procedure
 --------------
 
 - Hold cal_en high and raise en with vin present and the clock running.
-- Wait for ready: 278 to 361 clocks after en with a 2 mA load in the sign-off
+- Wait for ready: 281 to 365 clocks after en with a 2 mA load in the sign-off
   run (ff at 85 C and 1.62 V into the current sink is the latest), and
   436 clocks at most, when the clamp never lets go.
 - For production test of the untrimmed part, hold cal_en low. The search is
   then skipped and the trim stays at 10000.
 
-The DAC step at the input is 0.98 to 1.55 mV over the corners (model bench),
-and the code range reaches 14.7 and 15.7 mV either side of mid-code at ss_cold,
-the narrowest corner, and 22.9 and 24.5 mV at ff_cold, the widest (core
-bench). cal_en low is meant for test and characterisation only: the output
-then carries the whole untrimmed offset (below).
+The DAC step at the input is 1.14 to 1.39 mV over the corners (model bench),
+and the code range reaches 18.2 and 17.0 mV either side of mid-code at
+ff_cold, the narrowest corner, and 22.2 and 20.7 mV at ss_hot, the widest
+(core bench). Its unit current comes from a replica of the input pair at the
+pair's current density, so a code's value at the input follows the pair's gm
+over temperature: the code range changes by 4.8 to 5.6 % from -40 to 85 C
+(drift bench). Over 100 mismatch samples at tt the code range spreads by
+1.8 mV sigma (schematic, ``signoff sim`` of the core bench). cal_en low is
+meant for test and characterisation only: the output then carries the whole
+untrimmed offset (below).
 
 Electrical characteristics
 --------------------------
@@ -137,32 +145,42 @@ Electrical characteristics
      - extracted core
    * - Output error after calibration
      - 1 mA, VIN 1.8 V
-     - 1.38 mV (4.84 mV over 20 mismatch samples at tt, mean -1.26 mV)
+     - 1.28 mV (4.10 mV over 20 mismatch samples at tt, mean -0.55 mV)
      - 10 mV
      - extracted core
    * - Output error after calibration, 2000 draws
      - 1 mA, VIN 1.62 to 1.98 V
-     - 99.8 % within 10 mV (ss_cold), sigma 1.90 mV
+     - 99.70 % within 10 mV (ff_cold), sigma at most 2.07 mV
      - 99 %
      - model
    * - Output error calibrated at one temperature end, run at the other
      - 1 mA, VIN 1.8 V
-     - 1.40 mV (9.65 mV over 20 samples)
+     - 1.11 mV (5.28 mV over 50 mismatch samples at tt)
      - 10 mV
+     - extracted core
+   * - Same, 2000 draws
+     - 1 mA, VIN 1.8 V
+     - 99.80 % within 10 mV (ss_cold)
+     - 99 % (printed)
+     - model
+   * - Change of the trim code range, -40 to 85 C
+     - run, VIN 1.8 V
+     - +4.8 to +5.6 %
+     - -20 to +20 %
      - extracted core
    * - Line regulation
      - 1 mA, VIN 1.62 to 1.98 V, code held
-     - 1.78 mV/V
+     - 1.31 mV/V
      -
      - extracted core (model bench)
    * - Load regulation
      - 10 uA to 2 mA, VIN at the corner's supply
-     - 8.78 mV/mA
+     - 8.67 mV/mA
      -
-     - extracted core (model bench, CI run of commit 6ffe257)
+     - extracted core (model bench)
    * - Start-up time
      - en to within 1 %, 600 Ohm / current sink
-     - 265 / 309 us
+     - 268 / 313 us
      - 500 us
      - extracted core
    * - Inrush
@@ -172,37 +190,37 @@ Electrical characteristics
      - extracted core
    * - Phase margin
      - 10 uA and 2 mA, both ESR ends, VIN 1.62 and 1.98 V
-     - 73.5 deg
+     - 71.5 deg
      - 45 deg
      - extracted core
    * - Loop crossing at 2 mA
      - both ESR ends, VIN 1.62 and 1.98 V
-     - 73 to 101 kHz
+     - 76 to 106 kHz
      -
      - extracted core
    * - OTA output pole at 2 mA
      - same
-     - 0.26 to 0.35 MHz, at least 3.01 times the crossing
+     - 0.25 to 0.32 MHz, at least 2.68 times the crossing
      - twice the crossing
      - extracted core
    * - OTA gain
      - 1 mA balance
-     - 28.79 to 29.70 dB
+     - 29.54 to 30.01 dB
      - 28 to 34 dB
      - extracted core
    * - PSRR, 10 Hz to 10 MHz
      - 2 mA, VIN 1.62 V, trim at mid-code
-     - 51.3 dB
+     - 52.5 dB
      - 40 dB (50 dB stretch)
      - extracted core
    * - Same, at the end codes
-     - trim at code 0 / code 31, no mismatch
-     - 44.6 dB / 39.7 dB (ss_cold), under the limit at code 31
-     - 40 dB
-     - extracted core (runs of the PSRR bench at those codes)
+     - trim at code 0 / code 31, both ESR ends
+     - 55.4 dB / 46.7 dB (ss_cold)
+     - 40 dB (50 dB stretch)
+     - extracted core
    * - PSRR at 100 kHz, model against transistors
      - 2 mA, VIN 1.62 V, ESR 0.1 Ohm
-     - 0.99 dB apart at worst (transistors 53.65 to 55.42 dB)
+     - 1.00 dB apart at worst (transistors 53.86 to 55.93 dB)
      - 3 dB
      - model and extracted core
    * - Dropout
@@ -212,17 +230,17 @@ Electrical characteristics
      - extracted core
    * - Load-step undershoot
      - 10 uA to 2 mA in 100 ns
-     - 17.5 mV
+     - 17.3 mV
      - 25 mV
      - extracted core
    * - Quiescent current
      - no load, tt
-     - 18.6 uA
+     - 18.7 uA
      - 20 uA
      - extracted core
    * - Output noise, .noise estimate
      - 10 Hz to 100 kHz, 2 mA
-     - 45.8 uVrms
+     - 46.3 uVrms
      - 50 uVrms (stretch)
      - extracted core
    * - Logic timing
@@ -231,10 +249,51 @@ Electrical characteristics
      - 0 ns, 0
      - ORFS flow, sky130hd
 
-The supply rejection falls as the trim code rises, because every unit sink
-of a set bit hangs on the OTA's high-impedance output. At code 31, which
-1.25 % of parts need at ss_cold by the model, it is 39.7 dB at ss_cold and
-39.8 dB at ff_cold, under the 40 dB limit. The design notes give the runs.
+The least supply rejection from 10 Hz to 10 MHz depends on the trim code,
+since the input pair carries the DAC's current on one side or the other and
+its output conductance carries vin with it. Each bit's unit sinks sit behind
+a cascode on a ground-referenced gate, so the sinks themselves do not follow
+vin. At 2 mA, VIN 1.62 V and ESR 50 mOhm, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 0
+     - 60.8 dB
+     - 55.4 dB
+     - 60.1 dB
+     - 60.9 dB
+   * - 8
+     -
+     - 60.6 dB
+     -
+     -
+   * - 16 (mid-code)
+     - 53.6 dB
+     - 53.4 dB
+     - 54.3 dB
+     - 52.5 dB
+   * - 24
+     -
+     - 49.5 dB
+     -
+     -
+   * - 31
+     - 48.3 dB
+     - 46.7 dB
+     - 48.4 dB
+     - 47.9 dB
+
+Codes 0, 16 and 31 are the rows psrr_code_0, psrr and psrr_code_31 of the CI
+run. Codes 8 and 24 come from ``signoff sim signoff/odila.toml psrr --corner
+ss_cold --at vdd=1.62 --at esr=0.05`` with the bits set by ``--at``, on the
+same commit. At 200 mOhm every figure is 0 to 0.6 dB higher. Code 31 misses
+the 50 dB stretch at every corner.
 
 The load step has no undershoot below its new level: the output falls smoothly
 to the 2 mA level in about 12 us, so the load-step row measures the load
@@ -243,26 +302,28 @@ regulation (tt, from ``make plots``).
 Untrimmed offset
 ----------------
 
-The untrimmed input offset of the error amplifier has a sigma near 5 mV at
-tt, against 2 to 3 mV expected in the specification. The sign-off row's 20
-fixed-seed samples on the extracted core give 6.25 mV. Runs of 100 samples of
-the core bench gave 5.68 mV on the extracted core and 5.25 mV on the
-schematic, each with about 7 % of sampling error. The output error with the
-trim held at mid-code spans 1.06 to 24.2 mV over the 20 samples. The PMOS
-loads, three 3.5/0.25 pass units a side, set most of the spread, and a
-review run of the first cut found that they also gave most of its output
-noise (28 to 29 uV each of 50.8 uV at ss_hot, nearly all flicker). The code
-range, at least 14.7 mV either side of mid-code, is 2.9 times a 5 mV sigma.
+The untrimmed input offset of the error amplifier has a sigma near 4.5 to
+5 mV at tt, against 2 to 3 mV expected in the specification. The sign-off
+row's 20 fixed-seed samples on the extracted core give 3.75 mV, a low draw.
+On the schematic, 100 samples of the core bench give 4.39 mV and 200 samples
+with another seed 5.03 mV, with about 7 % and 5 % of sampling error. The
+output error with the trim held at mid-code spans 0.92 to 13.8 mV over the
+20 samples. The PMOS loads, three 3.5/0.25 pass units a side, set most of the
+spread (about 4.6 mV of it against 2.1 mV from the pair, an estimate in the
+design notes), and a review run of the first cut found that they also gave
+most of its output noise (28 to 29 uV each of 50.8 uV at ss_hot, nearly all
+flicker). The code range, at least 17.0 mV either side of mid-code, is 3.4
+times a 5 mV sigma.
 
 The model bench reads the offset that calibration sees from its own 20
-mismatch samples at each corner: 6.25 to 7.57 mV sigma at the input. These
+mismatch samples at each corner: 4.56 to 5.19 mV sigma at the input. These
 are estimates with about 16 % of sampling error.
 
 Area
 ----
 
-The drawn core (OTA, trim DAC and divider) covers 3655 um2, a bounding box of
-110.3 by 33.1 um (odila_core.area_um2 in signoff/odila_core.toml). The rest is
+The drawn core (OTA, trim DAC and divider) covers 5326 um2, a bounding box of
+110.3 by 48.3 um (odila_core.area_um2 in signoff/odila_core.toml). The rest is
 not drawn, and we estimate it as follows.
 
 .. list-table::
@@ -272,7 +333,7 @@ not drawn, and we estimate it as follows.
      - Area
      - Basis
    * - odila_core
-     - 3655 um2
+     - 5326 um2
      - drawn
    * - pass block (pass device, isolation gate, clamp)
      - about 4000 um2
@@ -285,7 +346,7 @@ not drawn, and we estimate it as follows.
      - about 6100 um2
      - 2432 um2 of placed cells at 40 % utilisation (flow bench)
    * - total
-     - about 0.014 mm2
+     - about 0.016 mm2
      - without the 1 uF output capacitor, which is off chip
 
 .. image:: layout.png
@@ -301,7 +362,7 @@ Into 600 Ohm and into a 2 mA current sink, from ``make run`` on commit
 Supply rejection, loop and load step
 ------------------------------------
 
-From ``make plots`` on commit eb14cd8 (extracted core): the PSRR at tt,
+From ``make plots`` on commit 31399f9 (extracted core): the PSRR at tt,
 ss_cold and ff_cold, the loop and the load step at tt. Each picture names the
 command that made its data.
 
@@ -342,7 +403,7 @@ given: a nominal sweep of the 32 codes in calibration and of the bits in run,
 mir in calibration and the latch's trip point from them, two AC runs with the
 loop broken, a .noise run, and a transistor PSRR run at 2 mA and VIN 1.62 V.
 It then draws 2000 parts at 1 mA with VIN uniform from 1.62 to 1.98 V (fixed
-seeds). Parameters and results in the CI run of commit eb14cd8:
+seeds). Parameters and results in the CI run of commit 31399f9:
 
 .. list-table::
    :header-rows: 1
@@ -355,94 +416,94 @@ seeds). Parameters and results in the CI run of commit eb14cd8:
      - ff_cold
    * - Offset that calibration sees, sigma
      - mV
-     - 6.68
-     - 6.82
-     - 6.25
-     - 7.57
+     - 4.69
+     - 5.19
+     - 4.56
+     - 4.99
    * - DAC step (mean)
      - mV
-     - 1.427
-     - 0.984
-     - 1.320
-     - 1.546
+     - 1.262
+     - 1.317
+     - 1.390
+     - 1.140
    * - DAC span, code 0 to 31
      - mV
-     - 44.2
-     - 30.5
-     - 40.9
-     - 47.9
+     - 39.1
+     - 40.8
+     - 43.1
+     - 35.3
    * - Largest spread of a bit weight
      - mV
-     - 0.673
-     - 0.558
-     - 0.517
-     - 0.975
+     - 2.218
+     - 2.525
+     - 2.110
+     - 2.429
    * - Latch trip point, mean of both prior decisions
      - mV
-     - 7.38
-     - 0.00
-     - 6.50
-     - 6.88
+     - 9.00
+     - 0.50
+     - 8.12
+     - 8.00
    * - Latch term over the calibration gain
      - mV
-     - -0.232
-     - 0.000
-     - -0.180
-     - -0.220
+     - -0.265
+     - -0.014
+     - -0.236
+     - -0.244
    * - Run-state error of an exact trim, mean
      - mV
-     - 0.519
-     - 0.048
-     - 0.510
-     - 0.448
+     - 0.488
+     - 0.342
+     - 0.586
+     - 0.361
    * - Same, sigma
      - mV
-     - 0.225
-     - 0.235
-     - 0.188
-     - 0.295
+     - 0.198
+     - 0.233
+     - 0.185
+     - 0.217
    * - Divider ratio error, mean
      - %
-     - -0.0454
-     - -0.0454
-     - -0.0454
-     - -0.0453
+     - 0.0078
+     - 0.0077
+     - 0.0082
+     - 0.0075
    * - Same, sigma
      - %
+     - 0.1330
      - 0.1332
-     - 0.1331
-     - 0.1332
-     - 0.1332
+     - 0.1328
+     - 0.1334
    * - Line regulation, code held
      - mV/V
-     - 1.64
-     - 0.94
-     - 1.02
-     - 1.78
-   * - Load regulation, 10 uA to 2 mA (CI run of commit 6ffe257, each load's own current)
+     - 1.20
+     - 0.99
+     - 1.12
+     - 1.31
+   * - Load regulation, 10 uA to 2 mA, each load's own current
      - mV/mA
-     - 8.17
-     - 6.52
-     - 8.78
-     - 7.18
+     - 7.88
+     - 6.28
+     - 8.67
+     - 6.70
    * - OTA gain, 2 mA, VIN 1.62 V
      - dB
+     - 29.65
+     - 29.76
+     - 30.01
      - 29.06
-     - 29.29
-     - 29.57
-     - 28.37
    * - OTA output pole
      - kHz
-     - 301
-     - 323
-     - 268
-     - 351
+     - 279
+     - 303
+     - 252
+     - 322
    * - Share of vin at the pass gate, low / high frequency
      - 
-     - 0.980 / 0.949
-     - 0.974 / 0.961
-     - 0.978 / 0.949
-     - 0.978 / 0.950
+     - 0.984 / 0.939
+     - 0.979 / 0.952
+     - 0.986 / 0.940
+     - 0.981 / 0.940
    * - Pass gm, gds
      - mS
      - 26.92 / 0.71
@@ -451,62 +512,99 @@ seeds). Parameters and results in the CI run of commit eb14cd8:
      - 32.43 / 0.86
    * - Yield within 10 mV
      - %
-     - 100.00
-     - 99.80
-     - 100.00
-     - 100.00
+     - 99.95
+     - 99.75
+     - 99.95
+     - 99.70
    * - Output error, mean
      - mV
-     - -1.30
-     - -1.12
-     - -0.95
-     - -1.81
+     - -0.89
+     - -0.65
+     - -0.55
+     - -1.26
    * - Output error, sigma
      - mV
-     - 1.79
-     - 1.90
-     - 1.72
-     - 1.86
+     - 2.00
+     - 2.07
+     - 1.99
+     - 2.05
    * - Output error, largest
      - mV
-     - 7.21
-     - 16.46
-     - 6.62
-     - 8.63
+     - 10.18
+     - 10.89
+     - 10.43
+     - 10.80
    * - Draws at an end code
      - %
-     - 0.20
-     - 2.90
-     - 0.20
-     - 0.30
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.15
+   * - DAC step at -40 / 85 C
+     - mV
+     - 1.243 / 1.303
+     - 1.333 / 1.403
+     - 1.333 / 1.403
+     - 1.128 / 1.179
+   * - Hot target deviation per cold one, and the spread about it
+     - -, mV
+     - 0.866, 0.423
+     - 0.870, 0.412
+     - 0.870, 0.412
+     - 0.864, 0.427
+   * - Calibrated at -40 C, run at 85 C: within 10 mV
+     - %
+     - 99.95
+     - 99.90
+     - 99.95
+     - 99.95
+   * - Calibrated at 85 C, run at -40 C: within 10 mV
+     - %
+     - 99.85
+     - 99.80
+     - 99.85
+     - 99.85
+   * - Largest error calibrated at one end and run at the other
+     - mV
+     - 11.93
+     - 12.02
+     - 11.98
+     - 11.81
    * - PSRR at 100 kHz, model / transistors
      - dB
-     - 54.04 / 54.87
-     - 53.42 / 53.97
-     - 54.43 / 55.42
-     - 53.05 / 53.65
+     - 54.27 / 55.07
+     - 54.03 / 54.67
+     - 54.94 / 55.93
+     - 53.30 / 53.86
    * - Output noise, model / transistors
      - uV
-     - 42.43 / 42.40
-     - 39.89 / 39.86
-     - 45.77 / 45.75
-     - 39.30 / 39.26
+     - 42.29 / 42.26
+     - 41.37 / 41.34
+     - 46.29 / 46.27
+     - 38.21 / 38.18
    * - CPU time of the bench
      - s
-     - 140
-     - 187
-     - 149
-     - 164
+     - 136
+     - 162
+     - 139
+     - 138
 
-At tt the model's mean output error, -1.30 mV, is close to the -1.26 mV mean
-of the trim bench's 20 transistor samples, and their largest error, 4.84 mV,
-lies 3.4 model sigmas from that mean. The latch term moves the mean by about
--0.3 mV at tt. At ss_cold the latch trips 3.5 mV above mir after one prior
-decision and 3.5 mV below after the other, so its mean term is zero there. The
-model's output noise matches the transistors' .noise figure within 0.04 uV,
-which checks the closed-loop gain of the model rather than the noise itself,
-since both use the same densities. The planted fault (bit 3 with 4 unit
-sinks, bit 4 with 20) leaves the model 70.3 to 87.0 % within 10 mV.
+At tt the model's mean output error, -0.89 mV, lies near the -0.55 mV mean
+of the trim bench's 20 transistor samples, and their largest error, 4.10 mV,
+is within 2.5 model sigmas of the model's mean. At ss_cold the latch's trip
+point averages 0.5 mV over both prior decisions, so its term is near zero
+there. The model's output noise matches the transistors' .noise figure within
+0.04 uV, which checks the closed-loop gain of the model rather than the noise
+itself, since both use the same densities. The planted fault (bit 3 with 4
+unit sinks, bit 4 with 20) leaves the model 70.1 to 80.6 % within 10 mV.
+
+The drift rows come from the same runs. Each sample is also solved at -40 and
+85 C, and the model relates a draw's terms at the two ends with the slopes
+and spreads of the table. The model draws each bit's mismatch on its own,
+while the DAC's reference scales every unit of a sample at once, so the
+samples' bit weights are strongly correlated. The independent draws open gaps
+in the DAC that the transistors do not have, which puts both of the model's
+yields on the safe side.
 
 The histogram below comes from ``make plots`` on the same commit, whose model
 runs gave the same figures as the CI run.

@@ -823,3 +823,245 @@ Two findings of the model runs are kept open:
   one ngspice run a core. The CI run of commit eb14cd8 still took 34 min 3 s,
   and that of commit 8a9621f, with the same benches, 28 min 60 s. The README
   gives the figures. CI time stays an open item.
+
+Trim DAC at every code and temperature
+--------------------------------------
+
+The DAC's unit sinks first hung straight on the steering pairs, whose gates
+come from vin-level buffers. A set bit's sink then had its drain on out and a
+clear bit's on mir. Both nodes follow vin, so every unit's current moved with
+vin through its output conductance. At mid-code the two sides cancel, but at
+code 31 every unit sits on out, and the PSRR bench gave 39.7 dB at ss_cold on
+the extracted core of commit 8a9621f. A code's correction was also a fixed
+current over the pair's gm, and gm near weak inversion falls nearly as 1/T,
+so the code range was 29 % wider at 85 C than at -40 C (drift bench at tt on
+the schematic of commit 1c47808). A part calibrated at one end and run at the
+other carried the difference, and trim_drift_mismatch reached 9.65 mV over
+20 samples at tt.
+
+The DAC now has two changes.
+
+- **A cascode a bit.** Each bit's sinks drain into an lvt cascode whose gate
+  is nbias, the bias diode's own level. At 0.035 uA/um its source sits 0.42
+  to 0.52 V below nbias over the corners, so the sinks' drains sit at 0.13 to
+  0.17 V whatever out, mir and vin do. It costs no current.
+- **A unit current that tracks gm.** The bias current flows through a
+  res_high_po resistor (99 um) above a stacked lvt diode, which puts 40 mV
+  between gmref and the ibias pin. A replica of the input pair at its current
+  density (2.5/7.5 lvt, 0.2 uA a side from a 0.4 uA tail) turns that voltage
+  into I_B - I_A, about gm_r x 40 mV. A PMOS mirror subtracts I_A, and two
+  copies of the difference feed a diode of four unit sinks behind a cascode
+  like the bits'. A unit is then worth 2 I_unit / gm1 = 40 mV x gm_r / gm1 at
+  the input, about 1.3 mV, which holds as gm1 moves with temperature.
+  What is left is the resistor's temperature coefficient, the replica's
+  compression, and the output conductance of the mirrors.
+
+The reference draws 0.4 uA in the replica's tail and 0.3 uA in the copies,
+and the quiescent current rose from 18.55 to 18.72 uA (iq bench at tt,
+extracted core, ``signoff sim``). The ibias pin now sits at 1.12 V at tt and
+1.28 V at 1.62 V and ss_cold, where it sat one VGS above ground before.
+
+The failures met on the way:
+
+- **Half the cascode's gain lost in the reference.** With the cascodes alone
+  the code-31 PSRR rose only to 42.6 dB at ss_cold. The reference's PMOS
+  copies into the diode units had L = 2, and their VSD follows vin, so every
+  unit still moved with vin. At L = 4 the same run gave 45.7 dB. The rest is
+  the input pair's own output conductance. At an end code the pair carries
+  the DAC's 2.4 uA more on one side than on the other, and that imbalance
+  moves with vin. It adds to the mid-code term at code 31 and cancels it
+  near code 0.
+- **Span lost to a mirror at two VSDs.** With the difference diode at L = 8
+  and the copy of I_A at L = 4, the span at ff_cold fell to 13.7 mV. The
+  subtraction multiplies any error in the copy of I_A by I_A / (I_B - I_A).
+  All five PMOS of the reference now have one size and nearly one current
+  density.
+- **Sinks near the edge of saturation.** Cascodes at 0.07 uA/um left the
+  sinks' drains at 0.10 V at ss_cold. Twice the width gives 0.13 V.
+- **Span spread by the reference.** With 21 mV across the step resistor, two
+  diode units and PMOS of 4/4 and 1.6/4, the span spread 18 % over 100
+  samples at tt (sigma 3.45 mV, and one sample's range only 10.9 mV), where
+  the bias diode's mirror had given 2.6 % (0.56 mV). A scratch probe of the
+  reference's branch currents over 50 samples split it: the copy of I_A
+  12 %, the replica's split 10 % (5.7 % of it from the tail's mirror), the
+  copy of the difference 5 %, and 14 % between one unit and one diode unit.
+  At 21 mV the replica splits its tail only 18 % off balance, so I_A is 2.25
+  times the difference. At 40 mV the factor is 0.84. With four diode units
+  and the PMOS at 4/8 the span spreads 9 % (1.81 and 1.71 mV sigma over 100
+  samples at tt, lowest sample 14.2 mV). The rest is mostly the replica's
+  tail against the bias diode, both 2.5/2, which a larger device would only
+  move by moving the bias diode too.
+- **Reference PMOS in triode at L = 16.** The first PMOS for the 40 mV step
+  were 2/16, for the lowest mismatch. At 1.62 V and ss_cold their VSG of
+  0.83 V left the replica 0.13 V of VDS, its split followed vin, and PSRR at
+  code 31 and code 0 fell to 37.3 and 40.5 dB. At 4/8 the VSG is 0.73 V, the
+  replica keeps 0.25 V, and the same runs give 47.0 and 67.8 dB.
+
+The figures on the schematic (``signoff sim`` of the core, psrr, drift and
+loop benches, no mismatch unless a sample count is named). "Before" is the
+tree of commit 1c47808.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Code range either side of mid-code, tt
+     - 22.7 / 21.2 mV
+     - 20.1 / 18.8 mV
+   * - Same, least over the corners
+     - 15.7 / 14.7 mV (ss_cold)
+     - 18.2 / 17.0 mV (ff_cold)
+   * - Spread of the code range, 100 samples at tt (sigma)
+     - 0.56 / 0.62 mV
+     - 1.81 / 1.71 mV
+   * - Change of the code range from -40 to 85 C, tt
+     - +28.7 %
+     - +5.1 %
+   * - Least PSRR at code 31 / code 0, ss_cold, 50 mOhm
+     - 39.7 / 44.6 dB
+     - 47.0 / 67.8 dB
+   * - OTA gain, least and most over the corners
+     - 28.8 / 29.7 dB
+     - 29.5 / 30.0 dB
+   * - Least OTA pole over the crossing, 2 mA
+     - 3.10 (ss_cold)
+     - 2.73 (ss_cold)
+   * - Dropout at ss_cold
+     - 159.8 mV
+     - 160.2 mV
+
+The cascodes take the DAC's conductance off out, which raises the OTA's
+output resistance by about 6 %. The gain rises by 0.5 dB, and the pole ratio,
+which goes as 1/Rout^2 (the crossing rises with Rout and the pole falls),
+falls by 12 %. On the extracted core the pole ratio is 2.68 at ss_cold, 1.98 V
+and 200 mOhm (``signoff sim`` of the loop bench).
+
+On the extracted core, in the CI run of commit 31399f9, every row met before
+was met again. The new rows gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - psrr_code_0
+     - 40 dB (50 dB stretch)
+     - 55.4 dB
+     - ss_cold, 50 mOhm
+   * - psrr_code_31
+     - 40 dB (50 dB stretch)
+     - 46.7 dB
+     - ss_cold, 50 mOhm
+   * - trim_drift_mismatch, 50 samples at tt
+     - 10 mV
+     - 5.28 mV
+     - sample 43
+   * - code_value_temperature
+     - -20 to 20 %
+     - +5.6 %
+     - ss_cold
+   * - model_drift_yield, 2000 draws
+     - 99 % (printed)
+     - 99.80 %
+     - ss_cold
+
+Code 31 misses the 50 dB stretch at every corner (46.7 to 48.7 dB). Code 0
+gives 55.4 dB at ss_cold on the extracted core against 67.8 dB on the
+schematic, while code 31 moves by 0.3 dB. Code 0 lies near the
+code where the pair's term and the DAC's cancel, which may make it sensitive
+to the wiring capacitance, and the cause was not looked into. The least
+pole ratio is 2.68 (ss_cold, 1.98 V, 200 mOhm), the OTA gain 29.54 to
+30.01 dB, the dropout 160.2 mV at ss_cold and the quiescent current 18.72 uA
+at tt. That CI run took 17 min 56 s of wall time and 106 min of CPU time
+(spec 702 s, faults 316 s), against 28 min 60 s to 34 min 3 s for the three
+runs before it with fewer benches. The model bench took 136 to 162 s of CPU
+time a corner, and its planted fault runs it at every corner again.
+
+Untrimmed offset, the third attempt
+-----------------------------------
+
+Review finding R5 asked for an untrimmed offset under 3.5 mV sigma at the
+input. Two attempts were made when the pass unit was chosen (two and three
+load units a side, see Dropout). The third attempt was a lever not tried
+before, the input pair's gm/ID. Doubling the pair to four 5/1 fingers a side
+(0.3 uA per square, the replica doubled with it) gave, on the schematic at
+tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Two fingers a side
+     - Four fingers a side
+   * - Untrimmed offset, 200 samples at tt, seed 7 (sigma)
+     - 5.03 mV
+     - 4.57 mV
+   * - Same, 100 samples at tt, locked seed (sigma)
+     - 4.39 mV
+     - 4.65 mV
+   * - OTA gain, tt
+     - 29.91 dB
+     - 30.22 dB
+   * - Least OTA pole over the crossing, 2 mA, ss_cold
+     - 2.73
+     - 2.88
+   * - Dropout at ss_cold
+     - 160.2 mV
+     - 173.9 mV
+   * - Code range change from -40 to 85 C, tt
+     - +5.1 %
+     - +6.0 %
+
+The added fingers change which mismatch draw reaches which device, so the two
+columns are different samples. The offset moved by 9 % at 200 samples, and
+by -6 % at 100, which is within their sampling spread (5 % and 7 %). The pair
+already runs near weak inversion (gm/ID near 19 of at most about 24 for the
+lvt device), so halving its current density raises gm by only about 4 %.
+The wider pair sits one smaller VGS below the common mode, which lifts the
+OTA output floor and costs 14 mV of dropout at ss_cold.
+
+Solving sigma^2 = P^2 + L^2 for the two 200-sample figures, with the pair's
+term P halved in square by the doubled area and the loads' term L lowered
+by the 4 % of gm, gives P = 2.1 mV and L = 4.6 mV. The loads' term alone is
+above 3.5 mV. Each load is three units of the pass device (3.5/0.25), at the
+pass device's current density so that the balanced OTA output sits at the
+pass gate level of 1 mA. The unit's length is set by the dropout, the number
+of units by the gate-capacitance budget behind the pole ratio, and the tail
+current, which sets the density, by the quiescent budget. A pair at the
+weak-inversion limit would still leave L near 3.6 mV. We kept two fingers a
+side, since the third attempt bought no offset that the samples can resolve
+for 14 mV of dropout, and untrimmed_offset_r5 stays in signoff/pending with
+the best figure, 4.4 to 5.0 mV.
+
+Drift in the model
+------------------
+
+The model bench now also reads each corner's trim terms at -40 and 85 C in
+the same ngspice runs (``option temp`` before an ``op``, which keeps the
+seeded mismatch). For each temperature end it takes the nominal bit weights,
+target and latch shift, and over the 20 samples it fits how a sample's
+deviation at the hot end follows the one at the cold end:
+
+.. code-block:: text
+
+   target_hot = target_nom,hot + k_t (target_cold - target_nom,cold) + sigma_t n
+   sys_hot    = mean_hot + k_s (sys_cold - mean_cold) + sigma_s n
+   w_hot,i    = w_nom,hot,i (1 + k_w r_cold,i + s_w sigma_w,i n)
+
+A draw is calibrated with one end's weights and target and its error is read
+with the other end's at the held code. The share of the 2000 draws within
+10 mV in the worse direction is printed as model_drift_yield, 99.80 to
+99.85 % over the corners in the CI run of commit 31399f9. The extra operating
+points raised the bench's CPU time at tt from 85 to 134 s in a single run on
+the first cut of the reference.
+
+The model draws each bit's mismatch on its own. With the first cut of the
+reference (21 mV step) the samples' bit weights correlated 0.7 to 0.96
+between bits at tt, since the reference scales every unit of a sample at
+once, and with the bit spread set to zero no draw of that run missed 10 mV.
+The independent draws open gaps in the DAC that the transistors do not have,
+so both model yields are on the safe side.

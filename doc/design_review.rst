@@ -276,3 +276,99 @@ built, with single-device runs, before it was built.
      - The latch is specified and benched from 0.5 to 1.3 V, and meets its
        rows there with no change for this case.
      - latch_offset_common_mode_0p5, every corner
+
+Review of the landed design
+---------------------------
+
+The landed design was run again in a fresh clone, its cells, benches, logic
+and documents were read against the specification, and the plan was revised
+for the two output levels and the recalibration after a brown-out. These
+findings came with a failing case. Five of them belong to that later work,
+and their rows are not built yet. The failing cases' figures come from the
+review's runs on the extracted core of the landed design, and the fixes'
+figures from the CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - V1
+     - The PSRR row ran at mid-code only. At code 31 the PSRR bench gave
+       39.7 dB at ss_cold and 39.8 dB at ff_cold, and 44.6 dB at code 0,
+       since each set bit's sink drain followed vin through the steering
+       switch.
+     - serious
+     - An lvt cascode a bit between the sinks and the steering pair, its gate
+       on nbias, and a unit reference whose mirrors keep their VSD.
+     - psrr_code_0 and psrr_code_31 (40 dB) with their 50 dB stretch rows,
+       every corner, both ESR ends, extracted core
+   * - V2
+     - At 10 uA after calibration the output sits at 1.2113 to 1.2157 V, and
+       at no load up to 1.2129 V, outside the 1 % band at three corners. It
+       is the load regulation of the 30 dB loop balanced at 1 mA.
+     - moderate
+     - Open. No row is built yet. The specification holds the error at
+       1 mA, and the output at 10 uA is to be printed at every corner.
+     - not covered yet
+   * - V3
+     - Every DC point of the dropout bench needs gmin stepping, 12 CPU
+       minutes over the corners.
+     - moderate
+     - Open. The node that floats in DC is not found yet.
+     - not covered yet
+   * - V4
+     - The brown-out tap's source resistance against vref's moves the
+       detector's trip by +118 to +164 mV through the latch's kickback.
+     - serious
+     - Later work: both latch inputs see the same source impedance.
+     - the brown-out trip rows of the later work, not built yet
+   * - V5
+     - Sampling the supply only in run misses a low supply at enable and a
+       dip during the search of a recalibration.
+     - serious
+     - Later work: the detector samples in every phase after off, never
+       during a decision.
+     - the brown-out rows and logic bench cases of the later work, not built
+       yet
+   * - V6
+     - The quiescent row leaves out the logic, which d_cosim simulates
+       without current, about 0.6 to 1.6 uA against the margin.
+     - serious
+     - Open. The quiescent row does not count the logic yet.
+     - not covered yet
+   * - V7
+     - The 10 uA fall after a level change takes about 17 ms, some 50 CPU
+       minutes a corner as a whole-circuit run.
+     - serious
+     - Later work: whole-circuit level runs at 2 mA, the light-load fall on
+       odila_analog with held pins or from the model.
+     - the level-change rows of the later work, not built yet
+   * - V8
+     - The logic leaves the release code at 15 in run, so a later phase with
+       ss high would get no clamp.
+     - moderate
+     - Later work: every entry to a phase with ss high clears the release
+       code and the counts.
+     - the logic bench cases and inrush rows of the later work, not built yet
+   * - V9
+     - At 1.0 V the crossing rises by 1.2 and the pole ratio falls to about
+       2.3 on the extracted core.
+     - moderate
+     - Later work: loop rows at 1.0 V. At 1.2 V the least pole ratio is 2.68
+       on the extracted core (ss_cold, 1.98 V, 200 mOhm).
+     - second_pole at 1.2 V now; the 1.0 V loop rows of the later work, not
+       built yet
+   * - V10
+     - Calibrated at one temperature end and run at the other, 2 of 50
+       samples at tt ended above 10 mV, since a code's correction grew with
+       1/gm while the offset did not.
+     - serious
+     - The DAC's unit current tracks the pair's gm through a replica at its
+       current density. The code range changes by 5 % from -40 to 85 C.
+     - trim_drift_mismatch over 50 samples, code_value_temperature (at most
+       20 %), model_drift_yield over 2000 draws

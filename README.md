@@ -18,38 +18,37 @@ The error amplifier is a five-transistor OTA with an nfet_01v8_lvt pair whose PM
 
 ## Results
 
-All figures come from the sign-off runs of a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit eb14cd8, "Model bench at 20 mismatch samples a corner, gm/ID tables on every core". Every bench of `signoff run signoff/odila.toml` simulates the extracted netlist of the drawn core (odila_core: OTA, trim DAC and divider, capacitance only) with the pass block, the latch and the kit's logic cells on their schematics, which carry estimated wire loads. signoff's table calls such rows "met on the schematic", since part of the netlist is schematic; the Source column below says "extracted core" for them. Model rows come from the model bench of the same run, whose parameters are simulated on the same netlists at each corner, and the flow rows from the logic's run through the stock OpenROAD flow in the same run. The commits after it change documents and pictures, and one of them moves a test helper that two test files shared into tests/measure_harness.py. CI passed again on that commit (8a9621f) in a fresh clone. A later commit tidies the model bench (the benches' own supply include, the load regulation from each load's own current, 8.17 against 8.16 mV/mA at tt, with no other figure changed) and lists the open items in signoff/pending. CI ran once more on it (commit 6ffe257): exit 0, both configurations SIGNOFF PASS, 244 pytest tests, the same figures but the load regulation (8.78 mV/mA at worst, ss_hot), 29 min 10 s of wall time and 194 min of CPU time (spec 1433 s, faults 214 s). Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
+All figures come from the sign-off runs of a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit 31399f9, "Trim DAC: cascode a bit, unit current from a replica of the input pair, ...". Every bench of `signoff run signoff/odila.toml` simulates the extracted netlist of the drawn core (odila_core: OTA, trim DAC and divider, capacitance only) with the pass block, the latch and the kit's logic cells on their schematics, which carry estimated wire loads. signoff's table calls such rows "met on the schematic", since part of the netlist is schematic; the Source column below says "extracted core" for them. Model rows come from the model bench of the same run, whose parameters are simulated on the same netlists at each corner, and the flow rows from the logic's run through the stock OpenROAD flow in the same run. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Output at the end of start-up, 600 Ohm | 1.188 to 1.212 V | 1.1962 V | ss_hot | extracted core | met |
-| Same, typical | 1.188 to 1.212 V | 1.1965 V | tt | extracted core | met |
-| Enable to within 1 % of 1.2 V, 600 Ohm | 500 us | 265.1 us | ff_cold | extracted core | met |
-| Inrush, 600 Ohm | 10 mA | 7.64 mA | ss_cold | extracted core | met |
-| Output error after calibration, 1 mA, VIN 1.8 V | 10 mV | 1.38 mV | ff_cold | extracted core | met |
-| Same, 20 mismatch samples at tt | 10 mV | 4.84 mV | sample 9 | extracted core | met |
-| Mean of the signed error after calibration, 20 samples | printed | -1.26 mV | tt | extracted core | printed |
-| Output error before calibration, 20 samples | printed | 1.06 to 24.2 mV | tt | extracted core | printed |
-| OTA gain at the 1 mA balance | 28 to 34 dB | 28.79 to 29.70 dB | ff_cold, ss_hot | extracted core | met |
-| Untrimmed input offset, sigma of 20 samples | printed | 6.25 mV | tt | extracted core | printed |
-| Phase margin, 10 uA and 2 mA, both ESR and VIN ends | 45 deg | 73.5 deg | ss_cold, 2 mA, 50 mOhm, 1.98 V | extracted core | met |
-| OTA output pole over the loop crossing, 2 mA | 2 | 3.01 | ss_cold, 200 mOhm, 1.98 V | extracted core | met |
-| Least PSRR 10 Hz to 10 MHz, 2 mA, VIN 1.62 V | 40 dB | 51.3 dB | ff_cold | extracted core | met |
-| Same, stretch | 50 dB | 51.3 dB | ff_cold | extracted core | met (stretch) |
-| Same at trim code 31, no row (`signoff sim` of the PSRR bench at that code, commit 8a9621f) | 40 dB | 39.7 dB | ss_cold | extracted core | missed, open |
-| Dropout at 2 mA | 200 mV | 159.8 mV | ss_cold | extracted core | met |
-| Load-step undershoot, 10 uA to 2 mA | 25 mV | 17.5 mV | ss_hot | extracted core | met |
-| Quiescent current, no load | 20 uA | 18.55 uA | tt only | extracted core | met |
-| Output noise 10 Hz to 100 kHz, .noise estimate | 50 uV | 45.8 uV | ss_hot | extracted core | met (stretch) |
-| Share of 2000 draws within 10 mV after calibration, 1 mA, VIN 1.62 to 1.98 V | 99 % | 99.8 % | ss_cold | model | met |
-| Model PSRR at 100 kHz against the transistors | 3 dB | 0.99 dB | ss_hot | model and extracted core | met |
+| Output at the end of start-up, 600 Ohm | 1.188 to 1.212 V | 1.1963 V | ss_hot | extracted core | met |
+| Same, typical | 1.188 to 1.212 V | 1.1967 V | tt | extracted core | met |
+| Enable to within 1 % of 1.2 V, 600 Ohm | 500 us | 268.3 us | ff_cold | extracted core | met |
+| Inrush, 600 Ohm | 10 mA | 7.58 mA | ss_cold | extracted core | met |
+| Output error after calibration, 1 mA, VIN 1.8 V | 10 mV | 1.28 mV | ff_cold | extracted core | met |
+| Same, 20 mismatch samples at tt | 10 mV | 4.10 mV | sample 4 | extracted core | met |
+| Mean of the signed error after calibration, 20 samples | printed | -0.55 mV | tt | extracted core | printed |
+| Output error before calibration, 20 samples | printed | 0.92 to 13.8 mV | tt | extracted core | printed |
+| OTA gain at the 1 mA balance | 28 to 34 dB | 29.54 to 30.01 dB | ff_cold, ss_hot | extracted core | met |
+| Untrimmed input offset, sigma of 20 samples | printed | 3.75 mV | tt | extracted core | printed |
+| Phase margin, 10 uA and 2 mA, both ESR and VIN ends | 45 deg | 71.5 deg | ss_cold, 2 mA, 50 mOhm, 1.98 V | extracted core | met |
+| OTA output pole over the loop crossing, 2 mA | 2 | 2.68 | ss_cold, 200 mOhm, 1.98 V | extracted core | met |
+| Least PSRR 10 Hz to 10 MHz, 2 mA, VIN 1.62 V | 40 dB | 52.5 dB | ff_cold | extracted core | met |
+| Same, stretch | 50 dB | 52.5 dB | ff_cold | extracted core | met (stretch) |
+| Dropout at 2 mA | 200 mV | 160.2 mV | ss_cold | extracted core | met |
+| Load-step undershoot, 10 uA to 2 mA | 25 mV | 17.3 mV | ss_hot | extracted core | met |
+| Quiescent current, no load | 20 uA | 18.72 uA | tt only | extracted core | met |
+| Output noise 10 Hz to 100 kHz, .noise estimate | 50 uV | 46.3 uV | ss_hot | extracted core | met (stretch) |
+| Share of 2000 draws within 10 mV after calibration, 1 mA, VIN 1.62 to 1.98 V | 99 % | 99.70 % | ff_cold | model | met |
+| Model PSRR at 100 kHz against the transistors | 3 dB | 1.00 dB | ss_hot | model and extracted core | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | logic | met |
 | Worst setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 297.2 ns, 0.129 ns | hold at fast | ORFS flow | met |
 | Detailed-routing violations | 0 | 0 | | ORFS flow | met |
 
-The untrimmed offset over 20 samples was 3.91 mV sigma before the layout. That figure was a low draw. Runs of 100 samples of the core bench at tt gave 4.48 mV on the schematic of commit 9680ce0, 5.25 mV on the schematic of 89eb326 and 5.68 mV on its extracted core (`signoff sim signoff/odila.toml core --corner tt --samples 100`, with `--schematic` for the first two). A sigma from 100 samples carries about 7 % of sampling error, so the spread is near 5 mV. The design notes give the details.
+The untrimmed offset's 20 fixed-seed samples are a low draw. On the schematic, 100 samples of the core bench at tt give 4.39 mV and 200 samples with seed 7 give 5.03 mV (`signoff sim signoff/odila.toml core --corner tt --samples 100 --schematic`, and `--samples 200 --seed 7`), so the spread is near 4.5 to 5 mV. The design notes give the details and the three attempts against review finding R5.
 
-The model bench reads its own 20 mismatch samples at each corner and puts the offset that calibration sees at 6.25 to 7.57 mV sigma. Its 2000 draws at 1 mA over VIN 1.62 to 1.98 V give a mean output error of -1.81 to -0.95 mV and a sigma of 1.72 to 1.90 mV. At ss_cold, where the code range is narrowest, 2.90 % of the draws end at an end code, and that corner sets the yield. The model's output noise is within 0.04 uV of the transistors' .noise figure at every corner. The datasheet lists the model's parameters at each corner.
+The model bench reads its own 20 mismatch samples at each corner and puts the offset that calibration sees at 4.56 to 5.19 mV sigma. Its 2000 draws at 1 mA over VIN 1.62 to 1.98 V give a mean output error of -1.26 to -0.55 mV and a sigma of 1.99 to 2.07 mV, and at most 0.15 % of the draws end at an end code (ff_cold). The model's output noise is within 0.04 uV of the transistors' .noise figure at every corner. The datasheet lists the model's parameters at each corner.
 
 ![Model: calibrated output error at each corner](doc/model.png)
 
@@ -57,67 +56,69 @@ The project's own rows, beside the specification's:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Start-up into a 2 mA current sink: output at the end | 1.188 to 1.212 V | 1.1962 V | ss_hot | met |
-| Same: enable to within 1 % | 500 us | 308.6 us | ff_cold | met |
-| Same: inrush | 10 mA | 7.63 mA | ss_cold | met |
-| Inrush at ff, 85 C, 1.62 V, both loads | 10 mA | 6.93 mA | 600 Ohm | met |
-| Output at the ready edge against its final value, both loads | 1 % | 0.015 % | ff_cold, current sink | met |
-| Clamp current over vout 0 to 1.2 V | 5.5 to 8 mA | 6.05 to 7.51 mA | ff_cold, ss_cold | met |
-| Same at ff, 85 C, 1.62 V | 5.5 to 8 mA | 5.82 to 6.80 mA | | met |
+| Start-up into a 2 mA current sink: output at the end | 1.188 to 1.212 V | 1.1963 V | ss_hot | met |
+| Same: enable to within 1 % | 500 us | 312.7 us | ff_cold | met |
+| Same: inrush | 10 mA | 7.57 mA | ss_cold | met |
+| Inrush at ff, 85 C, 1.62 V, both loads | 10 mA | 6.92 mA | 600 Ohm | met |
+| Output at the ready edge against its final value, both loads | 1 % | 0.013 % | ff_cold, current sink | met |
+| Clamp current over vout 0 to 1.2 V | 5.5 to 8 mA | 5.98 to 7.42 mA | ff_cold, ss_cold | met |
+| Same at ff, 85 C, 1.62 V | 5.5 to 8 mA | 5.77 to 6.74 mA | | met |
 | limit with the clamp holding, with the loop holding | at least 1.4 V, at most 0.1 V | 1.62 V, 2.5 uV | ss_cold, ss_hot | met |
-| Calibrated at one temperature end, run at the other | 10 mV | 1.40 mV | ff_cold | met |
-| Same, 20 mismatch samples at tt | 10 mV | 9.65 mV | sample 13 | met |
+| Least PSRR, 2 mA, VIN 1.62 V, trim code 0 | 40 dB | 55.4 dB | ss_cold, 50 mOhm | met |
+| Same, trim code 31 | 40 dB | 46.7 dB | ss_cold, 50 mOhm | met |
+| Same, codes 0 and 31 against 50 dB | 50 dB | 55.4 dB, 46.7 dB | ss_cold | met at code 0, missed at code 31 (stretch) |
+| Calibrated at one temperature end, run at the other | 10 mV | 1.11 mV | ff_cold | met |
+| Same, 50 mismatch samples at tt | 10 mV | 5.28 mV | sample 43 | met |
+| Change of the trim code range from -40 to 85 C | -20 to 20 % | +5.6 % | ss_cold | met |
+| Model: share of 2000 draws within 10 mV, calibrated at one temperature end and run at the other | 99 % | 99.80 % | ss_cold | met (printed) |
 | Latch trip point at 0.5, 0.7, 1.0 and 1.3 V common mode, no mismatch | 10 mV | 0.06 mV | ss_cold | met |
 | Latch decision, 1 mV past the trip point | 200 ns | 2.34 ns | ss_cold | met |
 | Latch supply current unpowered | 10 nA | 0.74 nA | ss_hot | met |
 | Latch trip point with the OTA's source impedances | printed | 8.6 to 23.4 mV | ff_cold, ss_cold | printed |
 | cmp level in run | 0.1 V | 0.8 uV | tt | met |
 
-The calibrated-at-one-end row over mismatch now sits at 9.65 mV against 10. It follows the untrimmed offset, since the drift is the temperature change of the correction.
+The trim DAC's unit sinks sit behind a cascode a bit on nbias, so the supply rejection holds at every code, and its unit current comes from a replica of the input pair at the pair's current density, so a code's value at the input follows the pair's gm over temperature. The datasheet gives the PSRR against the code, and the design notes the design and its failures.
 
-The latch bench's OTA source case takes the impedances of out and mir of the extracted core in calibration at tt (240 kOhm and 71 fF, 6.8 kOhm and 103 fF). The model bench now derives the same values at each corner from an AC run of the core and the pass block in calibration (R at 10 Hz, C at 100 MHz), and uses them for the latch term at the core's own calibration level. The row's text in the locked limits still names the values of the schematic (220 kOhm and 40 fF, 6.5 kOhm and 65 fF).
+The latch bench's OTA source case takes the impedances of out and mir of the extracted core in calibration at tt (240 kOhm and 71 fF, 6.8 kOhm and 103 fF). The model bench derives the same values at each corner from an AC run of the core and the pass block in calibration (R at 10 Hz, C at 100 MHz), and uses them for the latch term at the core's own calibration level. The row's text in the locked limits still names the values of the schematic (220 kOhm and 40 fF, 6.5 kOhm and 65 fF).
 
 ### Drawn core
 
 ![Layout of odila_core](doc/layout.png)
 
-The core is drawn by scripts/draw_core.py (`make gds`, GDS under build/gds, never committed), and the picture above comes from scripts/plot_layout.py (`make layout-png`). The divider lies at the bottom, the DAC's 32 unit sinks form the row above it, and the upper row holds the tail, the common-centroid input pair (dummy, A, B, B, A, dummy), the switches and, in an n-well at the right, the loads and the inverters' pfets. signoff/odila_core.toml (kind analog) gives SIGNOFF PASS in the same CI run:
+The core is drawn by scripts/draw_core.py (`make gds`, GDS under build/gds, never committed), and the picture above comes from scripts/plot_layout.py (`make layout-png`). The divider lies at the bottom with the DAC's step resistor above it. The row above holds the DAC's 32 unit sinks and the four diode units of its reference. The middle row holds the bits' cascodes, the reference's replica pair and tail and, in an n-well, its PMOS mirrors. The upper row holds the tail, the common-centroid input pair (dummy, A, B, B, A, dummy), the switches and, in an n-well at the right, the loads and the inverters' pfets. signoff/odila_core.toml (kind analog) gives SIGNOFF PASS in the same CI run:
 
 | Item | Result |
 |---|---|
 | DRC, Magic and KLayout | 0 errors |
-| LVS, Netgen | match (65 devices and 32 nets after merging) |
-| Area (bounding box, odila_core.area_um2) | 3655 um2, 110.3 by 33.1 um |
-| ota_gain on the extracted core | 28.79 to 29.70 dB (ff_cold, ss_hot) |
+| LVS, Netgen | match (132 devices and 18 ports) |
+| Area (bounding box, odila_core.area_um2) | 5326 um2, 110.3 by 48.3 um |
+| ota_gain on the extracted core | 29.54 to 30.01 dB (ff_cold, ss_hot) |
 | Layout fault (a DAC unit pair wired to the wrong bit) | caught by LVS |
 
-The extraction gives 347 capacitors. In calibration it adds about 48 fF to out and 50 fF to mir over the schematic without wire loads. The DAC's span at ss_cold is 15.7 and 14.7 mV either side of mid-code on the extracted core. The schematic of 89eb326 gave 18.8 and 16.9 mV, because it stated each bit as one instance of nf fingers, which the ss corner models treat differently from the separate 0.5 um fingers that are drawn. The DAC's units and the tail's and pair's fingers are now separate instances in the schematics, which then give the extracted figures. The design notes give the runs.
+The extraction adds 590.9 fF of wiring capacitance and no resistors. The schematics state the DAC's units and the tail's and pair's fingers as separate instances, as they are drawn, since the ss corner models give one instance of nf narrow fingers up to 21 % more current than the same fingers apart. The design notes give the runs.
 
 ### Planted faults
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | The OTA's feedback and reference inputs exchanged, in schematic and layout | tests/faults/ota_inputs_swapped.patch | regulation_typical |
-| The trim DAC's bit 3 given 4 unit sinks and bit 4 given 20, in schematic and layout | tests/faults/dac_bit_units_wrong.patch | model_yield (71.0 % at tt) |
+| The trim DAC's bit 3 given 4 unit sinks and bit 4 given 20, in schematic and layout | tests/faults/dac_bit_units_wrong.patch | model_yield (70.1 % at ss_hot) |
 | The logic keeps a trial bit on the wrong comparator level | tests/faults/logic_sar_keep_inverted.patch | logic_bench |
 | A DAC unit pair wired to the wrong bit in the layout only (odila_core.toml) | tests/faults/layout_dac_pair_on_wrong_bit.patch | LVS |
 
 ### Verdict and open items
 
-In that CI run, signoff/odila.toml gave SIGNOFF PASS and signoff/odila_core.toml SIGNOFF PASS. Every row of the specification is built and met where it is judged. The pending list (signoff/pending), which CI prints, holds no row of the specification. It holds the project's own open items below: the supply rejection at the top trim code, which no row judges and which misses the 40 dB limit, the untrimmed offset against review finding R5, and the CI time.
-
-`signoff run --release` ran once on each configuration, in the clone of that CI run after it: signoff/odila.toml gave SIGNOFF PASS with the release bars met and nothing open (spec 1583 s, faults 215 s), and signoff/odila_core.toml SIGNOFF PASS. Their notes name what the checks leave out: rows that the specification gives at fewer corners (quiescent current, cmp level and the logic's rows at one), the crossings kept as rows, the commands whose figures are taken as printed (model, logic, flow), and for the core that antenna rules are not run, density rules run only on cells marked for them, and the core bench runs without mismatch.
+In that CI run, signoff/odila.toml gave SIGNOFF PASS and signoff/odila_core.toml SIGNOFF PASS. Every row of the specification is built and met where it is judged. The pending list (signoff/pending), which CI prints, holds no row of the specification. It holds the untrimmed offset against review finding R5, and the specification's later work (the 1.0 V level and the recalibration after a brown-out), which is not built yet. `signoff run --release` last ran on commit eb14cd8 and was not run on this commit.
 
 Open items:
 
-- CI sits at the 30 minutes that it aims at: 34 min 3 s in the run of eb14cd8, 28 min 60 s in the run of 8a9621f and 29 min 10 s in the run of 6ffe257, whose benches are the same (see the run times below).
-- The untrimmed offset is near 5 mV sigma (6.25 to 7.57 mV in the model bench's 20 samples a corner) against the 3.5 mV that review finding R5 set, so R5 stays open. At ss_cold, where the code range is narrowest, the model's yield is 99.8 % against 99.
-- The supply-rejection row runs at mid-code only. Runs of its bench at other codes (extracted core, no mismatch) show the least PSRR falling as the code rises, to 39.7 dB at code 31 at ss_cold and 39.8 dB at ff_cold, under the 40 dB limit (40.2 dB at code 30, 44.6 dB at code 0). 1.25 % of the model's draws need code 31 at ss_cold. The design notes give the runs and the likely cause, the unit sinks on the OTA's high-impedance output, and the next cut should cascode them. No row judges this yet.
+- The untrimmed offset is near 4.5 to 5 mV sigma against the 3.5 mV that review finding R5 set, so R5 stays open. Three attempts are recorded in the design notes (two and three load units a side, a wider input pair). The loads' own term, about 4.6 mV, is set by the pass unit that they copy, the 1 mA balance and the quiescent budget.
+- The later work of the specification, the 1.0 V level by the vsel pin and the recalibration after a brown-out, is not built.
 - The crossings outside CI (`make crossings`) last ran on the schematic before the layout, and met every row that they ran. Their figures are in the design notes.
 
 ### Run times
 
-That CI run took 34 min 3 s of wall time and 230 min of CPU time (user plus system), over the 30 minutes that CI aims at. The spec check of `signoff run signoff/odila.toml` took 1675 s and its three planted faults 258 s, and signoff/odila_core.toml took 22 s in all. The model bench took 140 to 187 s of CPU time at each corner (printed as model.cpu_s), and the planted model fault reruns it at every corner. The flow bench took 232 s of CPU time and 163 s of wall time on 3 cores. The model and flow benches with their fault add about 30 min of CPU time. The other benches took about 200 min here against 100 min in the CI run of commit 89eb326 in an earlier session, and the cause was not found: one start-up run at tt took 92 s of CPU time here (`/usr/bin/time signoff sim signoff/odila.toml startup --corner tt --samples 0 --at sink=0`, two runs in 184 s), against 37 s recorded earlier for the schematic of commit c823756. The whole-circuit benches (startup, trim with its 20 samples, drift, iq) take most of the time. The CI run of commit 94540fe, with 30 model samples a corner, took 32 min 55 s. The CI run of commit 8a9621f, whose benches and figures are those of eb14cd8, took 28 min 60 s of wall time and 193 min of CPU time (spec 1425 s, faults 221 s, the model bench 125 to 181 s a corner), so the same work varies by about 15 % from run to run on this machine. `/usr/bin/time signoff extract signoff/odila_core.toml odila_core` (extraction and match) took 2.4 s of CPU time in an earlier run, and drawing the GDS 0.9 s.
+That CI run took 17 min 56 s of wall time and 106 min of CPU time (user plus system), under the 30 minutes that CI aims at. The spec check of `signoff run signoff/odila.toml` took 702 s and its three planted faults 316 s, and signoff/odila_core.toml took 14 s in all. The model bench took 136 to 162 s of CPU time at each corner (printed as model.cpu_s), and the planted model fault reruns it at every corner. Three earlier CI runs, with fewer benches, took 28 min 60 s to 34 min 3 s on this machine, and the cause of the difference was not found. The design notes keep their figures.
 
 ## Commands
 
