@@ -41,7 +41,7 @@ XMsd1 c0 gnd c0 gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.155 as=0.083 pd=1.62 
 XMsd2 ch gnd ch gnd sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.155 as=0.083 pd=1.62 ps=0.83
 
 * CASCODES
-* One a bit, gate on nbias, so each sink's drain sits near 0.17 V at every corner and
+* One a bit, gate on nbias, so each sink's drain sits at 0.13 to 0.17 V over the corners and
 * does not follow out or mir, and so vin. lvt at 0.035 uA/um: nbias less its VGS.
 XMc0 s0 nbias c0 gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMc1 s1 nbias c1 gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
