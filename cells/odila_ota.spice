@@ -1,7 +1,8 @@
 .subckt odila_ota vin gnd vref vfb out mir ibias gmref nbias on cal calb
 
 * BIAS
-* 400 nA diode at 0.16 uA/um, gm/ID near 21; every sink of the core mirrors it at L = 2 um
+* 400 nA diode at 0.16 uA/um, gm/ID near 21; the tail and the DAC's replica tail mirror it
+* at L = 2 um
 XMbias ibd ibd gnd gnd sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * nbias follows the diode while on is high and is grounded otherwise
 XMon ibd on nbias gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -11,8 +12,10 @@ XMinvn onb on gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 
 * DAC REFERENCE LEVELS
 * The bias current also flows through a stacked lvt diode and a resistor above the diode, so
-* it costs no current of its own. The stack lifts gmref near the OTA's common mode, and the
-* resistor puts 40 mV from gmref up to the ibias pin, which the DAC's replica pair amplifies.
+* it costs no current of its own. The stack lifts gmref one lvt VGS above the diode, so the
+* replica's tail keeps about 0.5 V of VDS (0.12 V without it at ss_cold, and 8 % less unit
+* current), and the resistor puts 40 mV from gmref up to the ibias pin, which the DAC's
+* replica pair amplifies.
 XMstacka gmref gmref ibd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=0.66 as=0.66 pd=4.33 ps=4.33
 XMstackb gmref gmref ibd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=0.66 as=0.66 pd=4.33 ps=4.33
 XRstep ibias gmref gnd sky130_fd_pr__res_high_po_0p35 l=99

@@ -78,11 +78,13 @@ def search(target, weights):
     return code
 
 
-def calibrated_error(trim, vin, rng):
-    """Output error after calibration of one draw at each VIN, in volts.
+def output_error(d_div, v_os_res, v_sys):
+    """VOUT - 1.2 V, with VOUT = 1.5 (1 + d_div)(VREF + V_os,res + V_sys)."""
+    return GAIN * (1 + d_div) * (VREF + v_os_res + v_sys) - VOUT
 
-    VOUT = 1.5 (1 + d_div)(VREF + V_os,res + V_sys)
-    """
+
+def calibrated_error(trim, vin, rng):
+    """Output error after calibration of one draw at each VIN, in volts."""
     trim.check()
     draws = len(vin)
     weights = np.asarray(trim.bit_weight) + rng.standard_normal((draws, BITS)) * np.asarray(trim.bit_sigma)
@@ -95,8 +97,7 @@ def calibrated_error(trim, vin, rng):
     v_sys = trim.sys_mean + line_sys + trim.sys_sigma * rng.standard_normal(draws)
     d_div = trim.divider_mean + trim.divider_sigma * rng.standard_normal(draws)
 
-    vout = GAIN * (1 + d_div) * (VREF + v_os_res + v_sys)
-    return vout - VOUT, code
+    return output_error(d_div, v_os_res, v_sys), code
 
 
 def yield_pct(errors, limit=SPEC_ERROR):
@@ -195,7 +196,7 @@ def drift_error(drift, draws, rng):
         codes[cal] = search(target[cal] + ends[cal].latch_shift, weights[cal])
         for run in ENDS:
             v_os_res = dac_shift(codes[cal], weights[run]) - target[run]
-            errors[cal, run] = GAIN * (1 + d_div) * (VREF + v_os_res + v_sys[run]) - VOUT
+            errors[cal, run] = output_error(d_div, v_os_res, v_sys[run])
     return errors, codes
 
 

@@ -32,6 +32,7 @@ NGSPICE_TIMEOUT_S = 600
 TEMPERATURE_ENDS = (("cold", -40), ("hot", 85))
 DRIFT_VIN = 1.8         # the drift rows' point, at 1 mA as LOAD_OHM
 END_CODES = (0, 16)
+HELD_HIGH = ("on", "rel0", "rel1", "rel2", "rel3")    # control pins high in every state the bench uses
 # The bias stack's VGS falls by about 200 mV from -40 C to 85 C, so a smaller shift than this
 # means the temperature never moved.
 BIAS_SHIFT_V = 0.03
@@ -77,8 +78,8 @@ def controls(state):
     """Kit buffers drive the logic's pins, as in run_controls, from top-level sources that the
     decks alter between operating points without a reset."""
     levels = {f"b{bit}": 1 if bit == 4 else 0 for bit in range(5)}
-    levels.update({"cal": 1 if state == "cal" else 0, "on": 1, "ss": 0, "strobe": 0})
-    levels.update({f"rel{bit}": 1 for bit in range(4)})
+    levels.update({"cal": 1 if state == "cal" else 0, "ss": 0, "strobe": 0})
+    levels.update({name: 1 for name in HELD_HIGH})
     pins = {f"b{bit}": f"t{bit}" for bit in range(5)}
     lines = []
     for name, level in levels.items():
@@ -93,12 +94,15 @@ def code_lines(code, vdd):
     return [f"alter Vb{bit} dc={vdd * ((code >> bit) & 1):.4f}" for bit in range(5)]
 
 
+def supply_lines(vin):
+    """VIN, with the control pins that are held high in every state moved with it."""
+    return [f"alter Vsupply dc={vin}"] + [f"alter V{name} dc={vin}" for name in HELD_HIGH]
+
+
 def end_lines(temp, vin):
-    """Temperature and supply of a temperature end, with the controls' high levels at the supply.
+    """Temperature and supply of a temperature end, in run.
     option temp takes effect at the next op, so no reset is needed and the seeded mismatch stays."""
-    high = ["on"] + [f"rel{bit}" for bit in range(4)]
-    return [f"option temp = {temp}", f"alter Vsupply dc={vin}", "alter Vcal dc=0"] + [
-        f"alter V{name} dc={vin}" for name in high]
+    return [f"option temp = {temp}"] + supply_lines(vin) + ["alter Vcal dc=0"]
 
 
 class Simulator:
@@ -310,11 +314,11 @@ def nominal_line_load(sim, vdd, codes):
     the output at a light and a heavy load, without mismatch."""
     control = []
     for index, vin in enumerate(VIN_POINTS):
-        control += [f"alter Vsupply dc={vin}"]
+        control += supply_lines(vin)
         for step, code in enumerate(codes):
-            control += ["alter Vcal dc=0"] + code_lines(code, vdd) + ["op"] + run_probe(f"run_v{index}_c{step}")
-            control += [f"alter Vcal dc={vdd}"] + ["op"] + cal_probe(f"cal_v{index}_c{step}")
-    control += [f"alter Vsupply dc={vdd}", "alter Vcal dc=0"] + code_lines(16, vdd)
+            control += ["alter Vcal dc=0"] + code_lines(code, vin) + ["op"] + run_probe(f"run_v{index}_c{step}")
+            control += [f"alter Vcal dc={vin}"] + ["op"] + cal_probe(f"cal_v{index}_c{step}")
+    control += supply_lines(vdd) + ["alter Vcal dc=0"] + code_lines(16, vdd)
     for name, ohm in (("light", LIGHT_OHM), ("heavy", HEAVY_OHM)):
         control += [f"alter Rload = {ohm}", "op", "let v = v(vout)", f"echo @load_{name} $&v"]
     found = sim.run("nominal_line_load", regulator(vdd, f"Rload vout 0 {LOAD_OHM}"), "\n".join(control))
@@ -524,6 +528,12 @@ def latch_shift_at(curve, latch_trip_v):
     return -latch_trip_v / gain
 
 
+def sample_target(curve, target_nominal, mid_shift, imbalance):
+    """A sample's target: its imbalance at mid-code is read on the nominal curve, which its
+    offset shifts along the DAC shift."""
+    return mid_shift - (shift_at(curve, imbalance) - target_nominal)
+
+
 def trim_parameters(nominal, samples, line, latch_trip_v, vdd):
     weights = bit_weights(nominal["error"])
     if not all(weight > 0 for weight in weights):
@@ -532,13 +542,10 @@ def trim_parameters(nominal, samples, line, latch_trip_v, vdd):
     target_nominal = shift_at(curve, 0.0)
     sys_nominal = nominal["error"][0] + target_nominal
 
-    # A sample's imbalance at mid-code is read on the nominal curve, which its offset shifts
-    # along the DAC shift.
     targets, systematic, ratios, sample_weights = [], [], [], []
     for sample in samples:
         w = bit_weights(sample["error"])
-        distance = shift_at(curve, sample["cal16"]) - target_nominal
-        target = model.dac_shift(16, w) - distance
+        target = sample_target(curve, target_nominal, model.dac_shift(16, w), sample["cal16"])
         targets.append(target)
         systematic.append(sample["error"][0] + target)
         ratios.append(sample["ratio"] / model.GAIN - 1)
@@ -620,7 +627,7 @@ def drift_parameters(nominal, samples, latch_trip_v, trim):
         for sample in samples:
             error = sample["ends"][end]["error"]
             weight = error[16] - error[0]
-            target = weight - (shift_at(curve, sample["ends"][end]["cal16"]) - target_nominal)
+            target = sample_target(curve, target_nominal, weight, sample["ends"][end]["cal16"])
             targets[end].append(target - target_nominal)
             systematic[end].append(error[0] + target)
             bit4[end].append(weight / weights[4] - 1)
