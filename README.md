@@ -108,11 +108,12 @@ The extraction adds 590.9 fF of wiring capacitance and no resistors. The schemat
 
 ### Verdict and open items
 
-In that CI run, signoff/odila.toml gave SIGNOFF PASS and signoff/odila_core.toml SIGNOFF PASS. Every row of the specification is built and met where it is judged. The pending list (signoff/pending), which CI prints, holds no row of the specification. It holds the untrimmed offset against review finding R5, and the specification's later work (the 1.0 V level and the recalibration after a brown-out), which is not built yet. `signoff run --release` last ran on commit eb14cd8 and was not run on this commit.
+In that CI run, signoff/odila.toml gave SIGNOFF PASS and signoff/odila_core.toml SIGNOFF PASS. Every row of the specification is built and met where it is judged. The pending list (signoff/pending), which CI prints, holds no row of the specification. It holds the untrimmed offset against review finding R5, the 50 dB stretch of the supply rejection at trim code 31 (46.7 dB), and the specification's later work (the 1.0 V level and the recalibration after a brown-out), which is not built yet. `signoff run --release` last ran on commit eb14cd8 and was not run on this commit.
 
 Open items:
 
 - The untrimmed offset is near 4.5 to 5 mV sigma against the 3.5 mV that review finding R5 set, so R5 stays open. Three attempts are recorded in the design notes (two and three load units a side, a wider input pair). The loads' own term, about 4.6 mV, is set by the pass unit that they copy, the 1 mA balance and the quiescent budget.
+- The supply rejection at trim code 31 meets the 40 dB row at every corner but misses the 50 dB stretch (46.7 to 48.7 dB). The likely cause is the input pair's output conductance while it carries the whole DAC current on one side.
 - The later work of the specification, the 1.0 V level by the vsel pin and the recalibration after a brown-out, is not built.
 - The crossings outside CI (`make crossings`) last ran on the schematic before the layout, and met every row that they ran. Their figures are in the design notes.
 
