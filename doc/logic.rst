@@ -7,7 +7,8 @@ way. It is a small synchronous sequencer clocked by the 1 MHz calibration
 clock, with a 5-bit successive-approximation register for the trim DAC, a
 counter for the phase lengths and a 4-bit release code that weakens the
 current clamp in steps. It runs from vin and is built from sky130_fd_sc_hd
-cells.
+cells. Every register runs on a gated copy of the clock, which stops once the
+sequence reaches run.
 
 Sequence
 --------
@@ -178,6 +179,94 @@ them changes at each clock edge, so strobe has no glitch and its edges follow
 the clock edges by one clock-to-output delay. It is low outside the SAR
 phase, which leaves the latch in reset.
 
+Clock gate
+----------
+
+Every register, the three synchronisers included, runs on ``seq_clk``, the
+output of one kit clock-gating cell (sky130_fd_sc_hd__dlclkp_4, instantiated
+in ``rtl/odila_clock_gate.sv``). Its enable is high in every phase but run.
+The cell latches the enable while clk is low and passes clk while the latched
+enable is high, so an enable that changes in a high half of clk can neither
+shorten nor split a pulse of seq_clk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Enable
+     - seq_clk
+   * - en low (off)
+     - 1
+     - follows clk
+   * - en synchroniser to output settling
+     - 1
+     - follows clk
+   * - run
+     - 0
+     - low from the falling edge that ends the pulse entering run
+
+The edge that enters run still reaches every register, and the enable falls
+after it while the latch is closed. seq_clk falls with clk half a period
+later and stays low from then on. Only en leaves run. en low clears the
+synchronisers and resets the sequencer at once, the phase returns to off and
+the enable rises, so seq_clk follows clk again from the next rising edge. The
+en synchroniser thus sees every edge that it needs while en is low and after
+en rises, and it needs none in run, where en low clears it without an edge.
+
+The en synchroniser is gated with the rest, for two reasons. Its reset then
+leaves a flop on the same clock net as the flops that it resets, so the
+gate's delay cannot make the released reset race the sequencer's edge. On
+the free clock, in the gate-level netlist at tt, the reset rose only 0.4 ns
+after seq_clk at the sequencer's flops. The two flops on the free clock also
+drew about 34 nA in run (62 nA for the whole logic against 28 nA, in a
+standalone deck of the gate-level logic alone, not kept in the project).
+
+The strobe's two flops run on seq_clk as well. The gate is open throughout
+the search, so strobe still rises on the falling edge in the middle of each
+SAR clock and falls on the rising edge that samples cmp.
+
+We use the cell of drive 4. The gate-level netlist that the quiescent bench
+simulates has no clock tree, so the gate drives all 44 clock pins itself.
+With sky130_fd_sc_hd__dlclkp_1, in a standalone deck of the logic alone (not
+kept in the project), seq_clk rose in 0.96 ns (10 to 90 %) against 0.33 ns,
+and cal fell on a falling edge in the middle of the search, with one strobe
+pulse lost.
+
+Current in run
+--------------
+
+In run the logic is static, apart from the gate's own input stage, which
+still sees every edge of clk. The quiescent bench simulates the logic as kit
+cells (see Gate-level netlist below) on a meter of its own, which carries the
+cells, the two input buffers and the fifteen output buffers. The charge of
+the clk pin itself comes from the bench's clock source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Supply current of the whole regulator, no load, 2.8 to 3 ms (iq_ua)
+     - 18.72 uA
+   * - The logic's share (iq_logic_ua)
+     - 8.6 nA
+   * - Change from the window 2.6 to 2.8 ms (iq_drift_ua)
+     - -0.060 uA
+   * - Rise of ready, with en rising at 10 us (ready_us)
+     - 249.5 us
+
+These come from ``signoff sim signoff/odila.toml iq --corner tt`` on the
+schematic, logic as kit cells, at tt. The same bench with the logic in
+d_cosim, which draws no current, gave 18.716 uA.
+
+Two transients of the same deck to 262 us (not kept in the project), one with
+the gate-level logic and one with d_cosim, gave the same phase edges up to
+the last trial of the search. Its decision differed, so calibration ended on
+01110 with the kit cells and on 01111 with d_cosim. limit then fell 0.47 us
+later and ready rose one clock later (249.5 against 248.5 us). The last trial
+must then sit close to the balance at tt. The two runs differ in the drive of
+the trim lines and in the logic's own supply current.
+
 Ports
 -----
 
@@ -236,7 +325,8 @@ Simulation
 ----------
 
 In the whole-circuit decks the RTL runs in ngspice through d_cosim and
-Icarus. ``cells/odila_logic.spice`` contains the subcircuit ``odila_logic``
+Icarus, except in the quiescent bench, which runs the gate-level netlist
+below. ``cells/odila_logic.spice`` contains the subcircuit ``odila_logic``
 with ports ``vin gnd clk en cal_en cmp limit t0 t1 t2 t3 t4 cal calb on ss
 strobe ready rel0 rel1 rel2 rel3`` (rel0 is release_step[0]). Inside it:
 
@@ -247,7 +337,9 @@ strobe ready rel0 rel1 rel2 rel3`` (rel0 is release_step[0]). Inside it:
   and Icarus treats 0 to x on clk as a rising edge.
 - One d_cosim instance runs ``build/logic/odila_ctrl.vvp``, compiled from
   ``rtl/odila_ctrl_cosim.sv``, a wrapper with one input vector and one output
-  vector.
+  vector. The clock gate runs on the kit's own Verilog model (``primitives.v``
+  and ``sky130_fd_sc_hd.v`` of sky130_fd_sc_hd, with FUNCTIONAL defined and
+  UNIT_DELAY empty).
 - Each output leaves through a dac_bridge with 1 ns edges and a 300 Ohm series
   resistance, then a transistor-level kit buffer (sky130_fd_sc_hd__buf_2)
   powered from vin. calb is the buffered cal through a sky130_fd_sc_hd__inv_2.
@@ -292,13 +384,62 @@ at a carry. At the 7 to 8 step rel3 rose about 0.13 ns before rel0 to rel2
 fell, so the pass block briefly saw code 15. A decoder of the release code
 that is sensitive to such a pulse must filter it.
 
+Gate-level netlist
+~~~~~~~~~~~~~~~~~~
+
+The quiescent bench counts the logic's own current, which d_cosim does not
+draw. ``make logic`` also synthesises ``rtl/`` with Yosys (read_slang,
+``synth -flatten``, dfflibmap and abc on the typical Liberty, lpflow and
+probe cells left out, tie cells from hilomap) into
+``build/logic/odila_ctrl_gates.json``, with no flow and no clock tree.
+``scripts/logic_netlist.py`` then writes ``build/logic/odila_ctrl_gates.spice``,
+the subcircuit ``odila_ctrl`` of kit cell instances. Each instance lists its
+pins in the order of the cell's own ``.subckt`` line in the kit's
+``sky130_fd_sc_hd.spice``, with VPWR and VPB on vin and VGND and VNB on gnd.
+The script stops on a cell that the kit lacks, a pin left open or tied to a
+constant, two ports on one net, or a netlist it cannot read. The netlist
+holds 161 cells, of which 44 are flops, one is the clock gate and two are
+tie cells.
+
+``cells/odila_logic_gates.spice`` wraps it with the ports of
+``odila_logic``, so a top with either wrapper is the same circuit. cmp and
+limit keep their sky130_fd_sc_hd__buf_1, the bench pins go straight to the
+cells, and the cells' own outputs drive the same output buffers. t4 and cal
+leave the cells in their own sense, so they take a sky130_fd_sc_hd__buf_2
+(the output stage of the inverter that ``odila_logic`` uses) and no bridge
+or 300 Ohm resistor remains.
+
+The kit's flops need a fine step at every clock edge. On the solver's own
+step a whole edge of seq_clk and the flops' internal clocks fall inside one
+or two steps of about 1 ns, master and slave latch are then both open, and
+the flops race through. In standalone decks of the logic alone (not kept in
+the project) the sequence went wrong within a few clocks, with the phase
+register left in an illegal state. Tighter charge and truncation tolerances
+(chgtol 1e-16, trtol 1) fixed it at about 170 timepoints per edge, and
+device bypass lost a phase transition. The quiescent bench therefore places
+four breakpoints, 2.25 to 3 ns into every clock edge, while the sequencer
+runs (a pulse source that drives nothing), and uses KLU. In run nothing but
+the clock gate's input stage sees the clock, so the bench pauses the clock
+from 270 us to 2.59 ms while the loop settles, and it runs through both
+current windows. ready must rise while the breakpoints still run, or the
+bench fails.
+
+The bench took 1348 s of CPU time at tt (user and system, from ``time``),
+against 278 s for the same bench with d_cosim on the same machine. A copy of
+the deck stopped at 270 us spent 903 s in the sequence, with 41 timepoints a
+clock edge and 4.2 Newton iterations a timepoint, most of it in the model
+evaluation of the logic's 2100 or so transistors. The rest goes mostly into
+the 820 clock edges of the two current windows. The first cut ran the clock
+and the breakpoints to 300 us with a largest step of 1 us and took 1471 s.
+
 Verification
 ------------
 
 ``make logic-bench`` runs ``benches/logic/run.py``, which compiles both
-testbenches with ``iverilog -g2012`` into ``build/logic/`` and prints their
-figures. It exits non-zero when a bench fails to compile or run, or does not
-print its figures. signoff runs it as the command bench ``logic`` with no
+testbenches with ``iverilog -g2012``, with the RTL and the kit's Verilog model
+of the clock gate, into ``build/logic/`` and prints their figures. It exits
+non-zero when a bench fails to compile or run, or does not print its
+figures. signoff runs it as the command bench ``logic`` with no
 corners.
 
 .. list-table::
@@ -349,6 +490,10 @@ agree. The testbench covers:
 - en dropped before on rises, in the search while strobe is high, in
   soft-start, in the release with release_step at 10, in settling and in
   run, each followed by a full sequence
+- the sequencer's clock: every rising edge of clk from en rising to the edge
+  that enters run reaches seq_clk and none after it, seq_clk has no edge in
+  run and is low in every high half of clk there, and it follows clk while en
+  is low, after every sequence and after every drop of en
 
 ``odila_ctrl_reset_tb`` starts with every register unknown, en high and the
 clock stopped, then drops en without a clock edge. From that point it samples
@@ -365,7 +510,10 @@ The planted fault ``tests/faults/logic_sar_keep_inverted.patch`` keeps the
 trial bit on the wrong level of cmp. ``tests/test_logic.py`` checks that it,
 and a few other slips of the sequence, make the testbench fail. Among them are
 a limit count that a high sample does not restart, a release_step that counts
-every clock, a single-flop limit synchroniser and a settling count of 7.
+every clock, a single-flop limit synchroniser and a settling count of 7, a
+clock gate that never closes and one that stays closed in the off state. The
+testbenches simulate the clock gate on the kit's Verilog model, so
+``benches/logic/run.py`` fails when ``$PDK_ROOT`` does not lead to it.
 
 Implementation
 --------------
@@ -385,6 +533,9 @@ missing fails the bench.
 
 en, cal_en and limit are asynchronous and pass through their synchronisers.
 They keep the 200 ns input delay, so that no endpoint is left unconstrained.
+The flow reads ``rtl/odila_clock_gate.sv`` with the sequencer and keeps its
+kit cell. Clock tree synthesis places the tree after the gate, and OpenSTA
+times the gate's enable against the cell's own setup and hold arcs.
 
 .. list-table::
    :header-rows: 1
@@ -393,12 +544,23 @@ They keep the 200 ns input delay, so that no endpoint is left unconstrained.
      - Slow
      - Fast
    * - Worst setup slack
-     - 297.158 ns
-     - 298.840 ns
+     - 296.845 ns
+     - 298.712 ns
    * - Worst hold slack
-     - 0.233 ns
-     - 0.129 ns
+     - 0.272 ns
+     - 0.152 ns
+   * - Clock gate enable, setup
+     - 996.450 ns
+     - 998.792 ns
+   * - Clock gate enable, hold
+     - 2.206 ns
+     - 0.751 ns
 
-The routed design has 258 cells (44 registers and 67 taps) in 2432.3 um2 of cells, and the router ended with 0 violations. The
-flow took 163 s of wall time and 232 s of CPU time on 3 cores
-in the CI run of commit eb14cd8.
+The worst hold at both corners is still the removal check of the en
+synchroniser on the sequencer's reset. The routed design has 276 cells (44
+registers, one clock gate and 70 taps) in 2488.6 um2 of cells, and the router
+ended with 0 violations. The flow took 80 s of wall time and 119 s of CPU
+time on 3 cores, in a run of ``signoff sim signoff/odila.toml flow`` on the
+working tree with the clock gate. The clock gate rows come from a separate
+OpenSTA session on the same results (``report_checks`` to the gate's enable
+pin), which is not part of the bench.

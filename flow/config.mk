@@ -4,7 +4,7 @@ SKY130HD_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export DESIGN_NAME = odila_ctrl
 export PLATFORM    = sky130hd
 
-export VERILOG_FILES = $(ODILA_ROOT)/rtl/odila_ctrl.sv
+export VERILOG_FILES = $(ODILA_ROOT)/rtl/odila_ctrl.sv $(ODILA_ROOT)/rtl/odila_clock_gate.sv
 export SDC_FILE      = $(ODILA_ROOT)/flow/odila_ctrl.sdc
 
 export CORE_UTILIZATION = 40

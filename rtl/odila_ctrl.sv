@@ -34,6 +34,21 @@ module odila_ctrl (
         RUN
     } phase_t;
 
+    // CLOCK GATE
+    // Every register runs on seq_clk, which stops once the phase reaches RUN.
+    // Only en low leaves RUN, and the reset that it causes opens the gate
+    // again. The en synchroniser is gated too. It needs no edge in run, since
+    // en low clears it at once, and its reset must come from the clock net of
+    // the flops that it resets, or the gate's delay races the two.
+    phase_t phase;
+    logic   seq_clk;
+
+    odila_clock_gate sequencer_gate (
+        .clk       (clk),
+        .enable    (phase != RUN),
+        .gated_clk (seq_clk)
+    );
+
     // EN, CAL_EN AND LIMIT SYNCHRONISERS
     // All three chains clear as soon as en falls. The sequencer resets on the
     // en chain's output, so its reset is asserted at once and released on the
@@ -43,7 +58,7 @@ module odila_ctrl (
     logic [1:0] limit_sync;
     logic       reset_n;
 
-    always_ff @(posedge clk or negedge en) begin
+    always_ff @(posedge seq_clk or negedge en) begin
         if (!en) begin
             en_sync     <= 2'b00;
             cal_en_sync <= 2'b00;
@@ -59,12 +74,11 @@ module odila_ctrl (
 
     // SEQUENCER AND SAR REGISTER
     // cal_en is read once, at the end of bias settling.
-    phase_t     phase;
     logic [8:0] count;
     logic [2:0] low_count;  // soft-start clocks since limit was last high
     logic [4:0] trial;      // bit under test, one-hot
 
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge seq_clk or negedge reset_n) begin
         if (!reset_n) begin
             phase <= OFF;
             count <= '0;
@@ -161,14 +175,14 @@ module odila_ctrl (
     logic strobe_rise;
     logic strobe_fall;
 
-    always_ff @(negedge clk or negedge reset_n) begin
+    always_ff @(negedge seq_clk or negedge reset_n) begin
         if (!reset_n)
             strobe_rise <= 1'b0;
         else if (phase == SEARCH)
             strobe_rise <= ~strobe_rise;
     end
 
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge seq_clk or negedge reset_n) begin
         if (!reset_n)
             strobe_fall <= 1'b0;
         else

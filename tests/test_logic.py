@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import shutil
 import subprocess
 import sys
@@ -15,7 +16,7 @@ spec.loader.exec_module(logic_run)
 
 
 def copy_project(target):
-    for folder in ("rtl", "benches/logic", "tests/faults", "mk"):
+    for folder in ("rtl", "benches/logic", "tests/faults", "mk", "scripts"):
         shutil.copytree(ROOT / folder, target / folder)
     return target
 
@@ -81,7 +82,9 @@ def test_planted_fault_fails_bench(tmp_path):
     [
         ("SOFT_START_CLOCKS = 384", "SOFT_START_CLOCKS = 383"),
         ("SETTLE_CLOCKS = 4", "SETTLE_CLOCKS = 5"),
-        ("always_ff @(negedge clk or negedge reset_n)", "always_ff @(posedge clk or negedge reset_n)"),
+        ("always_ff @(negedge seq_clk or negedge reset_n)", "always_ff @(posedge seq_clk or negedge reset_n)"),
+        (".enable    (phase != RUN),", ".enable    (1'b1),"),
+        (".enable    (phase != RUN),", ".enable    (phase != RUN && phase != OFF),"),
         ("if (cal_en_sync[1])", "if (1'b1)"),
         ("low_count <= limit_sync[1] ? 3'd0 : low_count + 3'd1;",
          "low_count <= limit_sync[1] ? low_count : low_count + 3'd1;"),
@@ -122,6 +125,15 @@ def test_broken_rtl_prints_no_figure(tmp_path):
     assert " = " not in result.stdout
 
 
+def test_bench_without_kit_model_fails(tmp_path):
+    project = copy_project(tmp_path)
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    result = subprocess.run([sys.executable, str(RUNNER)], cwd=project, capture_output=True, text=True,
+                            env=environment)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
 def test_bench_without_figures_fails(tmp_path):
     project = copy_project(tmp_path)
     bench = project / "benches" / "logic" / "odila_ctrl_tb.sv"
@@ -131,10 +143,20 @@ def test_bench_without_figures_fails(tmp_path):
     assert "failures" not in result.stdout
 
 
-# D_COSIM BUILD
-def test_make_builds_cosim_image(tmp_path):
+# D_COSIM IMAGE AND GATE-LEVEL NETLIST
+def test_make_builds_cosim_image_and_gates(tmp_path):
     project = copy_project(tmp_path)
     (project / "Makefile").write_text("include mk/logic.mk\n")
     subprocess.run(["make", "logic"], cwd=project, check=True, capture_output=True)
-    image = project / "build" / "logic" / "odila_ctrl.vvp"
-    assert "odila_ctrl_cosim" in image.read_text()
+    image = (project / "build" / "logic" / "odila_ctrl.vvp").read_text()
+    assert "odila_ctrl_cosim" in image
+    assert "sky130_fd_sc_hd__dlclkp_4" in image
+
+    gates = (project / "build" / "logic" / "odila_ctrl_gates.spice").read_text().splitlines()
+    assert gates[1].split() == [".subckt", "odila_ctrl", "vin", "gnd", "clk", "en", "cal_en", "cmp", "limit",
+                                "trim_4", "trim_3", "trim_2", "trim_1", "trim_0", "cal", "on", "ss", "strobe",
+                                "ready", "release_step_3", "release_step_2", "release_step_1", "release_step_0"]
+    cells = [line.split()[-1] for line in gates if line.startswith("X")]
+    assert cells.count("sky130_fd_sc_hd__dlclkp_4") == 1
+    flops = [cell for cell in cells if cell.startswith(("sky130_fd_sc_hd__df", "sky130_fd_sc_hd__dl"))]
+    assert len(flops) == 45

@@ -197,6 +197,25 @@ module odila_ctrl_tb;
         strobe_pulses++;
     end
 
+    // SEQUENCER CLOCK
+    // The gated clock must stay low in run, from the end of the pulse that
+    // enters it until en falls, and must run again while en is low and after
+    // en rises. Rising edges are counted from each change of en.
+    int gated_rises = 0;
+    int gated_edges_in_run = 0;
+
+    always @(posedge dut.seq_clk)
+        gated_rises++;
+
+    always @(dut.seq_clk)
+        if (en && ready && $time > ready_rise + PERIOD / 2)
+            gated_edges_in_run++;
+
+    always @(en) begin
+        gated_rises = 0;
+        gated_edges_in_run = 0;
+    end
+
     task automatic check_phase_lengths(input logic calibrate, input int soft_start_clocks);
         int sar_clocks;
 
@@ -219,6 +238,16 @@ module odila_ctrl_tb;
               $sformatf("soft-start and release lasted %0t ns", ss_fall - cal_fall));
         check(ready_rise - ss_fall == OUTPUT_SETTLE_CLOCKS * PERIOD,
               $sformatf("ready rose %0t ns after ss fell", ready_rise - ss_fall));
+    endtask
+
+    // Every edge up to the one that enters run reaches the sequencer, and
+    // none after it.
+    task automatic check_gated_clock(input int expected_rises, input string where);
+        check(gated_rises == expected_rises,
+              $sformatf("%s: %0d sequencer clock edges since en rose, expected %0d", where, gated_rises,
+                        expected_rises));
+        check(gated_edges_in_run == 0,
+              $sformatf("%s: %0d sequencer clock edges in run", where, gated_edges_in_run));
     endtask
 
     // ONE SEQUENCE FROM EN RISING
@@ -300,6 +329,8 @@ module odila_ctrl_tb;
 
             check_outputs(exp_trim, exp_cal, exp_on, exp_ss, 1'b0, exp_ready, exp_step,
                           {where, ", high half"});
+            if (n > run_start)
+                check(dut.seq_clk === 1'b0, $sformatf("%s: sequencer clock %b in run", where, dut.seq_clk));
 
             if (limit_delay < PERIOD / 2) begin
                 #(limit_delay - 10);
@@ -320,6 +351,7 @@ module odila_ctrl_tb;
                 cal_en = ~cal_en;
 
             if (n == drop_clock) begin
+                check_gated_clock(n < run_start ? n : run_start, where);
                 #100 en = 1'b0;
                 limit = 1'b0;
                 #1 check_reset({where, ", at once after en fell"});
@@ -327,6 +359,8 @@ module odila_ctrl_tb;
                     @(posedge clk);
                     #10 check_reset({where, ", en low"});
                 end
+                check(gated_rises == 3, $sformatf("%s: %0d sequencer clock edges in 3 clocks with en low",
+                                                  where, gated_rises));
                 sequences++;
                 return;
             end
@@ -335,11 +369,14 @@ module odila_ctrl_tb;
         if (calibrate)
             check(decided === expected_code, $sformatf("%s: bench search reached %b", where, decided));
         check_phase_lengths(calibrate, soft_start_clocks);
+        check_gated_clock(run_start, where);
 
         en = 1'b0;
         limit = 1'b0;
         #1 check_reset({where, ", at once after en fell"});
         repeat (2) @(posedge clk);
+        #10 check(gated_rises == 2, $sformatf("%s: %0d sequencer clock edges in 2 clocks with en low",
+                                              where, gated_rises));
         sequences++;
     endtask
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import os
 import re
 import subprocess
 import sys
@@ -7,8 +8,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "logic"
-RTL = ROOT / "rtl" / "odila_ctrl.sv"
+RTL = [ROOT / "rtl" / "odila_ctrl.sv", ROOT / "rtl" / "odila_clock_gate.sv"]
 BENCHES = ROOT / "benches" / "logic"
+
+# The clock gate is simulated with the kit's own functional model. UNIT_DELAY
+# must be defined for the kit's flops to compile, and is left empty.
+KIT_MODEL = ("primitives.v", "sky130_fd_sc_hd.v")
+KIT_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
 
 # bench top, file, figures that it must print
 RUNS = [
@@ -39,11 +45,24 @@ def parse_figures(text, names):
     return found
 
 
+def kit_model():
+    """The kit's Verilog model files, which must be there."""
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    files = [folder / name for name in KIT_MODEL]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise BenchError("kit model missing: " + ", ".join(missing))
+    return files
+
+
 def run_bench(top, source, names):
     vvp = BUILD / f"{top}.vvp"
     log = BUILD / f"{top}.log"
 
-    compile_cmd = ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(vvp), str(RTL), str(BENCHES / source)]
+    sources = [*RTL, BENCHES / source, *kit_model()]
+    compile_cmd = ["iverilog", "-g2012", "-Wall", *KIT_DEFINES, "-s", top, "-o", str(vvp), *map(str, sources)]
     result = subprocess.run(compile_cmd, capture_output=True, text=True)
     if result.returncode != 0:
         log.write_text(result.stdout + result.stderr)

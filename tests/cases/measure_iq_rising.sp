@@ -7,7 +7,12 @@ Iload vin 0 pwl(0 0 5u 0 5.1u 2m 50u 2m 60u 40u 2.6m 30u 2.8m 31u 2.9m 33u 3m 31
 
 * READY AND LATCH OUTPUT
 Vready ready 0 pwl(0 0 300u 0 300.1u 1.8)
-Xdut 0 latch_output
-.subckt latch_output gnd
-Vcmp cmp gnd 0
-.ends latch_output
+Vcmp cmp 0 0
+
+* LOGIC METER AND STEP MARKS
+* The logic's meter hangs on a source of its own, so the supply figures stay as above.
+* The marks end after ready.
+Vlogic_supply vlogic_src 0 1.8
+Vlogic vlogic_src vlogic 0
+Rlogic vlogic 0 1.8Meg
+Vedge edge 0 pwl(0 0 449u 0 449.1u 1 449.2u 0)
