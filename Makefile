@@ -15,11 +15,14 @@ include mk/plots.mk
 build: logic gmid gds
 
 # START-UP AT TYPICAL
+# The picture goes under build/ so that a fresh clone stays clean. make run STARTUP_PNG=doc/startup.png
+# refreshes the datasheet's copy.
 STARTUP_RUNS := build/signoff/odila.sim.startup/spec/startup
+STARTUP_PNG ?= build/startup.png
 
 run: logic gds
 	$(SIGNOFF) sim signoff/odila.toml startup --corner tt --samples 0 --at sink=0,1
-	$(PYTHON) scripts/plot_startup.py $(STARTUP_RUNS)/tt_sink_0.0/startup.txt $(STARTUP_RUNS)/tt_sink_1.0/startup.txt doc/startup.png
+	$(PYTHON) scripts/plot_startup.py $(STARTUP_RUNS)/tt_sink_0.0/startup.txt $(STARTUP_RUNS)/tt_sink_1.0/startup.txt $(STARTUP_PNG)
 
 # WHAT CI RUNS
 test: build pytest signoff pending

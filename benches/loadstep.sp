@@ -10,7 +10,7 @@ Xcontrols vin 0 t0 t1 t2 t3 t4 cal calb on ss strobe rel0 rel1 rel2 rel3 run_con
 * OUTPUT
 Cout vout vesr 1u
 Resr vesr 0 {esr}
-Iload vout 0 pwl(0 10u 20u 10u 20.1u 2m)
+Iload vout 0 dc 10u pwl(0 10u 20u 10u 20.1u 2m)
 
 .control
 save all @iload[current]
@@ -23,5 +23,12 @@ let shift_mv = 1000*(vout_light-vout_heavy)
 meas tran t_low min_at v(vout) from=20u to=120u
 print undershoot_mv shift_mv
 wrdata loadstep.txt v(vout) @iload[current]
+
+* OUTPUT AT 1 MA
+* Taken from an operating point, which costs far less than a third level in the transient.
+alter iload dc = 1m
+op
+let vout_mid = v(vout)
+print vout_mid
 .endc
 .end

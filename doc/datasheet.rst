@@ -237,7 +237,12 @@ Electrical characteristics
      - no load, tt
      - 18.7 uA
      - 20 uA
-     - extracted core
+     - extracted core, logic as kit cells
+   * - Of which the logic
+     - clocked at 1 MHz in run, tt
+     - 8.6 nA
+     - printed
+     - kit cells
    * - Output noise, .noise estimate
      - 10 Hz to 100 kHz, 2 mA
      - 46.3 uVrms
@@ -298,6 +303,54 @@ the 50 dB stretch at every corner.
 The load step has no undershoot below its new level: the output falls smoothly
 to the 2 mA level in about 12 us, so the load-step row measures the load
 regulation (tt, from ``make plots``).
+
+Output over load
+----------------
+
+The loop is balanced at 1 mA, and its 30 dB of gain gives about 8 mV/mA of
+load regulation. The specification holds the output error at 1 mA only, so
+the output at 10 uA is printed at every corner (the project's row
+output_light_load) and is not a limit. At 10 uA the output lies above the
+1 % band (1.212 V) at tt and ss_hot, and 23 uV inside it at ff_cold.
+
+The levels below come from the load-step bench with the trim at mid-code and
+no mismatch, at each corner's own supply, on the extracted core (``signoff
+sim -j 2 signoff/odila.toml loadstep --corner tt,ss_cold,ss_hot,ff_cold`` on
+commit 2732a15-dirty). The 10 uA and 2 mA levels are the averages of the
+transient before the step and at its end, and the 1 mA level is an operating
+point. Both ESR ends give the same levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 10 uA
+     - 1.2142 V
+     - 1.2112 V
+     - 1.2156 V
+     - 1.2120 V
+   * - 1 mA
+     - 1.2008 V
+     - 1.2007 V
+     - 1.2010 V
+     - 1.2006 V
+   * - 2 mA
+     - 1.1985 V
+     - 1.1987 V
+     - 1.1984 V
+     - 1.1986 V
+
+The drop from 10 uA to 2 mA, 15.7 mV at tt and 17.3 mV at ss_hot, agrees
+with the model bench's load regulation in the CI run of commit 31399f9 (7.88
+and 8.67 mV/mA). Calibration moves every level by about the same amount. In
+that CI run the calibrated output at 1 mA was within 1.28 mV of 1.2 V at
+every corner (trim bench, VIN 1.8 V), and the output at the end of start-up
+into 600 Ohm, near 2 mA, was 1.1963 V at worst (ss_hot, start-up bench), both
+on the extracted core.
 
 Untrimmed offset
 ----------------

@@ -627,6 +627,76 @@ and inrush_fast_hot_low_supply). The other two crossings need resistor and
 capacitor settings that only the locked corners could add, so they stay a
 ``make crossings`` run.
 
+Crossings on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` ran again on the extracted core, with the gated logic and
+the ramped dropout and clamp benches, on the tree of commit 391d3c1 (5 min 46 s of
+wall time, 16 CPU minutes, three runs at a time). Every row that these benches
+judge is met at the three crossings. The 50 dB stretch at trim code 31 is
+missed there too (47.2 to 48.9 dB), as at the sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ff, 85 C, 1.62 V, passives low
+     - ss, -40 C, 1.62 V, passives low
+     - ff, -40 C, 1.98 V, passives high
+   * - OTA gain (28 to 34 dB)
+     - 29.15
+     - 30.02
+     - 29.33
+   * - Trim span down / up (mV)
+     - 18.7 / 17.5
+     - 16.1 / 15.0
+     - 23.6 / 22.0
+   * - Least phase margin (45 deg)
+     - 76.1
+     - 70.9
+     - 74.5
+   * - Least OTA pole over the crossing, 2 mA (2)
+     - 3.65
+     - 2.58
+     - 3.20
+   * - Least PSRR at mid-code, 1.62 V (40 dB)
+     - 53.0
+     - 53.4
+     - 52.4
+   * - Dropout (200 mV)
+     - 65.6
+     - 159.8
+     - 146.6
+   * - Clamp current over the ramp (5.5 to 8 mA)
+     - 5.77 to 6.74
+     - 6.38 to 7.42
+     - 5.98 to 7.22
+   * - Latch offsets at 0.5 to 1.3 V (10 mV)
+     - 0
+     - 0 to 0.06
+     - 0
+   * - Latch supply current unpowered (10 nA)
+     - 8.52
+     - 0.10
+     - 0.20
+   * - Start-up inrush, 600 Ohm / sink (10 mA)
+     - 6.92 / 6.91
+     - 7.59 / 7.61
+     - 7.38 / 7.40
+   * - Settling, 600 Ohm / sink (500 us)
+     - 290 / 343
+     - 248 / 288
+     - 269 / 314
+   * - Output at the end, 600 Ohm / sink (1.188 to 1.212 V)
+     - 1.1957 / 1.1957
+     - 1.1970 / 1.1970
+     - 1.1968 / 1.1968
+
+The trim span is the narrowest at ss with low passives (15.0 mV up), against
+at least 14 mV that the plan asks for, and the pole ratio is the lowest there
+too (2.58, ESR 200 mOhm, VIN 1.98 V). The unpowered latch still leaks 8.5 nA
+fast and hot against 10 nA, as on the schematic.
+
 Core layout
 -----------
 
@@ -1065,3 +1135,297 @@ between bits at tt, since the reference scales every unit of a sample at
 once, and with the bit spread set to zero no draw of that run missed 10 mV.
 The independent draws open gaps in the DAC that the transistors do not have,
 so both model yields are on the safe side.
+
+History of runs
+---------------
+
+Every CI run below is ``.ci/run`` in a fresh clone with an empty HOME, on
+8 cores of this machine. CPU time is user plus system, and a blank cell was
+not recorded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall time
+     - CPU time
+     - signoff/odila.toml, spec and faults
+     - Model bench, CPU a corner
+     - Notes
+   * - 94540fe
+     - 32 min 55 s
+     -
+     -
+     -
+     - 30 model samples a corner
+   * - eb14cd8
+     - 34 min 3 s
+     - 230 min
+     - 1675 s and 258 s
+     - 140 to 187 s
+     - odila_core.toml 22 s, flow bench 232 s of CPU on 3 cores
+   * - 8a9621f
+     - 28 min 60 s
+     - 193 min
+     - 1425 s and 221 s
+     - 125 to 181 s
+     - the benches and figures of eb14cd8
+   * - 6ffe257
+     - 29 min 10 s
+     - 194 min
+     - 1433 s and 214 s
+     -
+     - 244 pytest tests
+   * - 31399f9
+     - 17 min 56 s
+     - 106 min
+     - 702 s and 316 s
+     - 136 to 162 s
+     - odila_core.toml 14 s
+
+The runs of eb14cd8 and 8a9621f did the same work and differ by about 15 %.
+The run of 31399f9 has more benches than the three before it and took about
+half their CPU time. We did not find the cause. In the run of eb14cd8 the
+benches other than the model and the flow took about 200 min, against about
+100 min in the CI run of commit 89eb326 in an earlier session, and one
+start-up run at tt took 92 s of CPU time (``/usr/bin/time signoff sim
+signoff/odila.toml startup --corner tt --samples 0 --at sink=0``) against
+37 s recorded earlier for the schematic of commit c823756. The whole-circuit
+benches (startup, trim with its 20 samples, drift and iq) take most of the
+time, and each planted fault reruns its row at every corner, the model bench
+included.
+
+``signoff run --release`` last ran on commit eb14cd8.
+
+Logic in the quiescent row
+--------------------------
+
+The quiescent bench runs the logic as kit cells: Yosys maps the RTL onto
+sky130_fd_sc_hd with the typical Liberty (``make logic``, no clock tree), and
+scripts/logic_netlist.py writes the result as a subcircuit of the kit's cells,
+which cells/odila_logic_gates.spice wraps with the same buffers as the d_cosim
+wrapper. The sequencer's clock is gated in run by a kit clock gate, so in run
+only the gate's own input sees the clock. At tt the bench gives 18.72 uA in
+all, of which the logic draws 8.55 nA (``signoff sim signoff/odila.toml iq
+--corner tt``, extracted core, the logic on the kit's cell netlists), against
+18.72 uA from the d_cosim bench, which drew nothing for the logic.
+
+Failures met on the way:
+
+- The kit flops raced through at a clock edge on ngspice's own step. Steps of
+  1 to 2 ns across the edge left master and slave open together, and within a
+  few clocks the phase register held a code that the sequence never sets.
+  Tighter tolerances cured it at about 170 timepoints an edge, and device
+  bypass lost a phase change. The bench now places four breakpoints 2.25 to
+  3 ns into every clock edge while the sequencer runs, from a pulse source
+  that drives nothing, and it fails if ready rises after they end.
+- sky130_fd_sc_hd__dlclkp_1 drove the 44 clock pins with a 0.96 ns edge, since
+  the netlist has no clock tree. cal then fell on a falling edge in the middle
+  of the search and one strobe pulse was lost. dlclkp_4 gives 0.33 ns.
+- With the en synchroniser on the free clock, its reset reached the
+  sequencer's flops only 0.4 ns after the gated edge at tt, a removal race
+  made by the gate's delay. It also drew 34 nA more in run. The synchroniser
+  runs on the gated clock too, which needs no edge in run, since en low
+  clears it at once and opens the gate.
+- The gate-level logic ends the search one code lower than d_cosim at tt
+  (01110 against 01111). Only the last decision differs, at a residual below
+  half a step, and ready rises one clock later (249.5 against 248.5 us).
+
+The bench takes 1348 s of CPU at tt against 278 s with d_cosim, of which about
+900 s go to the 270 us of the sequence, at 41 timepoints an edge and about
+four Newton iterations a point over the logic's 2100 transistors. The clock
+pauses from 270 us to 2.59 ms, while only the clock gate's input would see
+it, and runs through both current windows. The bench saves only what it
+measures and uses KLU, which factors the gate-level matrix in a third of the
+time of Sparse.
+
+Bench run times
+---------------
+
+The table gives the CPU time (user plus system) of each bench at tt, from
+``/usr/bin/time signoff sim signoff/odila.toml BENCH --corner tt --samples 0
+-j 2``, one bench at a time on this machine while other sessions kept the load
+average near 2 to 3 of its 8 cores. With ``--corner tt`` a bench runs every
+``at`` combination of its rows, those of the rows that sign off on ff_cold
+alone included, so the time a run is the bench's time over its runs. For the
+dropout, clamp, latch, core, loop and load-step benches it is the mean of the
+same command at tt, ss_cold and ff_cold. The runs in a whole ``signoff run``
+count each corner, ``at`` combination and mismatch sample that the rows of
+signoff/odila.toml and signoff/odila.limits.toml ask for once, and the
+estimate for a CI run is their number times the time a run. The iq bench was
+run by itself on the same machine. The dropout and clamp rows are from their
+ramped benches, timed later the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs at tt
+     - CPU at tt (s)
+     - CPU a run (s)
+     - Runs in a signoff run
+     - CI estimate (CPU min)
+   * - iq (logic as kit cells)
+     - 1
+     - 1348
+     - 1348
+     - 1
+     - 22.5
+   * - startup
+     - 4
+     - 211.4
+     - 52.9
+     - 10
+     - 8.8
+   * - trim
+     - 1
+     - 125.7
+     - 125.7
+     - 24, of them 20 samples at tt
+     - 50.3
+   * - core
+     - 1
+     - 6.5
+     - 6.2
+     - 24, of them 20 samples at tt
+     - 2.5
+   * - loop
+     - 8
+     - 25.6
+     - 3.2
+     - 32
+     - 1.7
+   * - psrr
+     - 6
+     - 14.3
+     - 2.4
+     - 24
+     - 1.0
+   * - dropout (ramp)
+     - 1
+     - 5.5
+     - 5.5
+     - 4
+     - 0.4
+   * - loadstep
+     - 2
+     - 25.6
+     - 13.8
+     - 8
+     - 1.8
+   * - noise
+     - 1
+     - 4.0
+     - 4.0
+     - 4
+     - 0.3
+   * - latch
+     - 1
+     - 28.9
+     - 28.4
+     - 4
+     - 1.9
+   * - drift
+     - 1
+     - 11.6
+     - 11.6
+     - 54, of them 50 samples at tt
+     - 10.4
+   * - clamp (ramp)
+     - 2
+     - 6.8
+     - 3.1
+     - 5
+     - 0.3
+   * - model
+     - 1
+     - 149.9
+     - 149.9
+     - 4
+     - 10.0
+   * - logic
+     - 1
+     - 2.7
+     - 2.7
+     - 1
+     - under 0.1
+   * - flow
+     - 1
+     - 151.1
+     - 151.1
+     - 1
+     - 2.5
+
+Before the ramps, the dropout bench took 217.8 s at tt (253.6 s a run over
+three corners, 16.9 CPU minutes in a CI run) and the clamp bench 76.7 s for
+its two runs. With the ramps and the gate-level quiescent bench, the estimate
+comes to about 115 CPU minutes for the spec check. The sign-off runs of one
+machine at one time are best read as shares, since the same bench has taken
+up to twice as long on another machine of the same kind. The planted faults add about 10 min for the
+model bench at four corners and a start-up run or four. The trim bench's 20
+mismatch samples take near half of the total, and the quiescent bench, one
+run at tt, a fifth. It is the longest single run of CI, so it sets the least
+wall time that CI can take on any number of cores.
+
+The dropout run was long because each of its 401 points needed gmin stepping,
+about 0.5 s a point (next section). The clamp bench took its sweep on one copy
+of odila_analog and its free point on a second copy in the same deck, which
+cost 126 s a run at tt. It takes both on one copy, whose OTA input is fed
+by a bench source that gives 0.5 V during the sweep and follows the divider
+tap for the free point, where the forcing source is cut off and a 2 mA load is
+applied. A run took 38 s with the DC sweep, and its figures moved by at most 0.3 uA and 0.1 mV
+at tt, ss_cold and ff_cold.
+
+DC convergence
+--------------
+
+The signoff command runs ngspice with ``ngbehavior=hsa``, and in that mode
+ngspice solves every point of a DC sweep as a new operating point from its
+initial guesses rather than from the point before. A circuit whose operating
+point needs gmin stepping from a cold start then needs it at every point. The
+dropout bench prints "Starting dynamic gmin stepping" at all 401 points and
+the clamp bench at 119 of its 122 analyses, and so does each operating point
+that the loop, psrr, core, noise, drift and load-step benches solve. Without
+``hsa`` a reduced deck of the same loop swept without any gmin stepping, and
+with it every point took the same number of iterations whatever the step, down
+to steps of 10 nV.
+
+No node of ODILA floats in DC. With 1 GOhm from each weakly held node of the
+latch and of the clamp to ground (a scratch copy), every point of a short
+dropout sweep still needed gmin stepping, and so did nine of its eleven points
+in a deck that held only the OTA, the divider and the pass device with ideal
+control levels. The cold start fails in the regulation loop itself. One
+pfet_01v8 unit of 3.5/0.25, driven by an ideal amplifier of gain 10 through a
+1 : 2 divider at the pass device's current density, did not converge from a
+cold start in 5000 iterations, and its gate swung to -25 V in the failed
+iterations. The same loop with a level-1 model converged in about nine
+iterations a point. The pass device and the OTA run near threshold (gm/ID near
+13.5 and 19), where Newton's steps overshoot around a loop of high gain.
+
+An initial guess is what helps. With ``.nodeset`` on twelve nets of the
+regulation point (vin, vref, ibias, out, mir, nbias, fb, vout, the pass gate,
+cal, calb and strobe), the dropout sweep at tt needed gmin stepping at 84 of
+its 401 points, took 87 s of CPU against 218 s, and gave the same dropout
+(97.23 mV). All but 8 of the 84 points lie below VIN 1.17 V, where no dropout
+edge can lie, since the edge is at least VOUT (1.19 V). Without the guesses on
+cal, calb and strobe the unpowered latch is the other obstacle, because calb
+starts from 0 V and the first iterations find the latch powered, and its
+supply and the nodes behind its precharge switches then settle only on
+leakage. A minimum nfet from vloc to ground, gated by pwr_n, removed that, but
+the header then sees the whole VIN, and the unpowered latch current rose from
+0.42 to 1.09 nA at tt, from 0.74 to 1.59 nA at ss_hot and from 8.5 to 159 nA
+at ff, 85 C, 1.62 V, so we did not keep it. The circuit is unchanged.
+
+The two benches that swept in DC now ramp in a transient instead, since each
+point of a transient starts from the one before. The dropout bench lowers the
+supply from 1.8 to 1.0 V over 160 ms, where the output capacitor takes 5 uA, a
+quarter of a percent of the load, and the clamp bench raises the forced output
+from 0 to 1.2 V over 12 ms. Each now solves gmin stepping once, at its
+operating point, instead of at every point. On the dropout bench the ramp gave
+97.14, 160.10 and 147.06 mV at tt, ss_cold and ff_cold against 97.23, 160.18
+and 147.15 mV from the sweep (``signoff sim signoff/odila.toml dropout``, on
+the extracted core), and it takes about 5 s of CPU a run against 218 to 307 s.
+The clamp bench gave the sweep's figures to the last printed digit, in 25 s of
+CPU for all eight of its runs. The operating point at the start of every
+bench still takes gmin stepping once, and that stays listed as open in
+signoff/pending.

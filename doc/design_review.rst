@@ -312,15 +312,21 @@ figures from the CI run that the README names.
        at no load up to 1.2129 V, outside the 1 % band at three corners. It
        is the load regulation of the 30 dB loop balanced at 1 mA.
      - moderate
-     - Open. No row is built yet. The specification holds the error at
-       1 mA, and the output at 10 uA is to be printed at every corner.
-     - not covered yet
+     - No binding row, since the specification holds the error at 1 mA.
+       The output at 10 uA is printed at every corner, and the datasheet
+       gives the output at 10 uA, 1 mA and 2 mA.
+     - output_light_load (printed), every corner, both ESR ends
    * - V3
      - Every DC point of the dropout bench needs gmin stepping, 12 CPU
        minutes over the corners.
      - moderate
-     - Open. The node that floats in DC is not found yet.
-     - not covered yet
+     - No node floats. Each point of a DC sweep was a cold start in
+       signoff's ngspice mode, and the loop's cold start needs gmin stepping.
+       The dropout and clamp benches ramp in a transient instead. The
+       operating point that starts each bench still takes gmin stepping once,
+       listed as open.
+     - the design notes' CPU table and the CI run's time; op_gmin_stepping in
+       the pending list
    * - V4
      - The brown-out tap's source resistance against vref's moves the
        detector's trip by +118 to +164 mV through the latch's kickback.
@@ -339,8 +345,9 @@ figures from the CI run that the README names.
      - The quiescent row leaves out the logic, which d_cosim simulates
        without current, about 0.6 to 1.6 uA against the margin.
      - serious
-     - Open. The quiescent row does not count the logic yet.
-     - not covered yet
+     - The sequencer's clock is gated in run by a kit clock gate, and the
+       quiescent bench runs the logic as kit cells from its Yosys netlist.
+     - quiescent, with the logic's share printed (quiescent_logic)
    * - V7
      - The 10 uA fall after a level change takes about 17 ms, some 50 CPU
        minutes a corner as a whole-circuit run.

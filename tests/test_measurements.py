@@ -198,14 +198,39 @@ def test_dropout_output_never_falls():
 
 # LOAD STEP
 
-def test_loadstep():
-    figures = measure("loadstep", "loadstep_undershoot")
-    assert figures["undershoot_mv"] == within(1000 * (1.202 - 1.153))
-    assert figures["shift_mv"] == within(1000 * (1.202 - (1.196 + 1.194) / 2))
+SOURCE_OHM = 5
 
 
-def test_loadstep_time_of_minimum():
-    assert measure("loadstep", "loadstep_undershoot")["t_low"] == within(21e-6)
+def behind_source(volts, amps):
+    return volts - SOURCE_OHM * amps
+
+
+# case, output at 10 uA, lowest point after the step, output at 2 mA, output at 1 mA, time of
+# the lowest point
+LOADSTEP = [
+    ("loadstep_undershoot", behind_source(1.202, 10e-6), behind_source(1.153, 2e-3),
+     behind_source((1.196 + 1.194) / 2, 2e-3), behind_source(1.2, 1e-3), 21e-6),
+    ("loadstep_late_dip", behind_source(1.205, 10e-6), behind_source(1.16, 2e-3),
+     behind_source(1.2, 2e-3), behind_source(1.207, 1e-3), 60e-6),
+]
+
+
+@pytest.mark.parametrize("case, light, low, heavy, mid, low_time", LOADSTEP,
+                         ids=case_names(LOADSTEP))
+def test_loadstep(case, light, low, heavy, mid, low_time):
+    figures = measure("loadstep", case)
+    assert figures["vout_light"] == pytest.approx(light, abs=1e-5)
+    assert figures["vout_heavy"] == pytest.approx(heavy, abs=1e-5)
+    assert figures["vout_mid"] == pytest.approx(mid, abs=1e-5)
+    assert figures["undershoot_mv"] == within(1000 * (light - low))
+    assert figures["shift_mv"] == within(1000 * (light - heavy))
+    assert figures["t_low"] == within(low_time)
+
+
+@pytest.mark.parametrize("case", ["loadstep_no_output", "loadstep_garbled"])
+def test_loadstep_bad_input_fails(case):
+    with pytest.raises(MeasureError):
+        harness.measure("loadstep", case)
 
 
 # NOISE
@@ -345,12 +370,13 @@ def test_drift_without_temperature_fails():
 
 # CURRENT CLAMP
 
-# case, clamp_min_ma, clamp_max_ma, limit_clamped_v (least), limit_free_v (most)
+# case, clamp_min_ma, clamp_max_ma, limit_clamped_v (least over the sweep), limit_free_v (the
+# free point, where each case holds vout at 1.2 V)
 CLAMP = [
     ("clamp_sag", 6.0, 7.5, 1.8 - 0.1 * 1.2, 0.01 + 0.02 * 1.2),
-    ("clamp_rise", 5.6, 7.9, 1.5, 0.05),
+    ("clamp_rise", 5.6, 7.9, 1.5, 0.05 - 0.03 * 1.2),
     # extremes inside the sweep, at 0.6 V
-    ("clamp_mid_peak", 6.0, 6 + 4 * 0.6 * 0.6, 1.0, 0.3),
+    ("clamp_mid_peak", 6.0, 6 + 4 * 0.6 * 0.6, 1.0, 0.3 - 0.5 * 0.6 * 0.6),
 ]
 
 

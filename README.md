@@ -18,74 +18,91 @@ The error amplifier is a five-transistor OTA with an nfet_01v8_lvt pair whose PM
 
 ## Results
 
-All figures come from the sign-off runs of a CI run (`.ci/run` in a fresh clone, empty HOME, 8 cores) of commit 31399f9, "Trim DAC: cascode a bit, unit current from a replica of the input pair, ...". Every bench of `signoff run signoff/odila.toml` simulates the extracted netlist of the drawn core (odila_core: OTA, trim DAC and divider, capacitance only) with the pass block, the latch and the kit's logic cells on their schematics, which carry estimated wire loads. signoff's table calls such rows "met on the schematic", since part of the netlist is schematic; the Source column below says "extracted core" for them. Model rows come from the model bench of the same run, whose parameters are simulated on the same netlists at each corner, and the flow rows from the logic's run through the stock OpenROAD flow in the same run. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
+The figures come from the CI run of commit 31399f9 (`.ci/run` in a fresh clone), except where the Run column names another. Every bench simulates the extracted netlist of the drawn core (odila_core: OTA, trim DAC and divider, capacitance only) with the pass block, the latch and the kit's logic cells on their schematics, which carry estimated wire loads. The model's parameters come from simulations of the same netlists at each corner. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
 
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| Output at the end of start-up, 600 Ohm | 1.188 to 1.212 V | 1.1963 V | ss_hot | extracted core | met |
-| Same, typical | 1.188 to 1.212 V | 1.1967 V | tt | extracted core | met |
-| Enable to within 1 % of 1.2 V, 600 Ohm | 500 us | 268.3 us | ff_cold | extracted core | met |
-| Inrush, 600 Ohm | 10 mA | 7.58 mA | ss_cold | extracted core | met |
-| Output error after calibration, 1 mA, VIN 1.8 V | 10 mV | 1.28 mV | ff_cold | extracted core | met |
-| Same, 20 mismatch samples at tt | 10 mV | 4.10 mV | sample 4 | extracted core | met |
-| Mean of the signed error after calibration, 20 samples | printed | -0.55 mV | tt | extracted core | printed |
-| Output error before calibration, 20 samples | printed | 0.92 to 13.8 mV | tt | extracted core | printed |
-| OTA gain at the 1 mA balance | 28 to 34 dB | 29.54 to 30.01 dB | ff_cold, ss_hot | extracted core | met |
-| Untrimmed input offset, sigma of 20 samples | printed | 3.75 mV | tt | extracted core | printed |
-| Phase margin, 10 uA and 2 mA, both ESR and VIN ends | 45 deg | 71.5 deg | ss_cold, 2 mA, 50 mOhm, 1.98 V | extracted core | met |
-| OTA output pole over the loop crossing, 2 mA | 2 | 2.68 | ss_cold, 200 mOhm, 1.98 V | extracted core | met |
-| Least PSRR 10 Hz to 10 MHz, 2 mA, VIN 1.62 V | 40 dB | 52.5 dB | ff_cold | extracted core | met |
-| Same, stretch | 50 dB | 52.5 dB | ff_cold | extracted core | met (stretch) |
-| Dropout at 2 mA | 200 mV | 160.2 mV | ss_cold | extracted core | met |
-| Load-step undershoot, 10 uA to 2 mA | 25 mV | 17.3 mV | ss_hot | extracted core | met |
-| Quiescent current, no load | 20 uA | 18.72 uA | tt only | extracted core | met |
-| Output noise 10 Hz to 100 kHz, .noise estimate | 50 uV | 46.3 uV | ss_hot | extracted core | met (stretch) |
-| Share of 2000 draws within 10 mV after calibration, 1 mA, VIN 1.62 to 1.98 V | 99 % | 99.70 % | ff_cold | model | met |
-| Model PSRR at 100 kHz against the transistors | 3 dB | 1.00 dB | ss_hot | model and extracted core | met |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | logic | met |
-| Worst setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 297.2 ns, 0.129 ns | hold at fast | ORFS flow | met |
-| Detailed-routing violations | 0 | 0 | | ORFS flow | met |
+| Row | Limit | Worst | Where | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| Output at the end of start-up, 600 Ohm | 1.188 to 1.212 V | 1.1963 V | ss_hot | extracted core | CI 31399f9 | met |
+| Same, typical | 1.188 to 1.212 V | 1.1967 V | tt | extracted core | CI 31399f9 | met |
+| Enable to within 1 % of 1.2 V, 600 Ohm | 500 us | 268.3 us | ff_cold | extracted core | CI 31399f9 | met |
+| Inrush, 600 Ohm | 10 mA | 7.58 mA | ss_cold | extracted core | CI 31399f9 | met |
+| Output error after calibration, 1 mA, VIN 1.8 V | 10 mV | 1.28 mV | ff_cold | extracted core | CI 31399f9 | met |
+| Same, 20 mismatch samples at tt | 10 mV | 4.10 mV | sample 4 | extracted core | CI 31399f9 | met |
+| Mean of the signed error after calibration, 20 samples | printed | -0.55 mV | tt | extracted core | CI 31399f9 | printed |
+| Output error before calibration, 20 samples | printed | 0.92 to 13.8 mV | tt | extracted core | CI 31399f9 | printed |
+| OTA gain at the 1 mA balance | 28 to 34 dB | 29.54 to 30.01 dB | ff_cold, ss_hot | extracted core | CI 31399f9 | met |
+| Untrimmed input offset, sigma of 20 samples | printed | 3.75 mV | tt | extracted core | CI 31399f9 | printed |
+| Phase margin, 10 uA and 2 mA, both ESR and VIN ends | 45 deg | 71.5 deg | ss_cold, 2 mA, 50 mOhm, 1.98 V | extracted core | CI 31399f9 | met |
+| OTA output pole over the loop crossing, 2 mA | 2 | 2.68 | ss_cold, 200 mOhm, 1.98 V | extracted core | CI 31399f9 | met |
+| Least PSRR 10 Hz to 10 MHz, 2 mA, VIN 1.62 V | 40 dB | 52.5 dB | ff_cold | extracted core | CI 31399f9 | met |
+| Same, stretch | 50 dB | 52.5 dB | ff_cold | extracted core | CI 31399f9 | met (stretch) |
+| Dropout at 2 mA | 200 mV | 160.2 mV | ss_cold | extracted core | CI 31399f9 | met |
+| Load-step undershoot, 10 uA to 2 mA | 25 mV | 17.3 mV | ss_hot | extracted core | CI 31399f9 | met |
+| Quiescent current, no load | 20 uA | 18.72 uA | tt only | extracted core | CI 31399f9 | met |
+| Output noise 10 Hz to 100 kHz, .noise estimate | 50 uV | 46.3 uV | ss_hot | extracted core | CI 31399f9 | met (stretch) |
+| Share of 2000 draws within 10 mV after calibration, 1 mA, VIN 1.62 to 1.98 V | 99 % | 99.70 % | ff_cold | model | CI 31399f9 | met |
+| Model PSRR at 100 kHz against the transistors | 3 dB | 1.00 dB | ss_hot | model and extracted core | CI 31399f9 | met |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | logic bench | CI 31399f9 | met |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 297.2 ns, 0.129 ns | hold at fast | flow (ORFS) | CI 31399f9 | met |
+| Detailed-routing violations | 0 | 0 | | flow (ORFS) | CI 31399f9 | met |
 
-The untrimmed offset's 20 fixed-seed samples are a low draw. On the schematic, 100 samples of the core bench at tt give 4.39 mV and 200 samples with seed 7 give 5.03 mV (`signoff sim signoff/odila.toml core --corner tt --samples 100 --schematic`, and `--samples 200 --seed 7`), so the spread is near 4.5 to 5 mV. The design notes give the details and the three attempts against review finding R5.
-
-The model bench reads its own 20 mismatch samples at each corner and puts the offset that calibration sees at 4.56 to 5.19 mV sigma. Its 2000 draws at 1 mA over VIN 1.62 to 1.98 V give a mean output error of -1.26 to -0.55 mV and a sigma of 1.99 to 2.07 mV, and at most 0.15 % of the draws end at an end code (ff_cold). The model's output noise is within 0.04 uV of the transistors' .noise figure at every corner. The datasheet lists the model's parameters at each corner.
-
-![Model: calibrated output error at each corner](doc/model.png)
+signoff's own table calls the extracted-core rows "met on the schematic", since part of each netlist is a schematic.
 
 The project's own rows, beside the specification's:
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Worst | Where | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| Start-up into a 2 mA current sink: output at the end | 1.188 to 1.212 V | 1.1963 V | ss_hot | extracted core | CI 31399f9 | met |
+| Same: enable to within 1 % | 500 us | 312.7 us | ff_cold | extracted core | CI 31399f9 | met |
+| Same: inrush | 10 mA | 7.57 mA | ss_cold | extracted core | CI 31399f9 | met |
+| Inrush at ff, 85 C, 1.62 V, both loads | 10 mA | 6.92 mA | 600 Ohm | extracted core | CI 31399f9 | met |
+| Output at the ready edge against its final value, both loads | 1 % | 0.013 % | ff_cold, current sink | extracted core | CI 31399f9 | met |
+| Clamp current over vout 0 to 1.2 V | 5.5 to 8 mA | 5.98 to 7.42 mA | ff_cold, ss_cold | extracted core | CI 31399f9 | met |
+| Same at ff, 85 C, 1.62 V | 5.5 to 8 mA | 5.77 to 6.74 mA | | extracted core | CI 31399f9 | met |
+| limit with the clamp holding, with the loop holding | at least 1.4 V, at most 0.1 V | 1.62 V, 2.5 uV | ss_cold, ss_hot | extracted core | CI 31399f9 | met |
+| Least PSRR, 2 mA, VIN 1.62 V, trim code 0 | 40 dB | 55.4 dB | ss_cold, 50 mOhm | extracted core | CI 31399f9 | met |
+| Same, trim code 31 | 40 dB | 46.7 dB | ss_cold, 50 mOhm | extracted core | CI 31399f9 | met |
+| Same, codes 0 and 31 against 50 dB | 50 dB | 55.4 dB, 46.7 dB | ss_cold | extracted core | CI 31399f9 | met at code 0, missed at code 31 (stretch) |
+| Calibrated at one temperature end, run at the other | 10 mV | 1.11 mV | ff_cold | extracted core | CI 31399f9 | met |
+| Same, 50 mismatch samples at tt | 10 mV | 5.28 mV | sample 43 | extracted core | CI 31399f9 | met |
+| Change of the trim code range from -40 to 85 C | -20 to 20 % | +5.6 % | ss_cold | extracted core | CI 31399f9 | met |
+| Model: share of 2000 draws within 10 mV, calibrated at one temperature end and run at the other | 99 % | 99.80 % | ss_cold | model | CI 31399f9 | met (printed) |
+| Latch trip point at 0.5, 0.7, 1.0 and 1.3 V common mode, no mismatch | 10 mV | 0.06 mV | ss_cold | extracted core | CI 31399f9 | met |
+| Latch decision, 1 mV past the trip point | 200 ns | 2.34 ns | ss_cold | extracted core | CI 31399f9 | met |
+| Latch supply current unpowered | 10 nA | 0.74 nA | ss_hot | extracted core | CI 31399f9 | met |
+| Latch trip point with the OTA's source impedances | printed | 8.6 to 23.4 mV | ff_cold, ss_cold | extracted core | CI 31399f9 | printed |
+| cmp level in run | 0.1 V | 0.8 uV | tt | extracted core | CI 31399f9 | met |
+| Output at 10 uA, trim at mid-code, both ESR ends | printed | 1.2112 to 1.2156 V | ss_cold, ss_hot | extracted core | sim 2732a15-dirty (below) | printed |
+
+### Output over load
+
+The loop is balanced at 1 mA, and its 30 dB of gain gives about 8 mV/mA of load regulation. The specification holds the output error at 1 mA only, so the output at 10 uA is a printed row (output_light_load) that gates nothing. At 10 uA the output lies above the 1 % band (1.212 V) at tt and ss_hot, and 23 uV inside it at ff_cold. The load-step bench gives these levels with the trim at mid-code and no mismatch, at each corner's own supply, on the extracted core (`signoff sim -j 2 signoff/odila.toml loadstep --corner tt,ss_cold,ss_hot,ff_cold` on commit 2732a15-dirty). Both ESR ends give the same levels.
+
+| Load | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Start-up into a 2 mA current sink: output at the end | 1.188 to 1.212 V | 1.1963 V | ss_hot | met |
-| Same: enable to within 1 % | 500 us | 312.7 us | ff_cold | met |
-| Same: inrush | 10 mA | 7.57 mA | ss_cold | met |
-| Inrush at ff, 85 C, 1.62 V, both loads | 10 mA | 6.92 mA | 600 Ohm | met |
-| Output at the ready edge against its final value, both loads | 1 % | 0.013 % | ff_cold, current sink | met |
-| Clamp current over vout 0 to 1.2 V | 5.5 to 8 mA | 5.98 to 7.42 mA | ff_cold, ss_cold | met |
-| Same at ff, 85 C, 1.62 V | 5.5 to 8 mA | 5.77 to 6.74 mA | | met |
-| limit with the clamp holding, with the loop holding | at least 1.4 V, at most 0.1 V | 1.62 V, 2.5 uV | ss_cold, ss_hot | met |
-| Least PSRR, 2 mA, VIN 1.62 V, trim code 0 | 40 dB | 55.4 dB | ss_cold, 50 mOhm | met |
-| Same, trim code 31 | 40 dB | 46.7 dB | ss_cold, 50 mOhm | met |
-| Same, codes 0 and 31 against 50 dB | 50 dB | 55.4 dB, 46.7 dB | ss_cold | met at code 0, missed at code 31 (stretch) |
-| Calibrated at one temperature end, run at the other | 10 mV | 1.11 mV | ff_cold | met |
-| Same, 50 mismatch samples at tt | 10 mV | 5.28 mV | sample 43 | met |
-| Change of the trim code range from -40 to 85 C | -20 to 20 % | +5.6 % | ss_cold | met |
-| Model: share of 2000 draws within 10 mV, calibrated at one temperature end and run at the other | 99 % | 99.80 % | ss_cold | met (printed) |
-| Latch trip point at 0.5, 0.7, 1.0 and 1.3 V common mode, no mismatch | 10 mV | 0.06 mV | ss_cold | met |
-| Latch decision, 1 mV past the trip point | 200 ns | 2.34 ns | ss_cold | met |
-| Latch supply current unpowered | 10 nA | 0.74 nA | ss_hot | met |
-| Latch trip point with the OTA's source impedances | printed | 8.6 to 23.4 mV | ff_cold, ss_cold | printed |
-| cmp level in run | 0.1 V | 0.8 uV | tt | met |
+| 10 uA | 1.2142 V | 1.2112 V | 1.2156 V | 1.2120 V |
+| 1 mA | 1.2008 V | 1.2007 V | 1.2010 V | 1.2006 V |
+| 2 mA | 1.1985 V | 1.1987 V | 1.1984 V | 1.1986 V |
+
+The datasheet gives the same table, with the calibrated figures of the CI run of commit 31399f9.
+
+### Offset and calibration
+
+The untrimmed offset's 20 fixed-seed samples are a low draw. On the schematic, 100 samples of the core bench at tt give 4.39 mV and 200 samples with seed 7 give 5.03 mV (`signoff sim signoff/odila.toml core --corner tt --samples 100 --schematic`, and `--samples 200 --seed 7`), so the spread is near 4.5 to 5 mV. The design notes give these runs and the three attempts against review finding R5 (Untrimmed offset, the third attempt).
+
+In the CI run of commit 31399f9, the model bench reads its own 20 mismatch samples at each corner and puts the offset that calibration sees at 4.56 to 5.19 mV sigma. Its 2000 draws at 1 mA over VIN 1.62 to 1.98 V give a mean output error of -1.26 to -0.55 mV and a sigma of 1.99 to 2.07 mV, and at most 0.15 % of the draws end at an end code (ff_cold). The model's output noise is within 0.04 uV of the transistors' .noise figure at every corner. The datasheet lists the model's parameters at each corner. The histogram below comes from `make plots` on commit 31399f9.
+
+![Model: calibrated output error at each corner](doc/model.png)
 
 The trim DAC's unit sinks sit behind a cascode a bit on nbias, so the supply rejection holds at every code, and its unit current comes from a replica of the input pair at the pair's current density, so a code's value at the input follows the pair's gm over temperature. The datasheet gives the PSRR against the code, and the design notes the design and its failures.
 
-The latch bench's OTA source case takes the impedances of out and mir of the extracted core in calibration at tt (240 kOhm and 71 fF, 6.8 kOhm and 103 fF). The model bench derives the same values at each corner from an AC run of the core and the pass block in calibration (R at 10 Hz, C at 100 MHz), and uses them for the latch term at the core's own calibration level. The row's text in the locked limits still names the values of the schematic (220 kOhm and 40 fF, 6.5 kOhm and 65 fF).
+The latch bench's OTA source case takes the impedances of out and mir of the extracted core in calibration at tt (240 kOhm and 71 fF, 6.8 kOhm and 103 fF). The model bench derives the same values at each corner from an AC run of the core and the pass block in calibration (R at 10 Hz, C at 100 MHz), and uses them for the latch term at the core's own calibration level. The about text of latch_kickback, one of the project's own rows in signoff/odila.toml, still names the values of the schematic (220 kOhm and 40 fF, 6.5 kOhm and 65 fF).
 
 ### Drawn core
 
 ![Layout of odila_core](doc/layout.png)
 
-The core is drawn by scripts/draw_core.py (`make gds`, GDS under build/gds, never committed), and the picture above comes from scripts/plot_layout.py (`make layout-png`). The divider lies at the bottom with the DAC's step resistor above it. The row above holds the DAC's 32 unit sinks and the four diode units of its reference. The middle row holds the bits' cascodes, the reference's replica pair and tail and, in an n-well, its PMOS mirrors. The upper row holds the tail, the common-centroid input pair (dummy, A, B, B, A, dummy), the switches and, in an n-well at the right, the loads and the inverters' pfets. signoff/odila_core.toml (kind analog) gives SIGNOFF PASS in the same CI run:
+The core is drawn by scripts/draw_core.py (`make gds`, GDS under build/gds, never committed), and the picture above comes from scripts/plot_layout.py (`make layout-png`). The divider lies at the bottom with the DAC's step resistor above it. The row above holds the DAC's 32 unit sinks and the four diode units of its reference. The middle row holds the bits' cascodes, the reference's replica pair and tail and, in an n-well, its PMOS mirrors. The upper row holds the tail, the common-centroid input pair (dummy, A, B, B, A, dummy), the switches and, in an n-well at the right, the loads and the inverters' pfets. signoff/odila_core.toml (kind analog) gives SIGNOFF PASS in the CI run of commit 31399f9:
 
 | Item | Result |
 |---|---|
@@ -108,7 +125,7 @@ The extraction adds 590.9 fF of wiring capacitance and no resistors. The schemat
 
 ### Verdict and open items
 
-In that CI run, signoff/odila.toml gave SIGNOFF PASS and signoff/odila_core.toml SIGNOFF PASS. Every row of the specification is built and met where it is judged. The pending list (signoff/pending), which CI prints, holds no row of the specification. It holds the untrimmed offset against review finding R5, the 50 dB stretch of the supply rejection at trim code 31 (46.7 dB), and the specification's later work (the 1.0 V level and the recalibration after a brown-out), which is not built yet. `signoff run --release` last ran on commit eb14cd8 and was not run on this commit.
+In the CI run of commit 31399f9, signoff/odila.toml gave SIGNOFF PASS and signoff/odila_core.toml SIGNOFF PASS. Every row of the specification is built and met where it is judged. The pending list (signoff/pending), which CI prints, holds no row of the specification. It holds the untrimmed offset against review finding R5, the 50 dB stretch of the supply rejection at trim code 31 (46.7 dB), and the specification's later work (the 1.0 V level and the recalibration after a brown-out), which is not built yet. `signoff run --release` has not run since commit eb14cd8.
 
 Open items:
 
@@ -117,27 +134,25 @@ Open items:
 - The later work of the specification, the 1.0 V level by the vsel pin and the recalibration after a brown-out, is not built.
 - The crossings outside CI (`make crossings`) last ran on the schematic before the layout, and met every row that they ran. Their figures are in the design notes.
 
-### Run times
-
-That CI run took 17 min 56 s of wall time and 106 min of CPU time (user plus system), under the 30 minutes that CI aims at. The spec check of `signoff run signoff/odila.toml` took 702 s and its three planted faults 316 s, and signoff/odila_core.toml took 14 s in all. The model bench took 136 to 162 s of CPU time at each corner (printed as model.cpu_s), and the planted model fault reruns it at every corner. Three earlier CI runs, with fewer benches, took 28 min 60 s to 34 min 3 s on this machine, and the cause of the difference was not found. The design notes keep their figures.
-
 ## Commands
 
 ```
-make run         # start-up at tt with both loads: prints its figures and writes doc/startup.png
+make run         # start-up at tt with both loads: prints its figures and writes build/startup.png
 make test        # what CI runs: build, pytest, signoff run of each configuration, the pending list
 make gds         # draws the core into build/gds/odila_core.gds
-make layout-png  # doc/layout.png, with KLayout's Python module ($PYTHON_EXE)
+make layout-png  # rewrites the committed doc/layout.png, with KLayout's Python module ($PYTHON_EXE)
 make crossings   # each block's shortest bench at the three crossings, outside CI
 make flow        # the logic through the stock OpenROAD flow, with one timing session a corner
-make plots       # the datasheet's PSRR, loop, load-step and model pictures, from their benches
+make plots       # rewrites the datasheet's PSRR, loop, load-step and model pictures in doc/
 ```
 
-`make run` simulates the whole regulator at the typical corner, from enable through calibration, soft-start and the graded release, into 600 Ohm and into a 2 mA current sink:
+Every target but layout-png and plots writes under build/ only, so a fresh clone stays clean. Those two refresh the committed pictures on purpose, as does `make run STARTUP_PNG=doc/startup.png`.
+
+`make run` simulates the whole regulator at the typical corner, from enable through calibration, soft-start and the graded release, into 600 Ohm and into a 2 mA current sink. The datasheet's copy of its picture comes from commit 89eb326 (extracted core):
 
 ![Start-up at tt](doc/startup.png)
 
-`make test` builds the logic image for d_cosim, the gm/ID tables and the core's GDS, runs the project's own tests (`pytest`), runs `signoff run` on signoff/odila.toml and signoff/odila_core.toml, and prints signoff/pending. CI (`.ci/run`) installs the Python packages and calls `make test`.
+`make test` builds the logic image for d_cosim, the gm/ID tables and the core's GDS, runs the project's own tests (`pytest`), runs `signoff run` on signoff/odila.toml and signoff/odila_core.toml, and prints signoff/pending. CI (`.ci/run`) installs the Python packages and calls `make test`. The design notes give the wall and CPU times of each CI run (History of runs).
 
 ## Tools
 
