@@ -132,7 +132,8 @@ Open items:
 - The untrimmed offset is near 4.5 to 5 mV sigma against the 3.5 mV that review finding R5 set, so R5 stays open. Three attempts are recorded in the design notes (two and three load units a side, a wider input pair). The loads' own term, about 4.6 mV, is set by the pass unit that they copy, the 1 mA balance and the quiescent budget.
 - The supply rejection at trim code 31 meets the 40 dB row at every corner but misses the 50 dB stretch (46.7 to 48.7 dB). The likely cause is the input pair's output conductance while it carries the whole DAC current on one side.
 - The later work of the specification, the 1.0 V level by the vsel pin and the recalibration after a brown-out, is not built.
-- The crossings outside CI (`make crossings`) last ran on the schematic before the layout, and met every row that they ran. Their figures are in the design notes.
+- The operating point that starts each bench still takes gmin stepping once. No node floats in DC, and the two benches that swept in DC (dropout and clamp) now ramp in a transient, so no sweep point needs it. The design notes give the analysis (DC convergence).
+- The crossings outside CI (`make crossings`) ran again on the extracted core and met every row that they ran. Their figures are in the design notes (Crossings on the extracted core).
 
 ## Commands
 
@@ -167,12 +168,12 @@ Every target but layout-png and plots writes under build/ only, so a fresh clone
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: odila_ota, odila_trim_dac, odila_divider, odila_pass, odila_latch; the levels odila_core, odila_analog and odila; odila_logic, the d_cosim wrapper of the logic |
-| rtl/ | odila_ctrl.sv, the calibration sequencer and SAR, and its single-vector wrapper for d_cosim |
+| cells/ | one SPICE subcircuit a block: odila_ota, odila_trim_dac, odila_divider, odila_pass, odila_latch; the levels odila_core, odila_analog and odila; odila_logic, the d_cosim wrapper of the logic, and odila_logic_gates, the same logic as kit cells for the quiescent bench |
+| rtl/ | odila_ctrl.sv, the calibration sequencer and SAR, odila_clock_gate.sv, its kit clock gate, and the single-vector wrapper for d_cosim |
 | benches/ | the ngspice benches that signoff runs, the model bench (benches/model), the Icarus benches of the logic (benches/logic), and crossings.toml, the three crossing corners for `make crossings` |
 | signoff/ | odila.toml (kind models) and odila_core.toml (kind analog, the drawn core), the locked odila.limits.toml and odila_core.limits.toml, and the pending list |
 | model/ | odila_model.py, the Python model of the calibrated output, the supply rejection and the noise |
 | flow/ | the logic's ORFS settings, its SDC and run.py, the flow bench |
-| scripts/ | draw_core.py (the core's layout, `make gds`), gmid.py (gm/ID tables of the kit's devices, `make gmid`), plot_startup.py, plot_layout.py and plot_curves.py (the datasheet's curves) |
+| scripts/ | draw_core.py (the core's layout, `make gds`), gmid.py (gm/ID tables of the kit's devices, `make gmid`), logic_netlist.py (the logic's Yosys netlist as a SPICE subcircuit of kit cells, `make logic`), plot_startup.py, plot_layout.py and plot_curves.py (the datasheet's curves) |
 | tests/ | pytest tests of the measurements, the model and its bench's readers, the flow's report readers, the plot scripts, the logic bench, the gm/ID lookup and the layout script's track packing and DAC unit table; test inputs in tests/cases; planted faults in tests/faults |
 | doc/ | datasheet, design review, design notes, logic, gm/ID tables, and the datasheet's pictures |
