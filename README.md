@@ -2,7 +2,7 @@
 
 ODILA is a 1.2 V, 2 mA low-dropout regulator for a SKY130 power-management chip. It runs from the 1.62 to 1.98 V output of a buck, drives a 1 uF output capacitor with 50 to 200 mOhm ESR, and supplies the digital logic beside it. At power-up it trims the offset of its own error amplifier with a 5-bit current DAC and a successive-approximation search, then soft-starts under a current clamp, which it releases in steps once the loop holds the output.
 
-The error amplifier is a five-transistor OTA with an nfet_01v8_lvt pair whose PMOS loads are units of the pfet_01v8 pass device (three 3.5/0.25 units a side against 420 in the pass device), so the balanced OTA output sits at the pass gate level of 1 mA. During calibration the isolation gate opens, a pull-up holds the pass gate at vin, both OTA inputs see the reference and a StrongARM latch compares the OTA output with its mirror node. During soft-start a replica of one pass unit, held at the pass device's own VSD, sets the clamp level. A current comparator on the clamp's follower (limit) tells the logic when the loop has taken the gate, and the logic then lowers the clamp over 32 clocks with a 4-bit release code before ready rises. The logic is SystemVerilog, run in ngspice through d_cosim and Icarus, and its outputs reach the analog blocks through transistor-level kit buffers.
+The error amplifier is a five-transistor OTA with an nfet_01v8_lvt pair whose PMOS loads are units of the pfet_01v8 pass device (three 3.5/0.25 units a side against 420 in the pass device), so the balanced OTA output sits at the pass gate level of 1 mA. During calibration the isolation gate opens, a pull-up holds the pass gate at vin, both OTA inputs see the reference and a StrongARM latch compares the OTA output with its mirror node. During soft-start a replica of one pass unit, held at the pass device's own VSD, sets the clamp level. A current comparator on the clamp's follower (limit) tells the logic when the loop has taken the gate, and the logic then lowers the clamp over 32 clocks with a 4-bit release code before ready rises. The logic is SystemVerilog, run in ngspice through d_cosim and Icarus, and its outputs reach the analog blocks through transistor-level kit buffers. The quiescent bench runs the same logic as kit cells from its Yosys netlist, so that the current of its flip-flops and clock is counted, and in run a kit clock gate stops the sequencer's clock.
 
 ```
   vref ───────────┬────────────┐
