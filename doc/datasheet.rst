@@ -8,7 +8,7 @@ the output under a current clamp, which it releases in steps once the loop
 holds the output.
 
 Every figure below names its source. Transistor figures come from the CI run
-of commit 31399f9 (``signoff run signoff/odila.toml``), which simulates the
+of commit 5a76a06 (``signoff run signoff/odila.toml``), which simulates the
 drawn core (OTA, trim DAC and divider) as extracted from its layout, with the
 pass block, the latch and the kit's logic cells on their schematics with
 estimated wire loads. Model figures come from the model bench of the same run,
@@ -250,7 +250,7 @@ Electrical characteristics
      - extracted core
    * - Logic timing
      - 1 MHz clock, slow and fast corners, 5 % derate
-     - setup slack 297.2 ns, hold slack 0.129 ns, 0 routing violations
+     - setup slack 296.8 ns, hold slack 0.152 ns, 0 routing violations
      - 0 ns, 0
      - ORFS flow, sky130hd
 
@@ -314,9 +314,8 @@ output_light_load) and is not a limit. At 10 uA the output lies above the
 1 % band (1.212 V) at tt and ss_hot, and 23 uV inside it at ff_cold.
 
 The levels below come from the load-step bench with the trim at mid-code and
-no mismatch, at each corner's own supply, on the extracted core (``signoff
-sim -j 2 signoff/odila.toml loadstep --corner tt,ss_cold,ss_hot,ff_cold`` on
-commit 2732a15-dirty). The 10 uA and 2 mA levels are the averages of the
+no mismatch, at each corner's own supply, on the extracted core (CI run of
+commit 5a76a06). The 10 uA and 2 mA levels are the averages of the
 transient before the step and at its end, and the 1 mA level is an operating
 point. Both ESR ends give the same levels.
 
@@ -345,7 +344,7 @@ point. Both ESR ends give the same levels.
      - 1.1986 V
 
 The drop from 10 uA to 2 mA, 15.7 mV at tt and 17.3 mV at ss_hot, agrees
-with the model bench's load regulation in the CI run of commit 31399f9 (7.88
+with the model bench's load regulation in the CI run of commit 5a76a06 (7.88
 and 8.67 mV/mA). Calibration moves every level by about the same amount. In
 that CI run the calibrated output at 1 mA was within 1.28 mV of 1.2 V at
 every corner (trim bench, VIN 1.8 V), and the output at the end of start-up
@@ -456,7 +455,7 @@ given: a nominal sweep of the 32 codes in calibration and of the bits in run,
 mir in calibration and the latch's trip point from them, two AC runs with the
 loop broken, a .noise run, and a transistor PSRR run at 2 mA and VIN 1.62 V.
 It then draws 2000 parts at 1 mA with VIN uniform from 1.62 to 1.98 V (fixed
-seeds). Parameters and results in the CI run of commit 31399f9:
+seeds). Parameters and results in the CI run of commit 5a76a06:
 
 .. list-table::
    :header-rows: 1
@@ -659,7 +658,7 @@ samples' bit weights are strongly correlated. The independent draws open gaps
 in the DAC that the transistors do not have, which puts both of the model's
 yields on the safe side.
 
-The histogram below comes from ``make plots`` on the same commit, whose model
-runs gave the same figures as the CI run.
+The histogram below comes from ``make plots`` on commit 31399f9, whose model
+runs gave the same figures as the CI runs of commits 31399f9 and 5a76a06.
 
 .. image:: model.png

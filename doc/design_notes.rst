@@ -1182,10 +1182,24 @@ not recorded.
      - 702 s and 316 s
      - 136 to 162 s
      - odila_core.toml 14 s
+   * - 5a76a06
+     - 29 min 37 s
+     - 99 min
+     - 1389 s and 311 s
+     - 137 to 164 s
+     - quiescent bench with the logic as kit cells, dropout and clamp
+       benches as transient ramps, 319 pytest tests, odila_core.toml 13 s
 
 The runs of eb14cd8 and 8a9621f did the same work and differ by about 15 %.
 The run of 31399f9 has more benches than the three before it and took about
-half their CPU time. We did not find the cause. In the run of eb14cd8 the
+half their CPU time. We did not find the cause. The run of 5a76a06 took less
+CPU time than that of 31399f9 (99 against 106 min), since the ramped dropout
+and clamp benches saved more than the gate-level quiescent bench added, but
+its spec check took twice the wall time (1389 against 702 s). The quiescent
+bench, one ngspice run of about 18 minutes in that run (05:37:56 to 05:56:00
+by its files), started about 5 minutes into the spec check and ran alone at
+its end, so the whole run came within 23 s of the 30 minutes that CI aims
+at. In the run of eb14cd8 the
 benches other than the model and the flow took about 200 min, against about
 100 min in the CI run of commit 89eb326 in an earlier session, and one
 start-up run at tt took 92 s of CPU time (``/usr/bin/time signoff sim
@@ -1365,7 +1379,10 @@ up to twice as long on another machine of the same kind. The planted faults add 
 model bench at four corners and a start-up run or four. The trim bench's 20
 mismatch samples take near half of the total, and the quiescent bench, one
 run at tt, a fifth. It is the longest single run of CI, so it sets the least
-wall time that CI can take on any number of cores.
+wall time that CI can take on any number of cores. The CI run of commit 5a76a06
+took 99 CPU minutes in all (History of runs), the tests, the flow, both
+sign-off runs and the planted faults included, against about 125 from this
+table, and 29 min 37 s of wall time on 8 cores.
 
 The dropout run was long because each of its 401 points needed gmin stepping,
 about 0.5 s a point (next section). The clamp bench took its sweep on one copy
@@ -1426,6 +1443,26 @@ operating point, instead of at every point. On the dropout bench the ramp gave
 and 147.15 mV from the sweep (``signoff sim signoff/odila.toml dropout``, on
 the extracted core), and it takes about 5 s of CPU a run against 218 to 307 s.
 The clamp bench gave the sweep's figures to the last printed digit, in 25 s of
-CPU for all eight of its runs. The operating point at the start of every
-bench still takes gmin stepping once, and that stays listed as open in
-signoff/pending.
+CPU for all eight of its runs.
+
+Every analysis still starts with gmin stepping, and that stays listed as open
+in signoff/pending. In the CI run of commit 5a76a06 (counts of "Starting
+dynamic gmin stepping" in the bench logs) most benches took it once or twice a
+run, one for each analysis. The benches that solve a series of operating
+points took it at most of them: the model bench's nominal run at 61 of its 117
+operating points at tt and 102 to 113 at the other corners, each of its 20
+mismatch samples at 9 to 14, and the drift bench, which steps the search
+through an operating point a bit, at 9 to 18 a run. The latch bench took it at
+each of its 83 transients at ff_cold and at none at the other corners; the
+latch bench holds no regulation loop, and that cause was not looked into.
+
+The model bench's nominal run at ss_cold, rerun by itself from the CI run's
+deck cut to its first 6 operating points (trim codes 0, 1, 2, 4, 8 and 16),
+took gmin stepping at all 6 as it stood, with ``.nodeset`` on the regulation point (out,
+mir, nbias, fb, vout, ibias, cal, calb and strobe), without the latch, with
+ideal control levels in place of the kit buffers, and with all three at once.
+So in that deck too the cold start fails in the core and the pass device, as
+in the reduced loop above, and an initial guess does not reach it. A series
+of operating points that starts each point from the one before would need
+the series as one transient, as the dropout and clamp benches do now, with
+the loop settled to a few microvolts at each step; that is not built.

@@ -142,7 +142,8 @@ Second review
      - A vin-powered NMOS clamps cmp to ground while the latch header is off,
        and cmp enters the logic through a transistor-level kit buffer, so its
        current is in the iq figure.
-     - iq bench (cmp_v 0.8 uV in run, row cmp_idle); latch bench off_cmp_mv
+     - iq bench (cmp_v 7.5 nV in run in the CI run of commit 5a76a06, row
+       cmp_idle); latch bench off_cmp_mv
 
 Review of the first cut
 -----------------------
@@ -322,8 +323,9 @@ figures from the CI run that the README names.
      - moderate
      - No node floats. Each point of a DC sweep was a cold start in
        signoff's ngspice mode, and the loop's cold start needs gmin stepping.
-       The dropout and clamp benches ramp in a transient instead. The
-       operating point that starts each bench still takes gmin stepping once,
+       The dropout and clamp benches ramp in a transient instead. Every
+       analysis still starts with gmin stepping, and the benches that solve a
+       series of operating points (model, drift) take it at most of them;
        listed as open.
      - the design notes' CPU table and the CI run's time; op_gmin_stepping in
        the pending list

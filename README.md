@@ -18,33 +18,33 @@ The error amplifier is a five-transistor OTA with an nfet_01v8_lvt pair whose PM
 
 ## Results
 
-The figures come from the CI run of commit 31399f9 (`.ci/run` in a fresh clone), except where the Run column names another. Every bench simulates the extracted netlist of the drawn core (odila_core: OTA, trim DAC and divider, capacitance only) with the pass block, the latch and the kit's logic cells on their schematics, which carry estimated wire loads. The model's parameters come from simulations of the same netlists at each corner. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
+The figures come from the CI run of commit 5a76a06 (`.ci/run` in a fresh clone), except where the Run column names another. Every bench simulates the extracted netlist of the drawn core (odila_core: OTA, trim DAC and divider, capacitance only) with the pass block, the latch and the kit's logic cells on their schematics, which carry estimated wire loads. The model's parameters come from simulations of the same netlists at each corner. Each row holds at all four corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) unless it says otherwise, and the worst value is given.
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| Output at the end of start-up, 600 Ohm | 1.188 to 1.212 V | 1.1963 V | ss_hot | extracted core | CI 31399f9 | met |
-| Same, typical | 1.188 to 1.212 V | 1.1967 V | tt | extracted core | CI 31399f9 | met |
-| Enable to within 1 % of 1.2 V, 600 Ohm | 500 us | 268.3 us | ff_cold | extracted core | CI 31399f9 | met |
-| Inrush, 600 Ohm | 10 mA | 7.58 mA | ss_cold | extracted core | CI 31399f9 | met |
-| Output error after calibration, 1 mA, VIN 1.8 V | 10 mV | 1.28 mV | ff_cold | extracted core | CI 31399f9 | met |
-| Same, 20 mismatch samples at tt | 10 mV | 4.10 mV | sample 4 | extracted core | CI 31399f9 | met |
-| Mean of the signed error after calibration, 20 samples | printed | -0.55 mV | tt | extracted core | CI 31399f9 | printed |
-| Output error before calibration, 20 samples | printed | 0.92 to 13.8 mV | tt | extracted core | CI 31399f9 | printed |
-| OTA gain at the 1 mA balance | 28 to 34 dB | 29.54 to 30.01 dB | ff_cold, ss_hot | extracted core | CI 31399f9 | met |
-| Untrimmed input offset, sigma of 20 samples | printed | 3.75 mV | tt | extracted core | CI 31399f9 | printed |
-| Phase margin, 10 uA and 2 mA, both ESR and VIN ends | 45 deg | 71.5 deg | ss_cold, 2 mA, 50 mOhm, 1.98 V | extracted core | CI 31399f9 | met |
-| OTA output pole over the loop crossing, 2 mA | 2 | 2.68 | ss_cold, 200 mOhm, 1.98 V | extracted core | CI 31399f9 | met |
-| Least PSRR 10 Hz to 10 MHz, 2 mA, VIN 1.62 V | 40 dB | 52.5 dB | ff_cold | extracted core | CI 31399f9 | met |
-| Same, stretch | 50 dB | 52.5 dB | ff_cold | extracted core | CI 31399f9 | met (stretch) |
-| Dropout at 2 mA | 200 mV | 160.2 mV | ss_cold | extracted core | CI 31399f9 | met |
-| Load-step undershoot, 10 uA to 2 mA | 25 mV | 17.3 mV | ss_hot | extracted core | CI 31399f9 | met |
-| Quiescent current, no load | 20 uA | 18.72 uA | tt only | extracted core | CI 31399f9 | met |
-| Output noise 10 Hz to 100 kHz, .noise estimate | 50 uV | 46.3 uV | ss_hot | extracted core | CI 31399f9 | met (stretch) |
-| Share of 2000 draws within 10 mV after calibration, 1 mA, VIN 1.62 to 1.98 V | 99 % | 99.70 % | ff_cold | model | CI 31399f9 | met |
-| Model PSRR at 100 kHz against the transistors | 3 dB | 1.00 dB | ss_hot | model and extracted core | CI 31399f9 | met |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | logic bench | CI 31399f9 | met |
-| Worst setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 297.2 ns, 0.129 ns | hold at fast | flow (ORFS) | CI 31399f9 | met |
-| Detailed-routing violations | 0 | 0 | | flow (ORFS) | CI 31399f9 | met |
+| Output at the end of start-up, 600 Ohm | 1.188 to 1.212 V | 1.1963 V | ss_hot | extracted core | CI 5a76a06 | met |
+| Same, typical | 1.188 to 1.212 V | 1.1967 V | tt | extracted core | CI 5a76a06 | met |
+| Enable to within 1 % of 1.2 V, 600 Ohm | 500 us | 268.3 us | ff_cold | extracted core | CI 5a76a06 | met |
+| Inrush, 600 Ohm | 10 mA | 7.58 mA | ss_cold | extracted core | CI 5a76a06 | met |
+| Output error after calibration, 1 mA, VIN 1.8 V | 10 mV | 1.28 mV | ff_cold | extracted core | CI 5a76a06 | met |
+| Same, 20 mismatch samples at tt | 10 mV | 4.10 mV | sample 4 | extracted core | CI 5a76a06 | met |
+| Mean of the signed error after calibration, 20 samples | printed | -0.55 mV | tt | extracted core | CI 5a76a06 | printed |
+| Output error before calibration, 20 samples | printed | 0.92 to 13.8 mV | tt | extracted core | CI 5a76a06 | printed |
+| OTA gain at the 1 mA balance | 28 to 34 dB | 29.54 to 30.01 dB | ff_cold, ss_hot | extracted core | CI 5a76a06 | met |
+| Untrimmed input offset, sigma of 20 samples | printed | 3.75 mV | tt | extracted core | CI 5a76a06 | printed |
+| Phase margin, 10 uA and 2 mA, both ESR and VIN ends | 45 deg | 71.5 deg | ss_cold, 2 mA, 50 mOhm, 1.98 V | extracted core | CI 5a76a06 | met |
+| OTA output pole over the loop crossing, 2 mA | 2 | 2.68 | ss_cold, 200 mOhm, 1.98 V | extracted core | CI 5a76a06 | met |
+| Least PSRR 10 Hz to 10 MHz, 2 mA, VIN 1.62 V | 40 dB | 52.5 dB | ff_cold | extracted core | CI 5a76a06 | met |
+| Same, stretch | 50 dB | 52.5 dB | ff_cold | extracted core | CI 5a76a06 | met (stretch) |
+| Dropout at 2 mA | 200 mV | 160.1 mV | ss_cold | extracted core | CI 5a76a06 | met |
+| Load-step undershoot, 10 uA to 2 mA | 25 mV | 17.3 mV | ss_hot | extracted core | CI 5a76a06 | met |
+| Quiescent current, no load | 20 uA | 18.72 uA | tt only | extracted core, logic as kit cells | CI 5a76a06 | met |
+| Output noise 10 Hz to 100 kHz, .noise estimate | 50 uV | 46.3 uV | ss_hot | extracted core | CI 5a76a06 | met (stretch) |
+| Share of 2000 draws within 10 mV after calibration, 1 mA, VIN 1.62 to 1.98 V | 99 % | 99.70 % | ff_cold | model | CI 5a76a06 | met |
+| Model PSRR at 100 kHz against the transistors | 3 dB | 1.00 dB | ss_hot | model and extracted core | CI 5a76a06 | met |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | logic bench | CI 5a76a06 | met |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | 0 ns | 296.8 ns, 0.152 ns | hold at fast | flow (ORFS) | CI 5a76a06 | met |
+| Detailed-routing violations | 0 | 0 | | flow (ORFS) | CI 5a76a06 | met |
 
 signoff's own table calls the extracted-core rows "met on the schematic", since part of each netlist is a schematic.
 
@@ -52,31 +52,32 @@ The project's own rows, beside the specification's:
 
 | Row | Limit | Worst | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| Start-up into a 2 mA current sink: output at the end | 1.188 to 1.212 V | 1.1963 V | ss_hot | extracted core | CI 31399f9 | met |
-| Same: enable to within 1 % | 500 us | 312.7 us | ff_cold | extracted core | CI 31399f9 | met |
-| Same: inrush | 10 mA | 7.57 mA | ss_cold | extracted core | CI 31399f9 | met |
-| Inrush at ff, 85 C, 1.62 V, both loads | 10 mA | 6.92 mA | 600 Ohm | extracted core | CI 31399f9 | met |
-| Output at the ready edge against its final value, both loads | 1 % | 0.013 % | ff_cold, current sink | extracted core | CI 31399f9 | met |
-| Clamp current over vout 0 to 1.2 V | 5.5 to 8 mA | 5.98 to 7.42 mA | ff_cold, ss_cold | extracted core | CI 31399f9 | met |
-| Same at ff, 85 C, 1.62 V | 5.5 to 8 mA | 5.77 to 6.74 mA | | extracted core | CI 31399f9 | met |
-| limit with the clamp holding, with the loop holding | at least 1.4 V, at most 0.1 V | 1.62 V, 2.5 uV | ss_cold, ss_hot | extracted core | CI 31399f9 | met |
-| Least PSRR, 2 mA, VIN 1.62 V, trim code 0 | 40 dB | 55.4 dB | ss_cold, 50 mOhm | extracted core | CI 31399f9 | met |
-| Same, trim code 31 | 40 dB | 46.7 dB | ss_cold, 50 mOhm | extracted core | CI 31399f9 | met |
-| Same, codes 0 and 31 against 50 dB | 50 dB | 55.4 dB, 46.7 dB | ss_cold | extracted core | CI 31399f9 | met at code 0, missed at code 31 (stretch) |
-| Calibrated at one temperature end, run at the other | 10 mV | 1.11 mV | ff_cold | extracted core | CI 31399f9 | met |
-| Same, 50 mismatch samples at tt | 10 mV | 5.28 mV | sample 43 | extracted core | CI 31399f9 | met |
-| Change of the trim code range from -40 to 85 C | -20 to 20 % | +5.6 % | ss_cold | extracted core | CI 31399f9 | met |
-| Model: share of 2000 draws within 10 mV, calibrated at one temperature end and run at the other | 99 % | 99.80 % | ss_cold | model | CI 31399f9 | met (printed) |
-| Latch trip point at 0.5, 0.7, 1.0 and 1.3 V common mode, no mismatch | 10 mV | 0.06 mV | ss_cold | extracted core | CI 31399f9 | met |
-| Latch decision, 1 mV past the trip point | 200 ns | 2.34 ns | ss_cold | extracted core | CI 31399f9 | met |
-| Latch supply current unpowered | 10 nA | 0.74 nA | ss_hot | extracted core | CI 31399f9 | met |
-| Latch trip point with the OTA's source impedances | printed | 8.6 to 23.4 mV | ff_cold, ss_cold | extracted core | CI 31399f9 | printed |
-| cmp level in run | 0.1 V | 0.8 uV | tt | extracted core | CI 31399f9 | met |
-| Output at 10 uA, trim at mid-code, both ESR ends | printed | 1.2112 to 1.2156 V | ss_cold, ss_hot | extracted core | sim 2732a15-dirty (below) | printed |
+| Start-up into a 2 mA current sink: output at the end | 1.188 to 1.212 V | 1.1963 V | ss_hot | extracted core | CI 5a76a06 | met |
+| Same: enable to within 1 % | 500 us | 312.7 us | ff_cold | extracted core | CI 5a76a06 | met |
+| Same: inrush | 10 mA | 7.57 mA | ss_cold | extracted core | CI 5a76a06 | met |
+| Inrush at ff, 85 C, 1.62 V, both loads | 10 mA | 6.92 mA | 600 Ohm | extracted core | CI 5a76a06 | met |
+| Output at the ready edge against its final value, both loads | 1 % | 0.013 % | ff_cold, current sink | extracted core | CI 5a76a06 | met |
+| Clamp current over vout 0 to 1.2 V | 5.5 to 8 mA | 5.98 to 7.42 mA | ff_cold, ss_cold | extracted core | CI 5a76a06 | met |
+| Same at ff, 85 C, 1.62 V | 5.5 to 8 mA | 5.77 to 6.74 mA | | extracted core | CI 5a76a06 | met |
+| limit with the clamp holding, with the loop holding | at least 1.4 V, at most 0.1 V | 1.62 V, 2.5 uV | ss_cold, ss_hot | extracted core | CI 5a76a06 | met |
+| Least PSRR, 2 mA, VIN 1.62 V, trim code 0 | 40 dB | 55.4 dB | ss_cold, 50 mOhm | extracted core | CI 5a76a06 | met |
+| Same, trim code 31 | 40 dB | 46.7 dB | ss_cold, 50 mOhm | extracted core | CI 5a76a06 | met |
+| Same, codes 0 and 31 against 50 dB | 50 dB | 55.4 dB, 46.7 dB | ss_cold | extracted core | CI 5a76a06 | met at code 0, missed at code 31 (stretch) |
+| Calibrated at one temperature end, run at the other | 10 mV | 1.11 mV | ff_cold | extracted core | CI 5a76a06 | met |
+| Same, 50 mismatch samples at tt | 10 mV | 5.28 mV | sample 43 | extracted core | CI 5a76a06 | met |
+| Change of the trim code range from -40 to 85 C | -20 to 20 % | +5.6 % | ss_cold | extracted core | CI 5a76a06 | met |
+| Model: share of 2000 draws within 10 mV, calibrated at one temperature end and run at the other | 99 % | 99.80 % | ss_cold | model | CI 5a76a06 | met (printed) |
+| Latch trip point at 0.5, 0.7, 1.0 and 1.3 V common mode, no mismatch | 10 mV | 0.06 mV | ss_cold | extracted core | CI 5a76a06 | met |
+| Latch decision, 1 mV past the trip point | 200 ns | 2.34 ns | ss_cold | extracted core | CI 5a76a06 | met |
+| Latch supply current unpowered | 10 nA | 0.74 nA | ss_hot | extracted core | CI 5a76a06 | met |
+| Latch trip point with the OTA's source impedances | printed | 8.6 to 23.4 mV | ff_cold, ss_cold | extracted core | CI 5a76a06 | printed |
+| cmp level in run | 0.1 V | 7.5 nV | tt | extracted core | CI 5a76a06 | met |
+| Logic's share of the quiescent current, clocked at 1 MHz in run | printed | 8.55 nA | tt only | kit cells | CI 5a76a06 | printed |
+| Output at 10 uA, trim at mid-code, both ESR ends | printed | 1.2112 to 1.2156 V | ss_cold, ss_hot | extracted core | CI 5a76a06 (below) | printed |
 
 ### Output over load
 
-The loop is balanced at 1 mA, and its 30 dB of gain gives about 8 mV/mA of load regulation. The specification holds the output error at 1 mA only, so the output at 10 uA is a printed row (output_light_load) that gates nothing. At 10 uA the output lies above the 1 % band (1.212 V) at tt and ss_hot, and 23 uV inside it at ff_cold. The load-step bench gives these levels with the trim at mid-code and no mismatch, at each corner's own supply, on the extracted core (`signoff sim -j 2 signoff/odila.toml loadstep --corner tt,ss_cold,ss_hot,ff_cold` on commit 2732a15-dirty). Both ESR ends give the same levels.
+The loop is balanced at 1 mA, and its 30 dB of gain gives about 8 mV/mA of load regulation. The specification holds the output error at 1 mA only, so the output at 10 uA is a printed row (output_light_load) that gates nothing. At 10 uA the output lies above the 1 % band (1.212 V) at tt and ss_hot, and 23 uV inside it at ff_cold. The load-step bench gives these levels with the trim at mid-code and no mismatch, at each corner's own supply, on the extracted core (CI run of commit 5a76a06). Both ESR ends give the same levels.
 
 | Load | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -84,13 +85,13 @@ The loop is balanced at 1 mA, and its 30 dB of gain gives about 8 mV/mA of load 
 | 1 mA | 1.2008 V | 1.2007 V | 1.2010 V | 1.2006 V |
 | 2 mA | 1.1985 V | 1.1987 V | 1.1984 V | 1.1986 V |
 
-The datasheet gives the same table, with the calibrated figures of the CI run of commit 31399f9.
+The datasheet gives the same table, with the calibrated figures of the CI run of commit 5a76a06.
 
 ### Offset and calibration
 
 The untrimmed offset's 20 fixed-seed samples are a low draw. On the schematic, 100 samples of the core bench at tt give 4.39 mV and 200 samples with seed 7 give 5.03 mV (`signoff sim signoff/odila.toml core --corner tt --samples 100 --schematic`, and `--samples 200 --seed 7`), so the spread is near 4.5 to 5 mV. The design notes give these runs and the three attempts against review finding R5 (Untrimmed offset, the third attempt).
 
-In the CI run of commit 31399f9, the model bench reads its own 20 mismatch samples at each corner and puts the offset that calibration sees at 4.56 to 5.19 mV sigma. Its 2000 draws at 1 mA over VIN 1.62 to 1.98 V give a mean output error of -1.26 to -0.55 mV and a sigma of 1.99 to 2.07 mV, and at most 0.15 % of the draws end at an end code (ff_cold). The model's output noise is within 0.04 uV of the transistors' .noise figure at every corner. The datasheet lists the model's parameters at each corner. The histogram below comes from `make plots` on commit 31399f9.
+In the CI run of commit 5a76a06, the model bench reads its own 20 mismatch samples at each corner and puts the offset that calibration sees at 4.56 to 5.19 mV sigma. Its 2000 draws at 1 mA over VIN 1.62 to 1.98 V give a mean output error of -1.26 to -0.55 mV and a sigma of 1.99 to 2.07 mV, and at most 0.15 % of the draws end at an end code (ff_cold). The model's output noise is within 0.04 uV of the transistors' .noise figure at every corner. The datasheet lists the model's parameters at each corner. The histogram below comes from `make plots` on commit 31399f9.
 
 ![Model: calibrated output error at each corner](doc/model.png)
 
@@ -102,7 +103,7 @@ The latch bench's OTA source case takes the impedances of out and mir of the ext
 
 ![Layout of odila_core](doc/layout.png)
 
-The core is drawn by scripts/draw_core.py (`make gds`, GDS under build/gds, never committed), and the picture above comes from scripts/plot_layout.py (`make layout-png`). The divider lies at the bottom with the DAC's step resistor above it. The row above holds the DAC's 32 unit sinks and the four diode units of its reference. The middle row holds the bits' cascodes, the reference's replica pair and tail and, in an n-well, its PMOS mirrors. The upper row holds the tail, the common-centroid input pair (dummy, A, B, B, A, dummy), the switches and, in an n-well at the right, the loads and the inverters' pfets. signoff/odila_core.toml (kind analog) gives SIGNOFF PASS in the CI run of commit 31399f9:
+The core is drawn by scripts/draw_core.py (`make gds`, GDS under build/gds, never committed), and the picture above comes from scripts/plot_layout.py (`make layout-png`). The divider lies at the bottom with the DAC's step resistor above it. The row above holds the DAC's 32 unit sinks and the four diode units of its reference. The middle row holds the bits' cascodes, the reference's replica pair and tail and, in an n-well, its PMOS mirrors. The upper row holds the tail, the common-centroid input pair (dummy, A, B, B, A, dummy), the switches and, in an n-well at the right, the loads and the inverters' pfets. signoff/odila_core.toml (kind analog) gives SIGNOFF PASS in the CI run of commit 5a76a06:
 
 | Item | Result |
 |---|---|
@@ -125,14 +126,14 @@ The extraction adds 590.9 fF of wiring capacitance and no resistors. The schemat
 
 ### Verdict and open items
 
-In the CI run of commit 31399f9, signoff/odila.toml gave SIGNOFF PASS and signoff/odila_core.toml SIGNOFF PASS. Every row of the specification is built and met where it is judged. The pending list (signoff/pending), which CI prints, holds no row of the specification. It holds the untrimmed offset against review finding R5, the 50 dB stretch of the supply rejection at trim code 31 (46.7 dB), and the specification's later work (the 1.0 V level and the recalibration after a brown-out), which is not built yet. `signoff run --release` has not run since commit eb14cd8.
+In the CI run of commit 5a76a06, signoff/odila.toml gave SIGNOFF PASS and signoff/odila_core.toml SIGNOFF PASS. Every row of the specification is built and met where it is judged. The pending list (signoff/pending), which CI prints, holds no row of the specification. It holds the untrimmed offset against review finding R5, the 50 dB stretch of the supply rejection at trim code 31 (46.7 dB), the gmin stepping that still starts every analysis, and the specification's later work (the 1.0 V level and the recalibration after a brown-out), which is not built yet. `signoff run --release` has not run since commit eb14cd8.
 
 Open items:
 
 - The untrimmed offset is near 4.5 to 5 mV sigma against the 3.5 mV that review finding R5 set, so R5 stays open. Three attempts are recorded in the design notes (two and three load units a side, a wider input pair). The loads' own term, about 4.6 mV, is set by the pass unit that they copy, the 1 mA balance and the quiescent budget.
 - The supply rejection at trim code 31 meets the 40 dB row at every corner but misses the 50 dB stretch (46.7 to 48.7 dB). The likely cause is the input pair's output conductance while it carries the whole DAC current on one side.
 - The later work of the specification, the 1.0 V level by the vsel pin and the recalibration after a brown-out, is not built.
-- The operating point that starts each bench still takes gmin stepping once. No node floats in DC, and the two benches that swept in DC (dropout and clamp) now ramp in a transient, so no sweep point needs it. The design notes give the analysis (DC convergence).
+- Every analysis still starts with gmin stepping, since signoff's ngspice mode solves each operating point from a cold start and the cold Newton start of the regulation loop fails. Most benches take it once a run, but the model bench takes it at 61 to 113 of its 117 operating points a corner, the drift bench at 9 to 18 of its operating points a run, and the latch bench at each of its 83 transients at ff_cold (CI run of commit 5a76a06). No node floats in DC, and the two benches that swept in DC (dropout and clamp) now ramp in a transient. The design notes give the analysis (DC convergence).
 - The crossings outside CI (`make crossings`) ran again on the extracted core and met every row that they ran. Their figures are in the design notes (Crossings on the extracted core).
 
 ## Commands
@@ -153,7 +154,7 @@ Every target but layout-png and plots writes under build/ only, so a fresh clone
 
 ![Start-up at tt](doc/startup.png)
 
-`make test` builds the logic image for d_cosim, the gm/ID tables and the core's GDS, runs the project's own tests (`pytest`), runs `signoff run` on signoff/odila.toml and signoff/odila_core.toml, and prints signoff/pending. CI (`.ci/run`) installs the Python packages and calls `make test`. The design notes give the wall and CPU times of each CI run (History of runs).
+`make test` builds the logic image for d_cosim and the logic's netlist of kit cells, the gm/ID tables and the core's GDS, runs the project's own tests (`pytest`), runs `signoff run` on signoff/odila.toml and signoff/odila_core.toml, and prints signoff/pending. CI (`.ci/run`) installs the Python packages and calls `make test`. The CI run of commit 5a76a06 took 29 min 37 s of wall time and 99 CPU minutes (user plus system) on 8 cores, and the design notes give the times of each CI run (History of runs).
 
 ## Tools
 
