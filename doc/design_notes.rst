@@ -1457,7 +1457,8 @@ each of its 83 transients at ff_cold and at none at the other corners; the
 latch bench holds no regulation loop, and that cause was not looked into.
 
 The model bench's nominal run at ss_cold, rerun by itself from the CI run's
-deck cut to its first 6 operating points (trim codes 0, 1, 2, 4, 8 and 16),
+deck, took 28 s of CPU for its 117 operating points, about 0.24 s a point
+with gmin stepping at 113 of them. The same deck cut to its first 6 operating points (trim codes 0, 1, 2, 4, 8 and 16),
 took gmin stepping at all 6 as it stood, with ``.nodeset`` on the regulation point (out,
 mir, nbias, fb, vout, ibias, cal, calb and strobe), without the latch, with
 ideal control levels in place of the kit buffers, and with all three at once.
