@@ -1189,6 +1189,13 @@ not recorded.
      - 137 to 164 s
      - quiescent bench with the logic as kit cells, dropout and clamp
        benches as transient ramps, 319 pytest tests, odila_core.toml 13 s
+   * - 0b50022
+     - 27 min 49 s
+     - 96 min
+     - 1286 s and 313 s
+     -
+     - the tree of 5a76a06 with documents and the pending list's text
+       changed; every figure as in 5a76a06
 
 The runs of eb14cd8 and 8a9621f did the same work and differ by about 15 %.
 The run of 31399f9 has more benches than the three before it and took about
