@@ -7,9 +7,9 @@ ODILA current clamp: pass current over the ramp and the limit level, clamped and
 * SOFT-START STATE
 * ss high and release code 0, trim at mid-code
 .param ss_level=1 r0=0 r1=0 r2=0 r3=0 cal_level=0
-Xcontrols vin 0 t0 t1 t2 t3 t4 cal calb on ss strobe rel0 rel1 rel2 rel3 run_controls
+Xcontrols vin 0 t0 t1 t2 t3 t4 cal calb on ss strobe rel0 rel1 rel2 rel3 lvl run_controls
 
-Xdut vin 0 vout fb vfb vref ibias t0 t1 t2 t3 t4 cal calb on ss strobe cmp limit rel0 rel1 rel2 rel3 odila_analog
+Xdut vin 0 vout fb vfb vref ibias t0 t1 t2 t3 t4 cal calb on ss strobe cmp limit rel0 rel1 rel2 rel3 lvl odila_analog
 Xload limit 0 0 vin vin limit_buffered sky130_fd_sc_hd__buf_1
 
 * CLAMPED AND FREE

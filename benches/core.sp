@@ -6,8 +6,8 @@ ODILA core: error-amplifier gain, untrimmed offset and trim span at 1 mA
 .include include/supply.sp
 
 * REGULATOR IN RUN STATE, TRIM AT MID-CODE
-Xdut vin 0 vout fb vfb vref ibias t0 t1 t2 t3 t4 cal calb on ss strobe cmp limit rel0 rel1 rel2 rel3 odila_analog
-Xcontrols vin 0 t0 t1 t2 t3 t4 cal calb on ss strobe rel0 rel1 rel2 rel3 run_controls
+Xdut vin 0 vout fb vfb vref ibias t0 t1 t2 t3 t4 cal calb on ss strobe cmp limit rel0 rel1 rel2 rel3 lvl odila_analog
+Xcontrols vin 0 t0 t1 t2 t3 t4 cal calb on ss strobe rel0 rel1 rel2 rel3 lvl run_controls
 
 * LOOP BREAK
 * closed at DC, so the OTA sits at the balance that the loop sets; open in AC

@@ -6,8 +6,8 @@ ODILA trim drift at 1 mA and VIN 1.8 V: calibrated at one temperature extreme, r
 .include include/supply.sp
 
 * REGULATOR, LOOP CLOSED
-Xdut vin 0 vout fb fb vref ibias t0 t1 t2 t3 t4 cal calb on ss strobe cmp limit rel0 rel1 rel2 rel3 odila_analog
-Xcontrols vin 0 t0 t1 t2 t3 t4 cal calb on ss strobe rel0 rel1 rel2 rel3 run_controls
+Xdut vin 0 vout fb fb vref ibias t0 t1 t2 t3 t4 cal calb on ss strobe cmp limit rel0 rel1 rel2 rel3 lvl odila_analog
+Xcontrols vin 0 t0 t1 t2 t3 t4 cal calb on ss strobe rel0 rel1 rel2 rel3 lvl run_controls
 
 * OUTPUT
 * 1.2 kOhm draws 1 mA at 1.2 V and lets the output rest at 0 V during calibration

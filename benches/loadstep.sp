@@ -4,8 +4,8 @@ ODILA load step from 10 uA to 2 mA with 100 ns edges
 .include include/supply.sp
 .param vdd=1.8 esr=0.1
 
-Xdut vin 0 vout fb fb vref ibias t0 t1 t2 t3 t4 cal calb on ss strobe cmp limit rel0 rel1 rel2 rel3 odila_analog
-Xcontrols vin 0 t0 t1 t2 t3 t4 cal calb on ss strobe rel0 rel1 rel2 rel3 run_controls
+Xdut vin 0 vout fb fb vref ibias t0 t1 t2 t3 t4 cal calb on ss strobe cmp limit rel0 rel1 rel2 rel3 lvl odila_analog
+Xcontrols vin 0 t0 t1 t2 t3 t4 cal calb on ss strobe rel0 rel1 rel2 rel3 lvl run_controls
 
 * OUTPUT
 Cout vout vesr 1u
