@@ -4,7 +4,7 @@ ODILA start-up from enable into 2 mA, through calibration, soft-start and releas
 .include include/pins.sp
 .param vdd=1.8 esr=0.1 sink=0
 
-Xdut vin 0 vout vref ibias clk en cal_en ready odila
+Xdut vin 0 vout vref ibias clk en cal_en vsel ready odila
 Cready ready 0 5f
 
 * OUTPUT
