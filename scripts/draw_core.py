@@ -45,7 +45,7 @@ TAP_HEIGHT = 0.41
 RES_WIDTH = 0.35
 RES_HEAD = 2.08        # poly past the resistor marker at each end
 RES_SLOT = 2.0
-RES_PITCH = 1.0
+RES_PITCH = 0.6
 
 
 def snap(value):
@@ -150,19 +150,29 @@ class Row:
     def tap_li_top(self):
         return self.tap_y + 0.37
 
-    def tap(self, x0, x1, well):
-        """Tap strip from x0 to x1 with its riser at x0 + 0.2; well is 'p' (substrate, gnd) or 'n' (vin)."""
+    def tap(self, x0, x1, well, up=None):
+        """Tap strip from x0 to x1; well is 'p' (substrate, gnd) or 'n' (vin).
+
+        The riser goes down to the row's spine at x0 + 0.2, or, with up given, rises to that spine
+        wherever it clears the spine's vias.
+        """
         layout = self.layout
         y0, y1 = self.tap_y, self.tap_y + TAP_HEIGHT
+        middle = (y0 + y1) / 2
         layout.box(TAP, x0, y0, x1, y1)
         layout.box(NSDM if well == "n" else PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
         count = int((x1 - x0 - 0.24 - CUT) / CUT_PITCH + 1e-6) + 1
         for i in range(count):
-            layout.square(LICON, x0 + 0.12 + CUT / 2 + i * CUT_PITCH, (y0 + y1) / 2, CUT)
+            layout.square(LICON, x0 + 0.12 + CUT / 2 + i * CUT_PITCH, middle, CUT)
         layout.box(LI, x0, y0 + 0.04, x1, y1 - 0.04)
-        riser_x = x0 + 0.2
-        layout.square(MCON, riser_x, (y0 + y1) / 2, CUT)
-        self.spine.riser("vin" if well == "n" else "gnd", riser_x, (y0 + y1) / 2 + 0.145)
+        net = "vin" if well == "n" else "gnd"
+        if up is None:
+            riser_x = x0 + 0.2
+            self.spine.riser(net, riser_x, middle + 0.145)
+        else:
+            riser_x = clear_x(up, x0 + 0.2, x1 - 0.2)
+            up.riser(net, riser_x, middle - 0.145)
+        layout.square(MCON, riser_x, middle, CUT)
 
     def mos(self, x, w, l, strips, gates, kind="n", lvt=False, routes=None, tapped=(), raised=()):
         """Fingers side by side from diffusion edge x; returns the right diffusion edge.
@@ -296,49 +306,98 @@ def resistor_implants(layout, x0, x1, y0, y1):
 
 
 # DIVIDER
-# Two 100 um segments a unit, in the order T B1 B2 B2 B1 T between end dummies, so each unit's
-# centroid is the row's centre. Heads on the left and right are joined on met2 columns.
-DIVIDER_ORDER = ["dummy", "top", "bottom1", "bottom2", "bottom2", "bottom1", "top", "dummy"]
-DIVIDER_LENGTH = 100.0
+# 15 units and two end dummies, one 40 um body a row, rows counted up from the bottom dummy.
+# The three units above the 1.0 V tap sit on the centre row and five rows either side of it,
+# the two between the taps four rows either side, so the units above and below each tap share
+# the centre. Offsets of 5 and 4, rather than the closest 1 and 2, also cut the ratio error of
+# a quadratic gradient seven to nine times.
+DIVIDER_ROWS = [1, 2, 5, 6, 7, 9, 10, 11, 15, 14, 12, 4, 3, 8, 13]  # XR1 to XR15
+DIVIDER_TAPS = {10: "tap_1v2", 12: "tap_1v0"}  # units below the tap
+DIVIDER_LENGTH = 40.0
+DIVIDER_X = 66.0
 
 
-def divider(layout, x_body, y0):
-    """Returns the top of the divider and the met2 ground line's y."""
+def divider_nodes():
+    """(net, side, rows) of the node above each unit but the top one. The chain turns at every
+    row, so even nodes join on the left."""
+    nodes = []
+    for unit in range(1, 15):
+        net = DIVIDER_TAPS.get(unit, f"n{unit}")
+        nodes.append((net, "left" if unit % 2 == 0 else "right", (DIVIDER_ROWS[unit - 1], DIVIDER_ROWS[unit])))
+    return nodes
+
+
+def divider_columns():
+    """Column offset of each (net, side) from its side's heads, first fit by the lowest row.
+
+    A tap's column runs on down to its track under the divider, so it counts from row -1.
+    Ground takes the innermost column on the left and the outermost on the right.
+    """
+    offsets = {("gnd", "left"): 0}
+    for side, first in (("left", 1), ("right", 0)):
+        spans = sorted((-1 if net in DIVIDER_TAPS.values() else min(rows), max(rows), net)
+                       for net, node_side, rows in divider_nodes() if node_side == side)
+        ends = []
+        for low, high, net in spans:
+            column = next((i for i, end in enumerate(ends) if end < low), len(ends))
+            if column == len(ends):
+                ends.append(high)
+            ends[column] = high
+            offsets[(net, side)] = first + column
+        if side == "right":
+            offsets[("gnd", "right")] = len(ends)
+    return offsets
+
+
+def divider_tracks():
+    """Nets of the switch row's spine. The tap whose column lies farther left takes the higher
+    track, since the other tap's track passes under that column."""
+    offsets = divider_columns()
+    sides = {net: side for net, side, _ in divider_nodes()}
+    reach = {net: (sides[net] == "right", offsets[(net, sides[net])] * (1 if sides[net] == "right" else -1))
+             for net in DIVIDER_TAPS.values()}
+    return ["fb", "lvlb", "lvl"] + sorted(DIVIDER_TAPS.values(), key=reach.get) + ["gnd"]
+
+
+def divider(layout, spine, y0):
+    """Returns the row centres and the x of the right ground column; taps and ground join spine."""
     length = DIVIDER_LENGTH
-    yc = [y0 + i * RES_PITCH for i in range(len(DIVIDER_ORDER))]
-    heads = [resistor(layout, x_body, y, length) for y in yc]
-    resistor_implants(layout, x_body, x_body + length, yc[0], yc[-1])
+    yc = [y0 + i * RES_PITCH for i in range(len(DIVIDER_ROWS) + 2)]
+    heads = [resistor(layout, DIVIDER_X, y, length) for y in yc]
+    resistor_implants(layout, DIVIDER_X, DIVIDER_X + length, yc[0], yc[-1])
 
-    left = x_body - RES_SLOT - 0.6
-    right = x_body + length + RES_SLOT + 0.6
-    # head joins: (segments, side, column offset from the heads)
-    joins = [
-        ((1, 6), "right", 2), ((2, 5), "right", 1), ((3, 4), "right", 0), ((0, 7), "right", 3),
-        ((2, 6), "left", 0), ((3, 5), "left", 1), ((0, 4, 7), "left", 2),
-    ]
-    for segments, side, offset in joins:
+    # HEAD COLUMNS
+    left = DIVIDER_X - RES_SLOT - 0.6
+    right = DIVIDER_X + length + RES_SLOT + 0.6
+    offsets = divider_columns()
+    ground = ("gnd", "left", (0, DIVIDER_ROWS[0], len(yc) - 1)), ("gnd", "right", (0, len(yc) - 1))
+    for net, side, rows in divider_nodes() + list(ground):
+        offset = offsets[(net, side)]
         x = right + offset * 0.5 if side == "right" else left - offset * 0.5
-        for index in segments:
-            edge, far = heads[index][1] if side == "right" else heads[index][0]
-            layout.box(MET1, x + (0.16 if side == "right" else -0.16), yc[index] - 0.145, far, yc[index] + 0.145)
-            layout.via1(x, yc[index])
-        layout.box(MET2, x - RAIL / 2, yc[min(segments)] - 0.16, x + RAIL / 2, yc[max(segments)] + 0.16)
+        for row in rows:
+            edge, far = heads[row][1] if side == "right" else heads[row][0]
+            layout.box(MET1, x + (0.16 if side == "right" else -0.16), yc[row] - 0.145, far, yc[row] + 0.145)
+            layout.via1(x, yc[row])
+        bottom = yc[min(rows)] - 0.16
+        if net in DIVIDER_TAPS.values():
+            bottom = spine.y[net] - RAIL / 2
+            spine.x[net].append(x)
+        layout.box(MET2, x - RAIL / 2, bottom, x + RAIL / 2, yc[max(rows)] + 0.16)
 
-    # ground line under the divider, joining both dummy columns
-    ground_y = yc[0] - 1.0
-    for x in (left - 1.0, right + 1.5):
-        layout.box(MET2, x - RAIL / 2, ground_y - RAIL / 2, x + RAIL / 2, yc[0])
-    layout.box(MET2, left - 1.0 - RAIL / 2, ground_y - RAIL / 2, right + 1.5 + RAIL / 2, ground_y + RAIL / 2)
-    layout.label("vout", heads[1][0][1] + 0.3, yc[1])
-    layout.label("fb", heads[6][0][1] + 0.3, yc[6])
-    return yc[-1] + 0.635, right + 1.5
+    # The left ground column comes down on met1, since the tap tracks may pass under it.
+    spine.riser("gnd", left, yc[0])
+    ground_x = right + offsets[("gnd", "right")] * 0.5
+    spine.x["gnd"].append(ground_x)
+    top = DIVIDER_ROWS[-1]
+    layout.label("vout", heads[top][1][1] - 0.3, yc[top])
+    return yc, ground_x
 
 
 # CORE
 PORTS = ["vin", "gnd", "vfb", "vref", "ibias", "out", "mir", "nbias", "on", "cal", "calb",
-         "t0", "t1", "t2", "t3", "t4"]
+         "t0", "t1", "t2", "t3", "t4", "fb", "lvl"]
 BITS = [f"{prefix}{bit}" for prefix in "cs" for bit in [0, 1, 2, 3, 4, "h"]]
-LOWER_NETS = BITS[:6] + ["cd", "dbias", "gmref", "ibias", "gnd"]
+LOWER_NETS = BITS[:6] + ["cd", "dbias", "gmref", "ibias", "vin", "gnd"]
 MIDDLE_NETS = BITS[:6] + ["cd", "dbias", "rt", "ra", "rx", "gmref", "ibias", "ibd", "nbias", "vin", "gnd"]
 UPPER_NETS = ["tail", "g1", "vref", "vfb", "calb", "cal", "ibd", "on", "onb",
               "t0", "t1", "t2", "t3", "t4", "t0b", "t1b", "t2b", "t3b", "t4b"] + BITS[6:] + \
@@ -346,6 +405,7 @@ UPPER_NETS = ["tail", "g1", "vref", "vfb", "calb", "cal", "ibd", "on", "onb",
 CHANNEL = ["gnd", "gmref", "dbias", "cd"] + BITS[:6] + ["nbias", "vin", "ibd", "ibias"]
 CASCODES = [(0, 2.0, 1), (1, 4.0, 1), (2, 4.0, 2), (3, 4.0, 4), (4, 4.0, 8), ("h", 2.0, 1)]  # bit, width, fingers
 STEP_LENGTH = 99.0
+SWITCH_X = 50.0
 
 
 def dac_array():
@@ -372,7 +432,7 @@ def clear_x(spine, lo, hi, clearance=0.5):
     taken = [x for xs in spine.x.values() for x in xs]
     x = snap(hi)
     while x >= lo:
-        if all(abs(x - other) >= clearance for other in taken):
+        if all(abs(x - other) > clearance - GRID / 2 for other in taken):
             return x
         x = snap(x - GRID)
     raise ValueError(f"no clear x from {lo} to {hi}")
@@ -383,10 +443,12 @@ def draw(plans=None):
     layout = Layout("odila_core")
 
     # DIVIDER AND STEP RESISTOR
-    # The step resistor lies one pitch above the divider's top dummy, flush with its right end.
-    divider_top, ground_x = divider(layout, 6.0, 1.0)
-    step_y = divider_top - 0.635 + RES_PITCH
-    step_x = 6.0 + DIVIDER_LENGTH - STEP_LENGTH
+    # The switch row's tracks run under the divider to its tap columns and ground. The step
+    # resistor lies one pitch above the divider's top dummy, flush with its right end.
+    spine0 = Spine(layout, 0.0, divider_tracks())
+    yc, ground_x = divider(layout, spine0, spine0.top - 0.9)
+    step_y = yc[-1] + RES_PITCH
+    step_x = DIVIDER_X + DIVIDER_LENGTH - STEP_LENGTH
     step_heads = resistor(layout, step_x, step_y, STEP_LENGTH)
     resistor_implants(layout, step_x, step_x + STEP_LENGTH, step_y, step_y)
 
@@ -400,9 +462,9 @@ def draw(plans=None):
                       [None, "dbias", "dbias", "dbias", "dbias", None], tapped=("gnd",))
     row1.tap(2.0 - 1.1, right1 + 0.6, "p")
 
-    # the divider's ground column rises on met2 to the ground track
+    # the divider's right ground column runs on met2 from the switch row's ground track to this one
     spine1.x["gnd"].append(ground_x)
-    layout.box(MET2, ground_x - RAIL / 2, divider_top - 0.8, ground_x + RAIL / 2, spine1.y["gnd"])
+    layout.box(MET2, ground_x - RAIL / 2, spine0.y["gnd"], ground_x + RAIL / 2, spine1.y["gnd"])
 
     # MIDDLE ROW: CASCODES AND UNIT REFERENCE
     spine2 = Spine(layout, row1.top + 0.6, MIDDLE_NETS, plans[1])
@@ -480,16 +542,30 @@ def draw(plans=None):
                 ys.append(spine.y[net])
         layout.box(MET1, cx - RAIL / 2, min(ys) - 0.16, cx + RAIL / 2, max(ys) + 0.16)
 
+    # DIVIDER SWITCHES AND INVERTER
+    # The row stands left of the divider. Its n-tap rises to the lower spine's vin track, so it
+    # is drawn once that spine's vias are in place.
+    row0 = Row(layout, spine0, spine0.top + 0.97, 1.0)
+    group = SWITCH_X
+    x = row0.mos(group, 0.42, 0.15, ["lvlb", "vin"], ["lvl"], kind="p", tapped=("vin",))
+    row0.tap(group - 1.1, x + 0.6, "n", up=spine1)
+    layout.box(NWELL, group - 1.1 - 0.18, row0.y - 0.18, x + 0.6 + 0.18, row0.top + 0.18)
+    x += GROUP_GAP
+    group = x
+    x = row0.mos(x, 0.42, 0.15, ["lvlb", "gnd"], ["lvl"], tapped=("gnd",)) + DEVICE_GAP
+    x = row0.mos(x, 1.0, 0.5, ["tap_1v2", "fb", "tap_1v0"], ["lvlb", "lvl"], lvt=True, routes={"lvl": "right"})
+    row0.tap(group - 1.1, x + 0.6, "p")
+
     # step resistor heads rise to the lower spine between the unit row's risers
     for net, (edge, far) in zip(["gmref", "ibias"], step_heads):
         spine1.riser(net, clear_x(spine1, min(edge, far) + 0.2, max(edge, far) - 0.2), step_y)
 
-    for spine in spines:
+    for spine in [spine0] + spines:
         spine.draw()
 
     # PORT LABELS
     for net in PORTS:
-        spine = next(s for s in spines if s.x.get(net))
+        spine = next(s for s in spines + [spine0] if s.x.get(net))
         layout.label(net, spine.x[net][0], spine.y[net])
     return layout, spines
 

@@ -83,6 +83,16 @@ def test_raised_strips_reach_the_spine_above():
     assert set(above.x) == {"b"}
 
 
+def test_a_tap_given_the_spine_above_rises_to_it():
+    layout = draw_core.Layout("test")
+    below = draw_core.Spine(layout, 0.0, ["a", "gnd"])
+    above = draw_core.Spine(layout, 10.0, ["vin"])
+    above.x["vin"].append(3.6)
+    row = draw_core.Row(layout, below, below.top + 0.97, 1.0)
+    row.tap(2.0, 4.0, "n", up=above)
+    assert not below.x and above.x["vin"] == pytest.approx([3.6, 3.1])
+
+
 # STEP RESISTOR HEADS
 def test_clear_x_keeps_away_from_every_via():
     spine = spine_with({"a": [1.0, 3.0], "b": [2.2]})
@@ -93,3 +103,79 @@ def test_clear_x_keeps_away_from_every_via():
 def test_clear_x_fails_without_room():
     with pytest.raises(ValueError):
         draw_core.clear_x(spine_with({"a": [1.0, 1.8]}), 1.2, 1.4)
+
+
+# DIVIDER
+def divider_rows():
+    layout = draw_core.Layout("test")
+    spine = draw_core.Spine(layout, 0.0, draw_core.divider_tracks())
+    rows, _ = draw_core.divider(layout, spine, spine.top - 0.9)
+    return layout, rows
+
+
+def test_divider_has_fifteen_units_and_two_dummies_of_forty_microns():
+    layout, rows = divider_rows()
+    bodies = [polygon.bounding_box() for polygon in layout.cell.polygons
+              if (polygon.layer, polygon.datatype) == draw_core.RES_MARK]
+    assert len(bodies) == 17 == len(rows)
+    assert all((x1 - x0) == pytest.approx(40.0) for (x0, _), (x1, _) in bodies)
+    assert sorted(draw_core.DIVIDER_ROWS) == list(range(1, 16))
+
+
+def test_core_holds_the_divider_and_the_step_resistor():
+    layout, _ = draw_core.draw()
+    lengths = sorted(round(x1 - x0, 3) for polygon in layout.cell.polygons
+                     if (polygon.layer, polygon.datatype) == draw_core.RES_MARK
+                     for (x0, _), (x1, _) in [polygon.bounding_box()])
+    assert lengths == [40.0] * 17 + [draw_core.STEP_LENGTH]
+
+
+@pytest.mark.parametrize("net", ["tap_1v2", "tap_1v0"])
+def test_each_tap_is_common_centroid(net):
+    _, rows = divider_rows()
+    below = next(units for units, name in draw_core.DIVIDER_TAPS.items() if name == net)
+    centres = [rows[row] for row in draw_core.DIVIDER_ROWS]
+    lower, upper = centres[:below], centres[below:]
+    assert sum(upper) / len(upper) == pytest.approx(sum(lower) / len(lower), abs=draw_core.GRID)
+
+
+def test_taps_sit_where_the_schematic_has_them():
+    ends = {}
+    schematic = Path(__file__).resolve().parent.parent / "cells" / "odila_divider.spice"
+    for line in schematic.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("XR") and "dummy" not in fields[0]:
+            ends[fields[2]] = fields[1]
+    units, node, taps = 0, "gnd", {}
+    while node in ends:
+        node = ends[node]
+        units += 1
+        if node.startswith("tap"):
+            taps[units] = node
+    assert units == 15 and node == "vout"
+    assert taps == draw_core.DIVIDER_TAPS
+
+
+@pytest.mark.parametrize("taps", [{10: "tap_1v2", 12: "tap_1v0"}, {10: "tap_1v2", 13: "tap_1v0"}])
+def test_columns_never_overlap_and_taps_stay_clear_down_to_their_tracks(taps, monkeypatch):
+    monkeypatch.setattr(draw_core, "DIVIDER_TAPS", taps)
+    offsets = draw_core.divider_columns()
+    taken = Counter()
+    for net, side, rows in draw_core.divider_nodes():
+        low = -1 if net in taps.values() else min(rows)
+        for row in range(low, max(rows) + 1):
+            taken[(side, offsets[(net, side)], row)] += 1
+    assert max(taken.values()) == 1
+    assert offsets[("gnd", "left")] == 0
+    assert offsets[("gnd", "right")] > max(offset for (net, side), offset in offsets.items()
+                                           if side == "right" and net != "gnd")
+
+
+@pytest.mark.parametrize("taps, order", [({10: "tap_1v2", 12: "tap_1v0"}, ["tap_1v2", "tap_1v0"]),
+                                         ({10: "tap_1v2", 13: "tap_1v0"}, ["tap_1v2", "tap_1v0"]),
+                                         ({11: "tap_1v2", 12: "tap_1v0"}, ["tap_1v0", "tap_1v2"])])
+def test_the_tap_farther_left_takes_the_higher_track(taps, order, monkeypatch):
+    monkeypatch.setattr(draw_core, "DIVIDER_TAPS", taps)
+    tracks = draw_core.divider_tracks()
+    assert [net for net in tracks if net.startswith("tap")] == order
+    assert tracks[-1] == "gnd"

@@ -8,7 +8,7 @@ import measure_harness as harness
 from measure_harness import MeasureError, two_pole_loop
 
 BENCH_NAMES = ("startup", "trim", "iq", "core", "loop", "psrr", "dropout", "loadstep", "noise",
-               "latch", "drift", "clamp")
+               "latch", "drift", "clamp", "level", "fall", "divider")
 BOLTZMANN = 1.380649e-23
 ROOM_K = 300.15
 
@@ -53,6 +53,15 @@ def test_startup_ready_us_printed():
     assert measure("startup", "startup_late_dip")["ready_us"] == within(240.044)
 
 
+def test_startup_band_follows_the_level():
+    # at 1.0 V the band is 0.99 to 1.01 V, which the output leaves last at 200 us
+    figures = measure("startup", "startup_1v0")
+    assert figures["nominal_v"] == 1.0
+    assert figures["settle_us"] == pytest.approx(200 - 10, abs=0.06)
+    assert figures["vout_v"] == within(1.004, 1e-4)
+    assert figures["inrush_ma"] == within(6.0)
+
+
 # case, output at the ready edge, final output
 READY_EDGE = [
     # below the final value at the edge
@@ -71,20 +80,98 @@ def test_startup_ready_edge_error(case, at_ready, final):
 
 # TRIM
 
-# case, error_precal_mv, error_mv, error_signed_mv, trim_code
+# case, error_precal_mv, error_mv, error_signed_mv, trim_code, output at 1.0 V
 TRIM = [
-    ("trim_high", 1000 * (1.2123 - 1.2), 1000 * (1.2008 - 1.2), 1000 * (1.2008 - 1.2), 0b10110),
-    ("trim_low", 1000 * (1.2 - 1.1862), 1000 * (1.2 - 1.1993), 1000 * (1.1993 - 1.2), 0b00011),
+    ("trim_high", 1000 * (1.2123 - 1.2), 1000 * (1.2008 - 1.2), 1000 * (1.2008 - 1.2), 0b10110, 1.0033),
+    ("trim_low", 1000 * (1.2 - 1.1862), 1000 * (1.2 - 1.1993), 1000 * (1.1993 - 1.2), 0b00011, 0.9955),
 ]
 
 
-@pytest.mark.parametrize("case, error_precal, error, signed, code", TRIM, ids=case_names(TRIM))
-def test_trim(case, error_precal, error, signed, code):
+@pytest.mark.parametrize("case, error_precal, error, signed, code, vout_1v0", TRIM, ids=case_names(TRIM))
+def test_trim(case, error_precal, error, signed, code, vout_1v0):
     figures = measure("trim", case)
     assert figures["error_precal_mv"] == within(error_precal)
     assert figures["error_mv"] == within(error)
     assert figures["error_signed_mv"] == within(signed)
     assert figures["trim_code"] == code
+    assert figures["error_1v0_mv"] == within(1000 * abs(vout_1v0 - 1.0))
+    assert figures["error_1v0_signed_mv"] == within(1000 * (vout_1v0 - 1.0))
+
+
+# LEVEL CHANGES
+
+def test_level_clean():
+    figures = measure("level", "level_clean")
+    assert figures["settle_up_us"] == pytest.approx(50 * 0.188 / 0.206, abs=0.06)
+    assert figures["inrush_up_ma"] == within(6.0)
+    assert figures["overshoot_up_pct"] == within(100 * 0.006 / 1.2)
+    assert figures["ready_up_fall_us"] == within(2.5 + 0.1 / 1.8, 1e-3)
+    assert figures["ready_up_us"] == within(110 + 0.1 * 0.8 / 1.8, 1e-4)
+    assert figures["ready_after_settle_up_us"] == pytest.approx(110.044 - 45.631, abs=0.07)
+    assert figures["ready_up_end_frac"] == within(1.0)
+    assert figures["settle_down_us"] == pytest.approx(95.0, abs=0.06)
+    assert figures["undershoot_down_pct"] == within(0.5)
+    assert figures["ready_down_min_frac"] == within(1.0)
+
+
+def test_level_early_ready():
+    figures = measure("level", "level_early_ready")
+    assert figures["settle_up_us"] == pytest.approx(200 * 0.188 / 0.199, abs=0.06)
+    assert figures["inrush_up_ma"] == within(9.0)
+    assert figures["overshoot_up_pct"] == within(100 * -0.001 / 1.2)
+    assert figures["ready_after_settle_up_us"] == pytest.approx(80.044 - 200 * 0.188 / 0.199, abs=0.07)
+    assert figures["settle_down_us"] == pytest.approx(60.0, abs=0.06)
+    assert figures["undershoot_down_pct"] == within(2.0)
+    assert figures["ready_down_min_frac"] == pytest.approx(0, abs=1e-6)
+
+
+def test_level_without_output_fails():
+    with pytest.raises(MeasureError):
+        measure("level", "level_no_output")
+
+
+# LIGHT-LOAD FALL
+
+# case, fall_ms, resting level
+FALL = [
+    ("fall_linear", 17.0 * 0.178 / 0.188, 1.012),
+    ("fall_low_rest", 10.0 * 0.185 / 0.195, 1.005),
+]
+
+
+@pytest.mark.parametrize("case, fall, rest", FALL, ids=case_names(FALL))
+def test_fall(case, fall, rest):
+    figures = measure("fall", case)
+    assert figures["fall_ms"] == within(fall, 1e-3)
+    assert figures["vout_end"] == within(rest, 1e-5)
+    assert figures["vout_before"] == within(1.2, 1e-5)
+
+
+def test_fall_that_never_comes_fails():
+    with pytest.raises(MeasureError):
+        measure("fall", "fall_none")
+
+
+# DIVIDER
+
+# case, ratio at lvl low, ratio at lvl high, current at 1.2 V in uA
+DIVIDER = [
+    ("divider_low_tap_first", 0.6, 0.9, 2.0),
+    ("divider_high_tap_first", 0.9, 0.6, 3.0),
+]
+
+
+@pytest.mark.parametrize("case, low, high, current", DIVIDER, ids=case_names(DIVIDER))
+def test_divider(case, low, high, current):
+    figures = measure("divider", case)
+    assert figures["ratio_1v2"] == within(low, 1e-6)
+    assert figures["ratio_1v0"] == within(high, 1e-6)
+    assert figures["current_ua"] == within(current, 1e-6)
+
+
+def test_divider_garbled_feedback_fails():
+    with pytest.raises(MeasureError):
+        measure("divider", "divider_garbled")
 
 
 # QUIESCENT CURRENT
