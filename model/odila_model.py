@@ -7,10 +7,13 @@ import numpy as np
 
 BITS = 5
 CODES = 1 << BITS
-GAIN = 1.5          # divider, 1 : 2
 VREF = 0.8
-VOUT = GAIN * VREF
-SPEC_ERROR = 10e-3  # calibrated output error, V
+UNITS = 15                          # divider units from vout to ground
+LEVELS = ("1v2", "1v0")             # lvl low, lvl high
+TAP = {"1v2": 10, "1v0": 12}        # units below each level's tap
+GAIN = {level: UNITS / TAP[level] for level in LEVELS}
+VOUT = {level: GAIN[level] * VREF for level in LEVELS}
+SPEC_ERROR = 10e-3                  # calibrated output error, V
 
 
 class ModelError(Exception):
@@ -18,36 +21,54 @@ class ModelError(Exception):
 
 
 @dataclass
+class Level:
+    """Terms of one output level, referred to the OTA input in volts."""
+
+    divider_mean: float         # ratio error of the level's tap
+    divider_sigma: float
+    sys_mean: float             # run-state error at the exact crossing
+    sys_sigma: float            # its spread (pass device against the OTA loads)
+    line_sys: list = field(default_factory=list)      # nominal run-state error against VIN
+
+    def values(self):
+        return [self.divider_mean, self.divider_sigma, self.sys_mean, self.sys_sigma] + list(self.line_sys)
+
+
+@dataclass
 class Trim:
-    """Offset, trim DAC and search, all referred to the OTA input in volts."""
+    """Offset, trim DAC and search, all referred to the OTA input in volts. Calibration
+    compares the OTA with vref on both inputs, so one code serves both levels, and only the
+    divider and the run state belong to a level."""
 
     bit_weight: list            # mean run-state shift of each bit, LSB first
     bit_sigma: list             # mismatch spread of each bit's shift
     offset_sigma: float         # spread of the offset that calibration sees
     target: float               # DAC shift that cancels the offset of a nominal part
     latch_shift: float          # latch trip point over the OTA gain, as a DAC shift
-    sys_mean: float             # run-state error at the exact crossing
-    sys_sigma: float            # its spread (pass device against the OTA loads)
-    divider_mean: float         # ratio error of the divider
-    divider_sigma: float
+    levels: dict                # Level of each output level
     line_vin: list = field(default_factory=list)      # VIN points of the line terms
     line_target: list = field(default_factory=list)   # nominal target shift against VIN
-    line_sys: list = field(default_factory=list)      # nominal run-state error against VIN
 
     def check(self):
         if len(self.bit_weight) != BITS or len(self.bit_sigma) != BITS:
             raise ModelError(f"need {BITS} bit weights and spreads")
+        if sorted(self.levels) != sorted(LEVELS):
+            raise ModelError("need the terms of exactly the levels " + ", ".join(LEVELS))
         values = list(self.bit_weight) + list(self.bit_sigma) + [
-            self.offset_sigma, self.target, self.latch_shift, self.sys_mean, self.sys_sigma,
-            self.divider_mean, self.divider_sigma] + list(self.line_target) + list(self.line_sys)
+            self.offset_sigma, self.target, self.latch_shift] + list(self.line_target)
+        for level in self.levels.values():
+            values += level.values()
         if not all(math.isfinite(v) for v in values):
             raise ModelError("a trim parameter is not a finite number")
-        if min(self.bit_sigma) < 0 or self.offset_sigma < 0 or self.sys_sigma < 0 or self.divider_sigma < 0:
+        spreads = [self.offset_sigma] + list(self.bit_sigma)
+        spreads += [term for level in self.levels.values() for term in (level.sys_sigma, level.divider_sigma)]
+        if min(spreads) < 0:
             raise ModelError("a spread is negative")
         if not all(w > 0 for w in self.bit_weight):
             raise ModelError("the DAC shift must rise with every bit")
-        if not len(self.line_vin) == len(self.line_target) == len(self.line_sys):
-            raise ModelError("line terms need one value at each VIN point")
+        lengths = {len(self.line_vin), len(self.line_target)} | {len(level.line_sys) for level in self.levels.values()}
+        if len(lengths) != 1:
+            raise ModelError("line terms need one value at each VIN point, at each level")
         if list(self.line_vin) != sorted(self.line_vin):
             raise ModelError("VIN points must rise")
 
@@ -78,33 +99,55 @@ def search(target, weights):
     return code
 
 
-def output_error(d_div, v_os_res, v_sys):
-    """VOUT - 1.2 V, with VOUT = 1.5 (1 + d_div)(VREF + V_os,res + V_sys)."""
-    return GAIN * (1 + d_div) * (VREF + v_os_res + v_sys) - VOUT
+def output_error(gain, d_div, v_os_res, v_sys):
+    """VOUT - G VREF, with VOUT = G (1 + d_div)(VREF + V_os,res + V_sys)."""
+    return gain * (1 + d_div) * (VREF + v_os_res + v_sys) - gain * VREF
 
 
 def calibrated_error(trim, vin, rng):
-    """Output error after calibration of one draw at each VIN, in volts."""
+    """Output error after calibration of one draw at each VIN, in volts, at each level with
+    the code that the draw's one calibration found. Errors are keyed by level."""
     trim.check()
     draws = len(vin)
     weights = np.asarray(trim.bit_weight) + rng.standard_normal((draws, BITS)) * np.asarray(trim.bit_sigma)
     line_target = np.interp(vin, trim.line_vin, trim.line_target) if trim.line_vin else 0.0
-    line_sys = np.interp(vin, trim.line_vin, trim.line_sys) if trim.line_vin else 0.0
 
     target = trim.target + line_target + trim.offset_sigma * rng.standard_normal(draws)
     code = search(target + trim.latch_shift, weights)
     v_os_res = dac_shift(code, weights) - target
-    v_sys = trim.sys_mean + line_sys + trim.sys_sigma * rng.standard_normal(draws)
-    d_div = trim.divider_mean + trim.divider_sigma * rng.standard_normal(draws)
 
-    return output_error(d_div, v_os_res, v_sys), code
+    errors = {}
+    for name in LEVELS:
+        level = trim.levels[name]
+        line_sys = np.interp(vin, trim.line_vin, level.line_sys) if trim.line_vin else 0.0
+        v_sys = level.sys_mean + line_sys + level.sys_sigma * rng.standard_normal(draws)
+        d_div = level.divider_mean + level.divider_sigma * rng.standard_normal(draws)
+        errors[name] = output_error(GAIN[name], d_div, v_os_res, v_sys)
+    return errors, code
 
 
-def yield_pct(errors, limit=SPEC_ERROR):
+def finite_draws(errors):
     errors = np.asarray(errors)
     if errors.size == 0 or not np.all(np.isfinite(errors)):
         raise ModelError("no finite draws")
-    return 100.0 * np.mean(np.abs(errors) <= limit)
+    return errors
+
+
+def yield_pct(errors, limit=SPEC_ERROR):
+    return 100.0 * np.mean(np.abs(finite_draws(errors)) <= limit)
+
+
+def worst_error(errors):
+    """Largest magnitude of the output errors."""
+    return float(np.max(np.abs(finite_draws(errors))))
+
+
+def level_figures(errors, limit=SPEC_ERROR):
+    """Yield and worst error of each level's draws, keyed by level."""
+    missing = [level for level in LEVELS if level not in errors]
+    if missing:
+        raise ModelError("no draws at " + ", ".join(missing))
+    return {level: (yield_pct(errors[level], limit), worst_error(errors[level])) for level in LEVELS}
 
 
 # TEMPERATURE DRIFT
@@ -133,8 +176,8 @@ class End:
 
 @dataclass
 class Drift:
-    """Trim terms at both temperature ends. A draw's relative bit mismatch, its deviation from
-    the nominal target and from the mean run-state error at the hot end follow those at the cold end."""
+    """Trim terms at both temperature ends, at 1.2 V. A draw's relative bit mismatch, its deviation
+    from the nominal target and from the mean run-state error at the hot end follow those at the cold end."""
 
     cold: End
     hot: End
@@ -171,7 +214,7 @@ def drift_error(drift, draws, rng):
 
     Errors are keyed by (calibration end, run end), codes by calibration end. The draws take
     the generator's numbers in the order calibrated_error does, so that the cold end of a
-    drift set with the cold terms of a Trim gives the same parts.
+    drift set with the cold terms of a Trim gives the same parts at 1.2 V.
     """
     drift.check()
     ends = {"cold": drift.cold, "hot": drift.hot}
@@ -196,7 +239,7 @@ def drift_error(drift, draws, rng):
         codes[cal] = search(target[cal] + ends[cal].latch_shift, weights[cal])
         for run in ENDS:
             v_os_res = dac_shift(codes[cal], weights[run]) - target[run]
-            errors[cal, run] = output_error(d_div, v_os_res, v_sys[run])
+            errors[cal, run] = output_error(GAIN["1v2"], d_div, v_os_res, v_sys[run])
     return errors, codes
 
 

@@ -22,10 +22,20 @@ BINARY = [STEP * (1 << bit) for bit in range(model.BITS)]
 BINARY_142 = [1.42e-3 * (1 << bit) for bit in range(model.BITS)]
 
 
-def trim(**changes):
+GAIN = model.GAIN["1v2"]
+
+
+def level(**changes):
+    values = dict(divider_mean=0.0, divider_sigma=0.0, sys_mean=0.0, sys_sigma=0.0)
+    values.update(changes)
+    return model.Level(**values)
+
+
+def trim(low=None, high=None, **changes):
+    """Trim terms with the 1.2 V level's terms in low and the 1.0 V level's in high."""
     values = dict(bit_weight=list(BINARY), bit_sigma=[0.0] * model.BITS, offset_sigma=0.0,
-                  target=16 * STEP, latch_shift=0.0, sys_mean=0.0, sys_sigma=0.0,
-                  divider_mean=0.0, divider_sigma=0.0)
+                  target=16 * STEP, latch_shift=0.0,
+                  levels={"1v2": level(**(low or {})), "1v0": level(**(high or {}))})
     values.update(changes)
     return model.Trim(**values)
 
@@ -55,7 +65,8 @@ def test_dac_shift_adds_set_bits():
 def test_no_mismatch_gives_exactly_the_nominal_output():
     rng = np.random.default_rng(1)
     errors, codes = model.calibrated_error(trim(), np.full(10, 1.8), rng)
-    assert np.all(errors == 0.0)
+    for name in model.LEVELS:
+        assert np.all(errors[name] == 0.0)
     assert np.all(codes == 16)
 
 
@@ -63,7 +74,7 @@ def test_residual_stays_within_one_step_below_the_target():
     rng = np.random.default_rng(2)
     errors, codes = model.calibrated_error(trim(offset_sigma=3 * STEP), np.full(20000, 1.8), rng)
     inside = (codes > 0) & (codes < 31)
-    residual = errors[inside] / model.GAIN
+    residual = errors["1v2"][inside] / GAIN
     assert residual.min() > -STEP - 1e-12
     assert residual.max() <= 1e-12
     assert residual.mean() == pytest.approx(-STEP / 2, abs=0.02 * STEP)
@@ -75,16 +86,16 @@ def test_offset_beyond_the_span_gives_the_analytic_yield():
     rng = np.random.default_rng(3)
     sigma = 10 * STEP
     errors, _ = model.calibrated_error(trim(offset_sigma=sigma, target=15.5 * STEP), np.full(200000, 1.8), rng)
-    edge = model.SPEC_ERROR / model.GAIN
+    edge = model.SPEC_ERROR / GAIN
     tail = 0.5 * math.erfc((15.5 * STEP + edge) / sigma / math.sqrt(2))
-    assert model.yield_pct(errors) == pytest.approx(100 * (1 - 2 * tail), abs=0.15)
+    assert model.yield_pct(errors["1v2"]) == pytest.approx(100 * (1 - 2 * tail), abs=0.15)
 
 
 def test_divider_and_systematic_terms_scale_the_output():
     rng = np.random.default_rng(4)
-    errors, _ = model.calibrated_error(trim(divider_mean=0.01, sys_mean=2e-3), np.full(5, 1.8), rng)
-    expected = model.GAIN * 1.01 * (model.VREF + 2e-3) - model.VOUT
-    assert errors == pytest.approx(np.full(5, expected), rel=1e-9)
+    errors, _ = model.calibrated_error(trim(low=dict(divider_mean=0.01, sys_mean=2e-3)), np.full(5, 1.8), rng)
+    expected = GAIN * 1.01 * (model.VREF + 2e-3) - model.VOUT["1v2"]
+    assert errors["1v2"] == pytest.approx(np.full(5, expected), rel=1e-9)
 
 
 def test_latch_shift_moves_the_decisions_not_the_residual():
@@ -97,9 +108,10 @@ def test_latch_shift_moves_the_decisions_not_the_residual():
 
 def test_line_terms_follow_vin():
     rng = np.random.default_rng(6)
-    terms = trim(line_vin=[1.62, 1.98], line_target=[0.0, 0.0], line_sys=[-1e-3, 1e-3])
+    terms = trim(low=dict(line_sys=[-1e-3, 1e-3]), high=dict(line_sys=[0.0, 0.0]),
+                 line_vin=[1.62, 1.98], line_target=[0.0, 0.0])
     errors, _ = model.calibrated_error(terms, np.array([1.62, 1.8, 1.98]), rng)
-    assert errors == pytest.approx(model.GAIN * np.array([-1e-3, 0.0, 1e-3]), abs=1e-12)
+    assert errors["1v2"] == pytest.approx(GAIN * np.array([-1e-3, 0.0, 1e-3]), abs=1e-12)
 
 
 def test_yield_counts_the_limit_as_inside():
@@ -109,9 +121,9 @@ def test_yield_counts_the_limit_as_inside():
 @pytest.mark.parametrize("change", [
     {"bit_weight": BINARY[:4]},
     {"offset_sigma": -1e-3},
-    {"sys_mean": float("nan")},
+    {"low": {"sys_mean": float("nan")}},
     {"bit_weight": [STEP, -2 * STEP, 4 * STEP, 8 * STEP, 16 * STEP]},
-    {"line_vin": [1.98, 1.62], "line_target": [0, 0], "line_sys": [0, 0]},
+    {"line_vin": [1.98, 1.62], "line_target": [0, 0], "low": {"line_sys": [0, 0]}, "high": {"line_sys": [0, 0]}},
 ])
 def test_bad_trim_parameters_fail(change):
     with pytest.raises(model.ModelError):
@@ -121,6 +133,99 @@ def test_bad_trim_parameters_fail(change):
 def test_yield_of_no_draws_fails():
     with pytest.raises(model.ModelError):
         model.yield_pct([])
+
+
+# TWO LEVELS
+def test_gains_come_from_the_taps():
+    assert model.GAIN == {"1v2": 1.5, "1v0": 1.25}
+    assert model.VOUT["1v2"] == pytest.approx(1.2, abs=1e-15)
+    assert model.VOUT["1v0"] == pytest.approx(1.0, abs=1e-15)
+
+
+def test_divider_error_at_1v0_moves_that_level_alone():
+    # +0.1 % on the 1.0 V tap is 1.25 x 0.8 V x 0.001 = +1.0 mV at the output
+    errors, _ = model.calibrated_error(trim(high=dict(divider_mean=1e-3)), np.full(4, 1.8), np.random.default_rng(21))
+    assert errors["1v0"] == pytest.approx(np.full(4, 1.0e-3), abs=1e-12)
+    assert np.all(errors["1v2"] == 0.0)
+
+
+def test_divider_error_at_1v2_moves_that_level_alone():
+    errors, _ = model.calibrated_error(trim(low=dict(divider_mean=1e-3)), np.full(4, 1.8), np.random.default_rng(22))
+    assert errors["1v2"] == pytest.approx(np.full(4, 1.2e-3), abs=1e-12)
+    assert np.all(errors["1v0"] == 0.0)
+
+
+def test_run_state_error_at_1v0_scales_by_its_gain():
+    errors, _ = model.calibrated_error(trim(high=dict(sys_mean=1e-3)), np.full(3, 1.8), np.random.default_rng(23))
+    assert errors["1v0"] == pytest.approx(np.full(3, 1.25e-3), abs=1e-12)
+
+
+def test_one_calibration_serves_both_levels():
+    # 16.4 mV lands on code 16 and leaves -0.4 mV at the input, -0.6 mV at 1.2 V and -0.5 mV at 1.0 V
+    errors, codes = model.calibrated_error(trim(target=16.4 * STEP), np.full(3, 1.8), np.random.default_rng(24))
+    assert np.all(codes == 16)
+    assert errors["1v2"] == pytest.approx(np.full(3, -0.6e-3), abs=1e-12)
+    assert errors["1v0"] == pytest.approx(np.full(3, -0.5e-3), abs=1e-12)
+
+
+def test_line_terms_of_each_level_follow_vin():
+    terms = trim(low=dict(line_sys=[0.0, 0.0]), high=dict(line_sys=[-2e-3, 2e-3]),
+                 line_vin=[1.62, 1.98], line_target=[0.0, 0.0])
+    errors, _ = model.calibrated_error(terms, np.array([1.62, 1.8, 1.98]), np.random.default_rng(25))
+    assert errors["1v0"] == pytest.approx(1.25 * np.array([-2e-3, 0.0, 2e-3]), abs=1e-12)
+    assert errors["1v2"] == pytest.approx(np.zeros(3), abs=1e-12)
+
+
+def test_1v2_draws_take_the_generator_numbers_first():
+    # the 1.2 V draws do not depend on the 1.0 V terms
+    spread = dict(offset_sigma=4 * STEP, bit_sigma=[0.05 * w for w in BINARY])
+    plain = trim(low=dict(sys_sigma=0.5e-3, divider_sigma=2e-3), **spread)
+    other = trim(low=dict(sys_sigma=0.5e-3, divider_sigma=2e-3), high=dict(sys_sigma=3e-3, divider_mean=0.01), **spread)
+    first, _ = model.calibrated_error(plain, np.full(500, 1.8), np.random.default_rng(26))
+    second, _ = model.calibrated_error(other, np.full(500, 1.8), np.random.default_rng(26))
+    assert np.array_equal(first["1v2"], second["1v2"])
+    assert not np.array_equal(first["1v0"], second["1v0"])
+
+
+def test_level_figures_keep_each_level_in_either_order():
+    good, bad = np.zeros(4), np.array([0.0, 0.0, -0.02, 0.001])
+    for low, high in ((good, bad), (bad, good)):
+        for errors in ({"1v2": low, "1v0": high}, {"1v0": high, "1v2": low}):
+            figures = model.level_figures(errors)
+            assert figures["1v2"] == pytest.approx((model.yield_pct(low), model.worst_error(low)))
+            assert figures["1v0"] == pytest.approx((model.yield_pct(high), model.worst_error(high)))
+    assert model.level_figures({"1v2": good, "1v0": bad})["1v0"] == pytest.approx((75.0, 0.02))
+
+
+def test_worst_error_is_the_largest_magnitude_in_either_order():
+    assert model.worst_error([-4e-3, 1e-3, 2e-3]) == pytest.approx(4e-3)
+    assert model.worst_error([2e-3, 1e-3, -4e-3]) == pytest.approx(4e-3)
+    assert model.worst_error([4e-3, -1e-3]) == pytest.approx(4e-3)
+    assert model.worst_error([-1e-3, 4e-3]) == pytest.approx(4e-3)
+
+
+@pytest.mark.parametrize("errors", [
+    {"1v2": np.zeros(3)},
+    {"1v0": np.zeros(3)},
+    {"1v2": np.zeros(3), "1v0": np.array([0.0, float("nan")])},
+    {"1v2": np.array([]), "1v0": np.zeros(3)},
+])
+def test_missing_or_bad_level_draws_fail(errors):
+    with pytest.raises(model.ModelError):
+        model.level_figures(errors)
+
+
+@pytest.mark.parametrize("change", [
+    {"levels": {"1v2": level()}},
+    {"levels": {"1v2": level(), "1v0": level(), "1v8": level()}},
+    {"high": {"divider_sigma": -1e-3}},
+    {"high": {"sys_mean": float("inf")}},
+    {"line_vin": [1.62, 1.98], "line_target": [0, 0], "low": {"line_sys": [0, 0]}},
+    {"line_vin": [1.62, 1.98], "line_target": [0, 0], "low": {"line_sys": [0, 0]}, "high": {"line_sys": [0, 0, 0]}},
+])
+def test_bad_level_terms_fail(change):
+    with pytest.raises(model.ModelError):
+        model.calibrated_error(trim(**change), np.full(3, 1.8), np.random.default_rng(27))
 
 
 
@@ -150,11 +255,12 @@ def test_equal_ends_give_exactly_the_calibrated_residual():
     assert np.array_equal(codes["cold"], codes["hot"])
 
     # the cold end draws the same parts as calibrated_error
+    low = dict(sys_mean=terms["sys_mean"], sys_sigma=0.5e-3, divider_mean=1e-3, divider_sigma=2e-3)
     calibrated = trim(bit_sigma=[share * weight for share, weight in zip(spread, BINARY)], offset_sigma=4 * STEP,
-                      sys_sigma=0.5e-3, divider_mean=1e-3, divider_sigma=2e-3, **terms)
+                      target=terms["target"], latch_shift=terms["latch_shift"], low=low)
     reference, reference_codes = model.calibrated_error(calibrated, np.full(5000, 1.8), np.random.default_rng(11))
     assert np.array_equal(codes["cold"], reference_codes)
-    assert errors["cold", "cold"] == pytest.approx(reference, abs=1e-15)
+    assert errors["cold", "cold"] == pytest.approx(reference["1v2"], abs=1e-15)
 
 
 def test_hot_weights_half_as_large_again():
@@ -164,9 +270,9 @@ def test_hot_weights_half_as_large_again():
     errors, codes = model.drift_error(drift(cold=end(-40, target=10.2 * STEP), hot=hot), 4, np.random.default_rng(12))
     assert np.all(codes["cold"] == 10)
     assert np.all(codes["hot"] == 6)
-    assert errors["cold", "hot"] == pytest.approx(np.full(4, model.GAIN * (0.5 * 10 - 0.2) * STEP), abs=1e-12)
-    assert errors["hot", "cold"] == pytest.approx(np.full(4, model.GAIN * (6 - 10.2) * STEP), abs=1e-12)
-    assert errors["cold", "cold"] == pytest.approx(np.full(4, model.GAIN * -0.2 * STEP), abs=1e-12)
+    assert errors["cold", "hot"] == pytest.approx(np.full(4, GAIN * (0.5 * 10 - 0.2) * STEP), abs=1e-12)
+    assert errors["hot", "cold"] == pytest.approx(np.full(4, GAIN * (6 - 10.2) * STEP), abs=1e-12)
+    assert errors["cold", "cold"] == pytest.approx(np.full(4, GAIN * -0.2 * STEP), abs=1e-12)
 
 
 def test_hot_target_follows_the_cold_deviation():
@@ -174,9 +280,9 @@ def test_hot_target_follows_the_cold_deviation():
                   target_track=0.5)
     errors, codes = model.drift_error(terms, 2000, np.random.default_rng(13))
     shift = model.dac_shift(codes["cold"], BINARY)
-    cold_target = shift - errors["cold", "cold"] / model.GAIN
+    cold_target = shift - errors["cold", "cold"] / GAIN
     hot_target = 15 * STEP + 0.5 * (cold_target - 16 * STEP)
-    assert errors["cold", "hot"] / model.GAIN == pytest.approx(shift - hot_target, abs=1e-12)
+    assert errors["cold", "hot"] / GAIN == pytest.approx(shift - hot_target, abs=1e-12)
 
 
 def test_hot_bit_mismatch_follows_the_cold_one():
@@ -185,7 +291,7 @@ def test_hot_bit_mismatch_follows_the_cold_one():
     errors, codes = model.drift_error(terms, 500, np.random.default_rng(14))
     assert np.all(codes["hot"] == 16)
     assert np.all(errors["hot", "hot"] == 0.0)
-    expected = model.GAIN * (model.dac_shift(codes["cold"], BINARY) - 16 * STEP)
+    expected = GAIN * (model.dac_shift(codes["cold"], BINARY) - 16 * STEP)
     assert errors["cold", "hot"] == pytest.approx(expected, abs=1e-12)
     assert np.std(errors["cold", "cold"]) > 0
 
@@ -194,7 +300,7 @@ def test_hot_bit_mismatch_follows_the_cold_one():
 def test_drift_spread_moves_the_held_output(name):
     errors, _ = model.drift_error(drift(**{name: 2e-3}), 40000, np.random.default_rng(15))
     change = errors["cold", "hot"] - errors["cold", "cold"]
-    assert np.std(change) == pytest.approx(model.GAIN * 2e-3, rel=0.02)
+    assert np.std(change) == pytest.approx(GAIN * 2e-3, rel=0.02)
     assert np.mean(change) == pytest.approx(0.0, abs=0.05e-3)
 
 
@@ -301,7 +407,7 @@ def test_tagged_lines_are_read():
     assert bench.need(found, "run16", 2) == [-2.5e-3, 1.5]
 
 
-@pytest.mark.parametrize("text", ["@a 1\n@a 2\n", "@a nan\n", "@a 1,0\n"])
+@pytest.mark.parametrize("text", ["@a 1\n@a 2\n", "@a nan\n", "@a 1,0\n", "@1v0_run16 -2e-3 1.25x\n"])
 def test_garbled_tagged_lines_fail(text):
     with pytest.raises(bench.BenchError):
         bench.parse_tagged(text)
@@ -399,13 +505,17 @@ def test_load_regulation_with_swapped_loads_fails():
 
 def test_line_regulation_from_the_end_points():
     # 0.36 mV more at the input over 0.36 V is 1.5 mV/V at the output
-    assert bench.line_regulation([1e-3, 1.1e-3, 1.36e-3]) == pytest.approx(1.5e-3, rel=1e-9)
-    assert bench.line_regulation([1.36e-3, 1.1e-3, 1e-3]) == pytest.approx(-1.5e-3, rel=1e-9)
+    assert bench.line_regulation([1e-3, 1.1e-3, 1.36e-3], "1v2") == pytest.approx(1.5e-3, rel=1e-9)
+    assert bench.line_regulation([1.36e-3, 1.1e-3, 1e-3], "1v2") == pytest.approx(-1.5e-3, rel=1e-9)
+
+
+def test_line_regulation_at_1v0_takes_its_own_gain():
+    assert bench.line_regulation([1e-3, 1.1e-3, 1.36e-3], "1v0") == pytest.approx(1.25e-3, rel=1e-9)
 
 
 def test_line_regulation_needs_every_vin_point():
     with pytest.raises(bench.BenchError):
-        bench.line_regulation([1e-3, 1.36e-3])
+        bench.line_regulation([1e-3, 1.36e-3], "1v2")
 
 
 def test_agreement_is_the_same_in_both_orders():
@@ -413,22 +523,27 @@ def test_agreement_is_the_same_in_both_orders():
     assert bench.agreement_db(56.5, 54.0) == pytest.approx(2.5)
 
 
-def synthetic_runs(offsets, step=1.42e-3, error0=-22e-3, slope=0.041, sys_extra=()):
-    """Nominal and sample runs of an ideal binary DAC, with known offsets in codes."""
+def synthetic_runs(offsets, step=1.42e-3, error0=-22e-3, slope=0.041, sys_extra=(), shift_1v0=0.0,
+                   line_1v0=(0.0, 0.0, 0.0)):
+    """Nominal and sample runs of an ideal binary DAC, with known offsets in codes. At 1.0 V the
+    run-state error is shift_1v0 higher, and line_1v0 higher again at each VIN point."""
     codes = np.arange(32)
     nominal = {"error": {code: error0 + step * code for code in bench.BIT_CODES},
                "ratio": 1.5, "cal": slope * (16.0 - codes)}
     samples = []
     for index, offset in enumerate(offsets):
         extra = sys_extra[index] if sys_extra else 0.0
-        samples.append({"error": {code: error0 - step * offset + extra + step * code for code in bench.BIT_CODES},
-                        "ratio": 1.5 * (1 + 0.001 * (index % 2)),
+        error = {code: error0 - step * offset + extra + step * code for code in bench.BIT_CODES}
+        samples.append({"error": error,
+                        "mid_error": {"1v2": error[16], "1v0": error[16] + shift_1v0},
+                        "ratio": {"1v2": 1.5 * (1 + 0.001 * (index % 2)), "1v0": 1.25 * (1 - 0.002 * (index % 2))},
                         "cal16": slope * (16.0 + offset - 16)})
     line = {"codes": (16, 17), "found": {}}
     for index in range(len(bench.VIN_POINTS)):
         for code_step in (0, 1):
             line["found"][f"cal_v{index}_c{code_step}"] = [slope * (16.0 - 16 - code_step)]
             line["found"][f"run_v{index}_c{code_step}"] = [error0 + step * (16 + code_step), 1.5]
+        line["found"][f"1v0_run_v{index}"] = [error0 + step * 16 + shift_1v0 + line_1v0[index], 1.25]
     return nominal, samples, line
 
 
@@ -439,10 +554,35 @@ def test_trim_parameters_recover_known_offsets():
     assert trim_terms.bit_weight == pytest.approx([1.42e-3 * (1 << bit) for bit in range(5)], rel=1e-9)
     assert trim_terms.offset_sigma == pytest.approx(1.42e-3 * np.std(offsets, ddof=1), rel=1e-6)
     assert trim_terms.target == pytest.approx(16 * 1.42e-3, rel=1e-9)
-    assert trim_terms.sys_mean == pytest.approx(-22e-3 + 16 * 1.42e-3, abs=1e-9)
-    assert trim_terms.sys_sigma == pytest.approx(0.0, abs=1e-9)
-    assert trim_terms.divider_sigma == pytest.approx(np.std([0, 1e-3, 0, 1e-3, 0], ddof=1), rel=1e-6)
-    assert trim_terms.line_sys == pytest.approx([0.0, 0.0, 0.0], abs=1e-12)
+    low = trim_terms.levels["1v2"]
+    assert low.sys_mean == pytest.approx(-22e-3 + 16 * 1.42e-3, abs=1e-9)
+    assert low.sys_sigma == pytest.approx(0.0, abs=1e-9)
+    assert low.divider_sigma == pytest.approx(np.std([0, 1e-3, 0, 1e-3, 0], ddof=1), rel=1e-6)
+    assert low.line_sys == pytest.approx([0.0, 0.0, 0.0], abs=1e-12)
+
+
+def test_trim_parameters_take_each_level_from_its_own_runs():
+    offsets = [-3.0, -1.0, 0.0, 1.0, 3.0]
+    extra = [0.4e-3, -0.2e-3, 0.0, 0.1e-3, -0.3e-3]
+    nominal, samples, line = synthetic_runs(offsets, sys_extra=extra, shift_1v0=0.7e-3,
+                                            line_1v0=(-0.2e-3, 0.05e-3, 0.3e-3))
+    trim_terms = bench.trim_parameters(nominal, samples, line, 0.0, 1.8)
+    low, high = trim_terms.levels["1v2"], trim_terms.levels["1v0"]
+    assert high.sys_mean - low.sys_mean == pytest.approx(0.7e-3, abs=1e-12)
+    assert high.sys_sigma == pytest.approx(np.std(extra, ddof=1), rel=1e-9)
+    assert high.divider_mean == pytest.approx(np.mean([0, -2e-3, 0, -2e-3, 0]), rel=1e-9)
+    assert low.divider_mean == pytest.approx(np.mean([0, 1e-3, 0, 1e-3, 0]), rel=1e-9)
+    # referred to the corner's own supply, 1.8 V, the middle point
+    assert high.line_sys == pytest.approx([-0.25e-3, 0.0, 0.25e-3], abs=1e-12)
+    assert low.line_sys == pytest.approx([0.0, 0.0, 0.0], abs=1e-12)
+    assert trim_terms.offset_sigma == pytest.approx(1.42e-3 * np.std(offsets, ddof=1), rel=1e-6)
+
+
+def test_trim_parameters_without_a_1v0_line_point_fail():
+    nominal, samples, line = synthetic_runs([0.0, 1.0])
+    del line["found"]["1v0_run_v2"]
+    with pytest.raises(bench.BenchError):
+        bench.trim_parameters(nominal, samples, line, 0.0, 1.8)
 
 
 def test_trim_parameters_keep_the_run_state_spread_apart():
@@ -450,7 +590,7 @@ def test_trim_parameters_keep_the_run_state_spread_apart():
     extra = [1e-3, -1e-3, 1e-3, -1e-3]
     nominal, samples, line = synthetic_runs(offsets, sys_extra=extra)
     trim_terms = bench.trim_parameters(nominal, samples, line, 0.0, 1.8)
-    assert trim_terms.sys_sigma == pytest.approx(np.std(extra, ddof=1), rel=1e-6)
+    assert trim_terms.levels["1v2"].sys_sigma == pytest.approx(np.std(extra, ddof=1), rel=1e-6)
     assert trim_terms.offset_sigma == pytest.approx(1.42e-3 * np.std(offsets, ddof=1), rel=1e-6)
 
 
@@ -590,13 +730,13 @@ def test_nominal_sweep_reads_both_ends():
         assert bench.bit_weights(nominal["ends"][end]["error"]) == pytest.approx([1e-3 * (1 << bit) for bit in range(5)])
 
 
-@pytest.mark.parametrize("tag", ["hot_cal16", "cold_run16", "hot_bias"])
+@pytest.mark.parametrize("tag", ["hot_cal16", "cold_run16", "hot_bias", "1v0_run16"])
 def test_sample_run_with_a_missing_end_value_fails(tag):
     with pytest.raises(bench.BenchError):
         bench.sample_run(TaggedRuns(drop=(tag,)), 1, 1.8)
 
 
-@pytest.mark.parametrize("tag", ["cold_cal31", "hot_run8", "cold_bias"])
+@pytest.mark.parametrize("tag", ["cold_cal31", "hot_run8", "cold_bias", "1v0_run0", "1v0_run16"])
 def test_nominal_sweep_with_a_missing_end_value_fails(tag):
     with pytest.raises(bench.BenchError):
         bench.nominal_sweep(TaggedRuns(drop=(tag,)), 1.8)
@@ -605,3 +745,58 @@ def test_nominal_sweep_with_a_missing_end_value_fails(tag):
 def test_ends_at_one_temperature_fail():
     with pytest.raises(bench.BenchError):
         bench.sample_run(TaggedRuns(bias=(1.1, 1.1)), 1, 1.8)
+
+
+# LEVEL PIN
+def test_lvl_is_driven_low_through_a_kit_buffer():
+    lines = bench.controls("run").splitlines()
+    assert "Vlvl slvl 0 {0*vdd}" in lines
+    assert "Xlvl alvl 0 0 vin vin lvl sky130_fd_sc_hd__buf_2" in lines
+
+
+def test_regulator_takes_every_pin_of_odila_analog():
+    header = next(line for line in (ROOT / "cells" / "odila_analog.spice").read_text().splitlines()
+                  if line.startswith(".subckt odila_analog"))
+    pins = ["0" if pin == "gnd" else pin for pin in header.split()[2:]]
+    dut = next(line for line in bench.regulator(1.8, "", vfb="vfb").splitlines() if line.startswith("Xdut "))
+    assert dut.split()[1:-1] == pins
+
+
+def test_sample_run_reads_1v0_at_mid_code_in_run():
+    runs = TaggedRuns()
+    sample = bench.sample_run(runs, 1, 1.62)
+    assert sample["mid_error"] == pytest.approx({"1v2": -0.004, "1v0": -0.004})
+    assert sample["ratio"] == pytest.approx({"1v2": 1.5, "1v0": 1.5})
+    control = runs.control.splitlines()
+    steps = ("alter Vlvl dc=1.62", "echo @1v0_run16 $&e $&r", "alter Vlvl dc=0")
+    high, reading, low = (control.index(line) for line in steps)
+    assert control.index("echo @run16 $&e $&r") < high < reading < low < control.index("alter Vcal dc=1.62")
+    assert control[:reading].count("alter Vcal dc=1.62") == 0
+    assert "alter Vb4 dc=1.6200" in control[high:reading]
+
+
+def test_line_run_sets_lvl_at_each_vin():
+    runs = TaggedRuns()
+    found = bench.nominal_line_load(runs, 1.8, (16, 17))
+    control = runs.control.splitlines()
+    for index, vin in enumerate(bench.VIN_POINTS):
+        reading = control.index(f"echo @1v0_run_v{index} $&e $&r")
+        assert control[reading - 4] == f"alter Vlvl dc={vin}"
+        assert control[reading + 1] == "alter Vlvl dc=0"
+        assert bench.line_error(found, "1v0", index) == pytest.approx(-0.02 + 1e-3 * index)
+    assert control.index("alter Vlvl dc=0", reading) < control.index("echo @load_light $&v")
+
+
+@pytest.mark.parametrize("tag", ["1v0_run_v1", "cal_v2_c1", "run_v0_c0"])
+def test_line_run_with_a_missing_value_fails(tag):
+    with pytest.raises(bench.BenchError):
+        bench.nominal_line_load(TaggedRuns(drop=(tag,)), 1.8, (16, 17))
+
+
+def test_nominal_sweep_reads_bit4_at_1v0():
+    runs = TaggedRuns()
+    nominal = bench.nominal_sweep(runs, 1.8)
+    assert nominal["bit4_1v0"] == pytest.approx(16e-3)
+    control = runs.control
+    assert control.index("@cal31") < control.index("alter Vlvl dc=1.8") < control.index("@1v0_run0")
+    assert control.index("@1v0_run16") < control.index("alter Vlvl dc=0") < control.index("option temp = -40")

@@ -32,6 +32,7 @@ NGSPICE_TIMEOUT_S = 600
 TEMPERATURE_ENDS = (("cold", -40), ("hot", 85))
 DRIFT_VIN = 1.8         # the drift rows' point, at 1 mA as LOAD_OHM
 END_CODES = (0, 16)
+SUFFIX = {"1v2": "", "1v0": "_1v0"}     # in the figure and file names of each level
 HELD_HIGH = ("on", "rel0", "rel1", "rel2", "rel3")    # control pins high in every state the bench uses
 # The bias stack's VGS falls by about 200 mV from -40 C to 85 C, so a smaller shift than this
 # means the temperature never moved.
@@ -78,7 +79,7 @@ def controls(state):
     """Kit buffers drive the logic's pins, as in run_controls, from top-level sources that the
     decks alter between operating points without a reset."""
     levels = {f"b{bit}": 1 if bit == 4 else 0 for bit in range(5)}
-    levels.update({"cal": 1 if state == "cal" else 0, "ss": 0, "strobe": 0})
+    levels.update({"cal": 1 if state == "cal" else 0, "ss": 0, "strobe": 0, "lvl": 0})
     levels.update({name: 1 for name in HELD_HIGH})
     pins = {f"b{bit}": f"t{bit}" for bit in range(5)}
     lines = []
@@ -92,6 +93,11 @@ def controls(state):
 
 def code_lines(code, vdd):
     return [f"alter Vb{bit} dc={vdd * ((code >> bit) & 1):.4f}" for bit in range(5)]
+
+
+def level_lines(level, vdd):
+    """lvl low for 1.2 V, high for 1.0 V."""
+    return [f"alter Vlvl dc={vdd if level == '1v0' else 0}"]
 
 
 def supply_lines(vin):
@@ -222,7 +228,7 @@ def regulator(vdd, load, state="run", subckt="model_analog", vfb="fb"):
     return "\n".join([
         f".param vdd={vdd}",
         f".include {SUPPLY}",
-        f"Xdut vin 0 vout fb {vfb} vref ibias t0 t1 t2 t3 t4 cal calb on ss strobe cmp limit rel0 rel1 rel2 rel3 {subckt}",
+        f"Xdut vin 0 vout fb {vfb} vref ibias t0 t1 t2 t3 t4 cal calb on ss strobe cmp limit rel0 rel1 rel2 rel3 lvl {subckt}",
         controls(state),
         load,
     ])
@@ -251,12 +257,14 @@ BIT_CODES = (0, 1, 2, 4, 8, 16)
 
 
 def sample_run(sim, seed, vdd):
-    """One mismatch sample: the run-state error at code 0 and each bit, the divider ratio, and
-    the calibration-state imbalance at mid-code. At each temperature end, the run-state error
-    at code 0 and mid-code and the imbalance at mid-code."""
+    """One mismatch sample: the run-state error at code 0 and each bit, the run-state error and
+    divider ratio at mid-code at 1.0 V, and the calibration-state imbalance at mid-code. At each
+    temperature end, at 1.2 V, the run-state error at code 0 and mid-code and the imbalance at
+    mid-code."""
     control = []
     for code in BIT_CODES:
         control += code_lines(code, vdd) + ["op"] + run_probe(f"run{code}")
+    control += level_lines("1v0", vdd) + code_lines(16, vdd) + ["op"] + run_probe("1v0_run16") + level_lines("1v2", vdd)
     control += [f"alter Vcal dc={vdd}"] + code_lines(16, vdd) + ["op"] + cal_probe("cal16")
     for end, temp in TEMPERATURE_ENDS:
         control += end_lines(temp, DRIFT_VIN)
@@ -272,9 +280,11 @@ def sample_run(sim, seed, vdd):
     for end, _ in TEMPERATURE_ENDS:
         ends[end] = {"error": {code: need(found, f"{end}_run{code}", 2)[0] for code in END_CODES},
                      "cal16": need(found, f"{end}_cal16")}
+    mid = {"1v2": run[16], "1v0": need(found, "1v0_run16", 2)}
     return {
         "error": {code: run[code][0] for code in BIT_CODES},
-        "ratio": run[16][1],
+        "mid_error": {level: mid[level][0] for level in model.LEVELS},
+        "ratio": {level: mid[level][1] for level in model.LEVELS},
         "cal16": need(found, "cal16"),
         "ends": ends,
     }
@@ -282,7 +292,7 @@ def sample_run(sim, seed, vdd):
 
 def nominal_sweep(sim, vdd):
     """Calibration-state imbalance at every code, and the run-state bit shifts, without mismatch,
-    at the corner and at each temperature end."""
+    at the corner and at each temperature end. At the corner also bit 4's run-state shift at 1.0 V."""
     def sweep(prefix, level):
         lines = []
         for code in BIT_CODES:
@@ -299,30 +309,47 @@ def nominal_sweep(sim, vdd):
             "cal": np.array([need(found, f"{prefix}cal{code}") for code in range(model.CODES)]),
         }
 
-    control = sweep("", vdd)
+    control = sweep("", vdd) + ["alter Vcal dc=0"] + level_lines("1v0", vdd)
+    for code in (0, 16):
+        control += code_lines(code, vdd) + ["op"] + run_probe(f"1v0_run{code}")
+    control += level_lines("1v2", vdd)
     for end, temp in TEMPERATURE_ENDS:
         control += end_lines(temp, DRIFT_VIN) + sweep(f"{end}_", DRIFT_VIN)
     found = sim.run("nominal_sweep", regulator(vdd, f"Rload vout 0 {LOAD_OHM}"), "\n".join(control))
     check_ends(found, "nominal_sweep")
     result = read(found, "")
+    result["bit4_1v0"] = need(found, "1v0_run16", 2)[0] - need(found, "1v0_run0", 2)[0]
     result["ends"] = {end: read(found, f"{end}_") for end, _ in TEMPERATURE_ENDS}
     return result
 
 
 def nominal_line_load(sim, vdd, codes):
-    """Calibration-state imbalance and run-state error at two codes and three supplies, and
-    the output at a light and a heavy load, without mismatch."""
+    """Calibration-state imbalance and run-state error at two codes and three supplies, the
+    run-state error at the lower code at 1.0 V, and the output at a light and a heavy load,
+    without mismatch."""
     control = []
     for index, vin in enumerate(VIN_POINTS):
         control += supply_lines(vin)
         for step, code in enumerate(codes):
             control += ["alter Vcal dc=0"] + code_lines(code, vin) + ["op"] + run_probe(f"run_v{index}_c{step}")
             control += [f"alter Vcal dc={vin}"] + ["op"] + cal_probe(f"cal_v{index}_c{step}")
+        control += ["alter Vcal dc=0"] + code_lines(codes[0], vin) + level_lines("1v0", vin) + ["op"]
+        control += run_probe(f"1v0_run_v{index}") + level_lines("1v2", vin)
     control += supply_lines(vdd) + ["alter Vcal dc=0"] + code_lines(16, vdd)
     for name, ohm in (("light", LIGHT_OHM), ("heavy", HEAVY_OHM)):
         control += [f"alter Rload = {ohm}", "op", "let v = v(vout)", f"echo @load_{name} $&v"]
     found = sim.run("nominal_line_load", regulator(vdd, f"Rload vout 0 {LOAD_OHM}"), "\n".join(control))
+    for index in range(len(VIN_POINTS)):
+        for step in (0, 1):
+            need(found, f"run_v{index}_c{step}", 2)
+            need(found, f"cal_v{index}_c{step}")
+        need(found, f"1v0_run_v{index}", 2)
     return found
+
+
+def line_error(found, level, index):
+    """Nominal run-state error at the lower bracketing code at one VIN point."""
+    return need(found, f"run_v{index}_c0" if level == "1v2" else f"1v0_run_v{index}", 2)[0]
 
 
 def cal_impedance(sim, vdd):
@@ -540,32 +567,41 @@ def trim_parameters(nominal, samples, line, latch_trip_v, vdd):
         raise BenchError("a nominal bit lowers the run-state error")
     curve = imbalance_curve(nominal["cal"], weights)
     target_nominal = shift_at(curve, 0.0)
-    sys_nominal = nominal["error"][0] + target_nominal
 
-    targets, systematic, ratios, sample_weights = [], [], [], []
+    targets, sample_weights = [], []
+    systematic = {level: [] for level in model.LEVELS}
+    ratios = {level: [] for level in model.LEVELS}
     for sample in samples:
         w = bit_weights(sample["error"])
         target = sample_target(curve, target_nominal, model.dac_shift(16, w), sample["cal16"])
         targets.append(target)
-        systematic.append(sample["error"][0] + target)
-        ratios.append(sample["ratio"] / model.GAIN - 1)
         sample_weights.append(w)
+        # each level's run-state error is read at mid-code and taken back to the crossing
+        for level in model.LEVELS:
+            systematic[level].append(sample["mid_error"][level] - model.dac_shift(16, w) + target)
+            ratios[level].append(sample["ratio"][level] / model.GAIN[level] - 1)
     sample_weights = np.array(sample_weights)
 
     latch_shift = latch_shift_at(curve, latch_trip_v)
 
-    line_target, line_sys = [], []
+    line_target = []
+    line_sys = {level: [] for level in model.LEVELS}
     lower, upper = line["codes"]
+    shift_low, shift_high = model.dac_shift(lower, weights), model.dac_shift(upper, weights)
     for index in range(len(VIN_POINTS)):
-        cal = [line["found"][f"cal_v{index}_c{step}"][0] for step in (0, 1)]
-        run = line["found"][f"run_v{index}_c0"][0]
-        shift_low, shift_high = model.dac_shift(lower, weights), model.dac_shift(upper, weights)
+        cal = [need(line["found"], f"cal_v{index}_c{step}") for step in (0, 1)]
         target = shift_low + cal[0] / (cal[0] - cal[1]) * (shift_high - shift_low)
-        line_target.append(target - target_nominal)
-        line_sys.append(run - shift_low + target - sys_nominal)
-    # the terms are taken from the corner's own supply, at which the samples ran
-    reference_target = np.interp(vdd, VIN_POINTS, line_target)
-    reference_sys = np.interp(vdd, VIN_POINTS, line_sys)
+        line_target.append(target)
+        for level in model.LEVELS:
+            line_sys[level].append(line_error(line["found"], level, index) - shift_low + target)
+
+    levels = {level: model.Level(
+        divider_mean=float(np.mean(ratios[level])),
+        divider_sigma=float(np.std(ratios[level], ddof=1)),
+        sys_mean=float(np.mean(systematic[level])),
+        sys_sigma=float(np.std(systematic[level], ddof=1)),
+        line_sys=from_corner(line_sys[level], vdd),
+    ) for level in model.LEVELS}
 
     return model.Trim(
         bit_weight=weights,
@@ -573,14 +609,16 @@ def trim_parameters(nominal, samples, line, latch_trip_v, vdd):
         offset_sigma=float(np.std(targets, ddof=1)),
         target=target_nominal,
         latch_shift=float(latch_shift),
-        sys_mean=float(np.mean(systematic)),
-        sys_sigma=float(np.std(systematic, ddof=1)),
-        divider_mean=float(np.mean(ratios)),
-        divider_sigma=float(np.std(ratios, ddof=1)),
+        levels=levels,
         line_vin=list(VIN_POINTS),
-        line_target=[value - reference_target for value in line_target],
-        line_sys=[value - reference_sys for value in line_sys],
+        line_target=from_corner(line_target, vdd),
     )
+
+
+def from_corner(values, vdd):
+    """Line terms as changes from the corner's own supply, at which the samples ran."""
+    reference = np.interp(vdd, VIN_POINTS, values)
+    return [float(value - reference) for value in values]
 
 
 def tracking(cold, hot, centred):
@@ -652,8 +690,8 @@ def drift_parameters(nominal, samples, latch_trip_v, trim):
         sys_sigma=float(np.std(systematic["cold"], ddof=1)),
         sys_track=sys_track,
         sys_drift_sigma=sys_drift_sigma,
-        divider_mean=trim.divider_mean,
-        divider_sigma=trim.divider_sigma,
+        divider_mean=trim.levels["1v2"].divider_mean,
+        divider_sigma=trim.levels["1v2"].divider_sigma,
     )
 
 
@@ -680,11 +718,11 @@ def load_regulation(v_light, v_heavy):
     return (v_light - v_heavy) / change
 
 
-def line_regulation(errors):
+def line_regulation(errors, level):
     """Output change over VIN at a held code, in V/V, from the run-state errors at the VIN points."""
     if len(errors) != len(VIN_POINTS):
         raise BenchError(f"need one error at each of {len(VIN_POINTS)} VIN points")
-    return model.GAIN * (errors[-1] - errors[0]) / (VIN_POINTS[-1] - VIN_POINTS[0])
+    return model.GAIN[level] * (errors[-1] - errors[0]) / (VIN_POINTS[-1] - VIN_POINTS[0])
 
 
 def agreement_db(model_db, transistor_db):
@@ -711,10 +749,6 @@ def main():
     weights = bit_weights(nominal["error"])
     codes = bracket(imbalance_curve(nominal["cal"], weights), weights)
     line = {"codes": codes, "found": nominal_line_load(sim, vdd, codes)}
-    for index in range(len(VIN_POINTS)):
-        for step in (0, 1):
-            need(line["found"], f"run_v{index}_c{step}", 2)
-            need(line["found"], f"cal_v{index}_c{step}")
     source = cal_impedance(sim, vdd)
     trip = latch_trip(sim, vdd, source)
     samples = [sample_run(sim, seed, vdd) for seed in range(1, SAMPLES + 1)]
@@ -730,9 +764,10 @@ def main():
     rng = np.random.default_rng(DRAW_SEED)
     vin = rng.uniform(VIN_POINTS[0], VIN_POINTS[-1], DRAWS)
     errors, codes = model.calibrated_error(trim, vin, rng)
-    np.savetxt(folder / "draws.txt", np.column_stack([vin, errors, codes]), fmt="%.6g",
-               header="vin_v error_v code")
-    yield_pct = model.yield_pct(errors)
+    for level in model.LEVELS:
+        np.savetxt(folder / f"draws{SUFFIX[level]}.txt", np.column_stack([vin, errors[level], codes]), fmt="%.6g",
+                   header="vin_v error_v code")
+    figures = model.level_figures(errors)
     psrr_model = float(model.psrr_db(loop, PSRR_FREQ))
     noise_model = model.output_noise(loop, noise_density[:, 0], noise_density[:, 1])
 
@@ -747,16 +782,19 @@ def main():
 
     found = line["found"]
     load = load_regulation(need(found, "load_light"), need(found, "load_heavy"))
-    line_terms = line_regulation([found[f"run_v{index}_c0"][0] for index in range(len(VIN_POINTS))])
+    line_terms = {level: line_regulation([line_error(found, level, index) for index in range(len(VIN_POINTS))], level)
+                  for level in model.LEVELS}
 
     step = sum(trim.bit_weight) / (model.CODES - 1)
-    print(f"yield_pct = {yield_pct:.2f}")
+    for level in model.LEVELS:
+        print(f"yield{SUFFIX[level]}_pct = {figures[level][0]:.2f}")
     print(f"psrr_error_db = {agreement_db(psrr_model, psrr_transistor):.3f}")
     print(f"psrr_model_db = {psrr_model:.2f}")
     print(f"psrr_transistor_db = {psrr_transistor:.2f}")
-    print(f"error_mean_mv = {1e3 * float(np.mean(errors)):.3f}")
-    print(f"error_sigma_mv = {1e3 * float(np.std(errors)):.3f}")
-    print(f"error_worst_mv = {1e3 * float(np.max(np.abs(errors))):.3f}")
+    for level in model.LEVELS:
+        print(f"error_mean{SUFFIX[level]}_mv = {1e3 * float(np.mean(errors[level])):.3f}")
+        print(f"error_sigma{SUFFIX[level]}_mv = {1e3 * float(np.std(errors[level])):.3f}")
+        print(f"error_worst{SUFFIX[level]}_mv = {1e3 * figures[level][1]:.3f}")
     print(f"clipped_pct = {100 * float(np.mean((codes == 0) | (codes == model.CODES - 1))):.2f}")
     print(f"offset_sigma_mv = {1e3 * trim.offset_sigma:.3f}")
     print(f"step_mv = {1e3 * step:.4f}")
@@ -764,11 +802,14 @@ def main():
     print(f"bit_sigma_max_mv = {1e3 * max(trim.bit_sigma):.4f}")
     print(f"latch_trip_mv = {1e3 * trip:.3f}")
     print(f"latch_shift_mv = {1e3 * trim.latch_shift:.4f}")
-    print(f"sys_mean_mv = {1e3 * trim.sys_mean:.4f}")
-    print(f"sys_sigma_mv = {1e3 * trim.sys_sigma:.4f}")
-    print(f"divider_sigma_pct = {100 * trim.divider_sigma:.4f}")
-    print(f"divider_mean_pct = {100 * trim.divider_mean:.4f}")
-    print(f"line_regulation_mv_per_v = {1e3 * line_terms:.3f}")
+    for level in model.LEVELS:
+        terms = trim.levels[level]
+        print(f"sys_mean{SUFFIX[level]}_mv = {1e3 * terms.sys_mean:.4f}")
+        print(f"sys_sigma{SUFFIX[level]}_mv = {1e3 * terms.sys_sigma:.4f}")
+        print(f"divider_sigma{SUFFIX[level]}_pct = {100 * terms.divider_sigma:.4f}")
+        print(f"divider_mean{SUFFIX[level]}_pct = {100 * terms.divider_mean:.4f}")
+        print(f"line_regulation{SUFFIX[level]}_mv_per_v = {1e3 * line_terms[level]:.3f}")
+    print(f"bit4_1v0_change_pct = {100 * (nominal['bit4_1v0'] / trim.bit_weight[4] - 1):.3f}")
     print(f"load_regulation_ohm = {load:.3f}")
     print(f"ota_gain_db = {20 * math.log10(loop.ota_gain):.2f}")
     print(f"ota_pole_khz = {loop.ota_pole_hz / 1e3:.2f}")
