@@ -6,11 +6,11 @@ ODILA quiescent current at no load after calibration and soft-start, logic as ki
 
 * REGULATOR
 * The top of cells/odila.spice with the gate-level logic, fed through a meter of its own
-Xanalog vin 0 vout fb fb vref ibias t0 t1 t2 t3 t4 cal calb on ss strobe cmp limit rel0 rel1 rel2 rel3
+Xanalog vin 0 vout fb fb vref ibias t0 t1 t2 t3 t4 cal calb on ss strobe cmp limit rel0 rel1 rel2 rel3 lvl
 + odila_analog
 Vlogic vin vlogic 0
-Xlogic vlogic 0 clk en cal_en cmp limit t0 t1 t2 t3 t4 cal calb on ss strobe ready rel0 rel1 rel2 rel3
-+ odila_logic_gates
+Xlogic vlogic 0 clk en cal_en vsel cmp limit t0 t1 t2 t3 t4 cal calb on ss strobe ready rel0 rel1 rel2 rel3
++ lvl odila_logic_gates
 Cready ready 0 5f
 
 * PINS
@@ -19,11 +19,13 @@ Ven en_src 0 pwl(0 0 10u 0 10.005u {vdd})
 Ren en_src en 1k
 Vcal_en cal_en_src 0 {vdd}
 Rcal_en cal_en_src cal_en 1k
+Vvsel vsel_src 0 0
+Rvsel vsel_src vsel 1k
 
 * CLOCK
 * As include/clock.sp for 270 cycles and again from 2.59 ms, through both current
-* windows. In run only the clock gate sees the clock, so it pauses while the loop
-* settles.
+* windows. In run only the clock gate and the vsel synchroniser see the clock, so it
+* pauses while the loop settles.
 Vclk clk_src clk_late pulse(0 {vdd} 0.5u 5n 5n 495n 1u 270)
 Vclk_late clk_late 0 pulse(0 {vdd} 2590.5u 5n 5n 495n 1u)
 Rclk clk_src clk 1k

@@ -6,8 +6,10 @@ regulator up in a fixed order and trims the error amplifier's offset on the
 way. It is a small synchronous sequencer clocked by the 1 MHz calibration
 clock, with a 5-bit successive-approximation register for the trim DAC, a
 counter for the phase lengths and a 4-bit release code that weakens the
-current clamp in steps. It runs from vin and is built from sky130_fd_sc_hd
-cells. Every register runs on a gated copy of the clock, which stops once the
+current clamp in steps. It also sets the output level from the vsel pin
+through lvl, which picks the divider tap (low 1.2 V, high 1.0 V). It runs
+from vin and is built from sky130_fd_sc_hd cells. Every register but the
+vsel synchroniser runs on a gated copy of the clock, which stops once the
 sequence reaches run.
 
 Sequence
@@ -30,6 +32,7 @@ settled. Clock counts are rising edges of clk.
      - trim
      - strobe
      - release_step
+     - lvl
      - ready
    * - off (en low)
      -
@@ -37,6 +40,7 @@ settled. Clock counts are rising edges of clk.
      - 0
      - 0
      - 10000
+     - 0
      - 0
      - 0
      - 0
@@ -49,6 +53,7 @@ settled. Clock counts are rising edges of clk.
      - 0
      - 0
      - 0
+     - 0
    * - bias settling
      - 4
      - 1
@@ -57,6 +62,7 @@ settled. Clock counts are rising edges of clk.
      - 10000
      - 0
      - 0
+     - 0, vsel at the end
      - 0
    * - SAR, MSB first
      - 5
@@ -66,6 +72,7 @@ settled. Clock counts are rising edges of clk.
      - trial code
      - pulsed
      - 0
+     - held
      - 0
    * - soft-start
      - 8 to 384
@@ -75,6 +82,7 @@ settled. Clock counts are rising edges of clk.
      - final
      - 0
      - 0
+     - held
      - 0
    * - release
      - 32
@@ -84,6 +92,7 @@ settled. Clock counts are rising edges of clk.
      - final
      - 0
      - 0 to 15
+     - held
      - 0
    * - settling
      - 8
@@ -92,7 +101,8 @@ settled. Clock counts are rising edges of clk.
      - 0
      - final
      - 0
-     - 15
+     - 0
+     - held
      - 0
    * - run
      -
@@ -101,8 +111,19 @@ settled. Clock counts are rising edges of clk.
      - 0
      - final
      - 0
-     - 15
+     - 0
+     - rises with vsel
      - 1
+   * - level-up (vsel falls in run)
+     - 4
+     - 0
+     - 1
+     - 1
+     - final
+     - 0
+     - 0
+     - 0 at the end
+     - 0
 
 en passes through a two-flop synchroniser whose flops clear as soon as en
 falls. Its output is the reset of the rest of the logic, so en low resets
@@ -114,9 +135,9 @@ pull-up holds the gate at vin and the armed clamp stays off. The clamp was
 first armed on the edge that ends the search, and its bias then settled
 while the gate was already released, which let the pass current spike to
 10 mA. The sequence then runs to the run state and stays there until en
-falls.
-Dropping en at any point returns the logic to the off state at once, and the
-whole sequence starts again when en rises.
+falls or vsel falls (see Level change below).
+Dropping en at any point, a level change included, returns the logic to the
+off state at once, and the whole sequence starts again when en rises.
 
 With cal_en low the SAR phase is skipped. Soft-start then follows bias
 settling directly and the trim stays at 10000. cal_en has its own two-flop
@@ -149,9 +170,46 @@ is ignored.
 
 The release lasts exactly 32 clocks. release_step counts from 0 to 15, one
 count every second clock, so every code is held for two clocks and 15 for the
-last two. ss falls on the edge that ends the release, and release_step stays
-at 15 from then on. ready rises 8 clocks after ss falls. en low clears
-release_step to 0 with everything else.
+last two. ss falls on the edge that ends the release, and release_step
+returns to 0 on the same edge. ready rises 8 clocks after ss falls. Every
+phase change clears the phase count, the count of low limit samples and the
+release code, so ss always rises with the clamp at full strength, and a count
+left over from an earlier soft-start cannot end the next one early.
+
+Note that the clamp's step enable k in the pass block is ss high and rel k
+low, and its ss term comes through an inverter inside the block. When ss and
+the release code fall together, that inverter lags and every enable rises
+briefly. In a copy of the start-up deck at tt on the schematic, 2 mA, with a
+level down and a level-up in run (not kept in the project), the enables
+pulsed for about 0.2 ns at the end of both releases, to 1.41 V on enable 0 and
+1.19 V on enable 3. The step switches close for that time, the clamp
+mirror's gate dips by 0.12 V, and the follower's gate falls about 1 us later
+than in the same run with the code held at 15. The pass gate moved by up to
+3.5 mV and the output by 30 uV. With the pull-ups of the four enable gates
+sourced from ss instead of vin, the pulses stayed below 0.19 V and the
+output matched the run with the code held.
+
+Level change
+------------
+
+vsel passes through a two-flop synchroniser that en clears like the others,
+and lvl is taken from it on the edge that ends bias settling. A change of
+vsel in any phase before run waits for run. In run the logic acts on the
+synchronised vsel as follows:
+
+- A rise (1.0 V) sets lvl on the next rising edge and changes nothing else.
+  ready stays high. The regulator cannot sink current, so the output falls
+  at the rate that its load discharges the output capacitor.
+- A fall (1.2 V) starts the level-up. ready falls and ss rises on the next
+  rising edge, with the release code and both counts cleared. After four
+  clocks for the clamp's bias, lvl falls, and soft-start, release and output
+  settling follow exactly as after calibration. cal stays low, since one
+  calibration serves both levels.
+
+A change of vsel in the low half of clock n is acted on at rising edge n + 3,
+or later if the logic is not in run by then. A pulse between two falling
+edges is never seen. A rise during a level-up waits for its run and then
+sets lvl.
 
 Trim search
 -----------
@@ -182,9 +240,10 @@ phase, which leaves the latch in reset.
 Clock gate
 ----------
 
-Every register, the three synchronisers included, runs on ``seq_clk``, the
-output of one kit clock-gating cell (sky130_fd_sc_hd__dlclkp_4, instantiated
-in ``rtl/odila_clock_gate.sv``). Its enable is high in every phase but run.
+Every register but the vsel synchroniser runs on ``seq_clk``, the output of
+one kit clock-gating cell (sky130_fd_sc_hd__dlclkp_4, instantiated in
+``rtl/odila_clock_gate.sv``). Its enable is high in every phase but run, and
+in run while the synchronised vsel and lvl differ.
 The cell latches the enable while clk is low and passes clk while the latched
 enable is high, so an enable that changes in a high half of clk can neither
 shorten nor split a pulse of seq_clk.
@@ -204,14 +263,27 @@ shorten nor split a pulse of seq_clk.
    * - run
      - 0
      - low from the falling edge that ends the pulse entering run
+   * - run, synchronised vsel and lvl differ
+     - 1
+     - one pulse, which raises lvl or starts the level-up
 
 The edge that enters run still reaches every register, and the enable falls
 after it while the latch is closed. seq_clk falls with clk half a period
-later and stays low from then on. Only en leaves run. en low clears the
+later and stays low until the synchronised vsel and lvl differ. The gate
+then passes one edge, which raises lvl and closes the gate again, or starts
+the level-up, which keeps it open until the next run. en low clears the
 synchronisers and resets the sequencer at once, the phase returns to off and
 the enable rises, so seq_clk follows clk again from the next rising edge. The
 en synchroniser thus sees every edge that it needs while en is low and after
 en rises, and it needs none in run, where en low clears it without an edge.
+
+vsel must be seen in run, where seq_clk stops, so its two flops run on the
+free clock. They take its falling edge, so their output changes half a period
+from every rising edge of seq_clk, whatever the gate's delay, and the
+gate-level netlist, which has no clock tree, cannot race them either. We keep
+the rest gated and open the gate only for the edge that acts on a change,
+so that only these two flops see the clock in run. They cost about 15 nA
+(see Current in run below).
 
 The en synchroniser is gated with the rest, for two reasons. Its reset then
 leaves a flop on the same clock net as the flops that it resets, so the
@@ -226,7 +298,8 @@ the search, so strobe still rises on the falling edge in the middle of each
 SAR clock and falls on the rising edge that samples cmp.
 
 We use the cell of drive 4. The gate-level netlist that the quiescent bench
-simulates has no clock tree, so the gate drives all 44 clock pins itself.
+simulates has no clock tree, so the gate drives all 42 of the sequencer's
+clock pins itself.
 With sky130_fd_sc_hd__dlclkp_1, in a standalone deck of the logic alone (not
 kept in the project), seq_clk rose in 0.96 ns (10 to 90 %) against 0.33 ns,
 and cal fell on a falling edge in the middle of the search, with one strobe
@@ -235,11 +308,13 @@ pulse lost.
 Current in run
 --------------
 
-In run the logic is static, apart from the gate's own input stage, which
-still sees every edge of clk. The quiescent bench simulates the logic as kit
-cells (see Gate-level netlist below) on a meter of its own, which carries the
-cells, the two input buffers and the fifteen output buffers. The charge of
-the clk pin itself comes from the bench's clock source.
+In run the logic is static, apart from the gate's own input stage and the
+two flops of the vsel synchroniser, which still see every edge of clk. The
+quiescent bench simulates the logic as kit cells (see Gate-level netlist
+below) on a meter of its own, which carries the cells, the two input buffers
+and the sixteen output buffers. vsel is tied low through 1 kOhm, like the
+other pins. The charge of the clk pin itself comes from the bench's clock
+source.
 
 .. list-table::
    :header-rows: 1
@@ -249,14 +324,16 @@ the clk pin itself comes from the bench's clock source.
    * - Supply current of the whole regulator, no load, 2.8 to 3 ms (iq_ua)
      - 18.72 uA
    * - The logic's share (iq_logic_ua)
-     - 8.6 nA
+     - 23.5 nA
    * - Change from the window 2.6 to 2.8 ms (iq_drift_ua)
      - -0.060 uA
    * - Rise of ready, with en rising at 10 us (ready_us)
-     - 249.5 us
+     - 248.5 us
 
 These come from ``signoff sim signoff/odila.toml iq --corner tt`` on the
-schematic, logic as kit cells, at tt. The same bench with the logic in
+schematic, logic as kit cells, at tt, which took 1166 s of CPU time. The
+logic without the vsel synchroniser drew 8.6 nA in the same bench, so its two
+flops on the free clock cost about 15 nA. The same bench with the logic in
 d_cosim, which draws no current, gave 18.716 uA.
 
 Two transients of the same deck to 262 us (not kept in the project), one with
@@ -265,7 +342,8 @@ the last trial of the search. Its decision differed, so calibration ended on
 01110 with the kit cells and on 01111 with d_cosim. limit then fell 0.47 us
 later and ready rose one clock later (249.5 against 248.5 us). The last trial
 must then sit close to the balance at tt. The two runs differ in the drive of
-the trim lines and in the logic's own supply current.
+the trim lines and in the logic's own supply current. The present netlist
+gives ready at 248.5 us in the bench itself, as d_cosim did there.
 
 Ports
 -----
@@ -285,6 +363,9 @@ Ports
    * - cal_en
      - input
      - high runs the trim search at enable, low keeps trim at 10000
+   * - vsel
+     - input
+     - output level, low 1.2 V and high 1.0 V
    * - cmp
      - input
      - latch output, high when the OTA output is above its mirror node
@@ -302,16 +383,20 @@ Ports
      - regulator enabled
    * - ss
      - output
-     - current clamp armed, from on rising to the end of the release
+     - current clamp armed, from on rising (or the start of a level-up) to the
+       end of the release
    * - strobe
      - output
      - latch clock, high to compare and low to reset
    * - ready
      - output
-     - high from 8 clocks after the fall of ss
+     - high from 8 clocks after the fall of ss, low in a level-up
    * - release_step[3:0]
      - output
      - clamp release code, 0 at full strength and 15 at the weakest step
+   * - lvl
+     - output
+     - divider tap, low 1.2 V and high 1.0 V
 
 Power-up
 --------
@@ -327,12 +412,14 @@ Simulation
 In the whole-circuit decks the RTL runs in ngspice through d_cosim and
 Icarus, except in the quiescent bench, which runs the gate-level netlist
 below. ``cells/odila_logic.spice`` contains the subcircuit ``odila_logic``
-with ports ``vin gnd clk en cal_en cmp limit t0 t1 t2 t3 t4 cal calb on ss
-strobe ready rel0 rel1 rel2 rel3`` (rel0 is release_step[0]). Inside it:
+with ports ``vin gnd clk en cal_en vsel cmp limit t0 t1 t2 t3 t4 cal calb on
+ss strobe ready rel0 rel1 rel2 rel3 lvl`` (rel0 is release_step[0]). Inside
+it:
 
-- clk, en and cal_en go straight to an adc_bridge with its threshold at half
-  the supply. cmp and limit first pass through a sky130_fd_sc_hd__buf_1
-  each, so the latch and the clamp comparator drive a real gate. The bridge
+- clk, en, cal_en and vsel go straight to an adc_bridge with its threshold
+  at half the supply. cmp and limit first pass through a
+  sky130_fd_sc_hd__buf_1 each, so the latch and the clamp comparator drive a
+  real gate. The bridge
   has no hysteresis band, because adc_bridge gives an unknown inside the band
   and Icarus treats 0 to x on clk as a rising edge.
 - One d_cosim instance runs ``build/logic/odila_ctrl.vvp``, compiled from
@@ -347,8 +434,8 @@ strobe ready rel0 rel1 rel2 rel3`` (rel0 is release_step[0]). Inside it:
 d_cosim holds every output low until Icarus first runs, and that includes the
 DC operating point. t4 and cal reset high, so they leave the wrapper inverted
 and are restored by inverters (sky130_fd_sc_hd__inv_2) in place of buffers.
-release_step resets to 0 and needs no inversion. The operating point then
-sees exactly the reset state.
+release_step and lvl reset to 0 and need no inversion. The operating point
+then sees exactly the reset state, with lvl on the 1.2 V tap.
 
 A deck that runs the logic must have a single analysis. The Icarus image
 cannot be restarted, so a second analysis (an ``op`` before the ``tran``, for
@@ -398,8 +485,8 @@ pins in the order of the cell's own ``.subckt`` line in the kit's
 ``sky130_fd_sc_hd.spice``, with VPWR and VPB on vin and VGND and VNB on gnd.
 The script stops on a cell that the kit lacks, a pin left open or tied to a
 constant, two ports on one net, or a netlist it cannot read. The netlist
-holds 161 cells, of which 44 are flops, one is the clock gate and two are
-tie cells.
+holds 175 cells, of which 44 are flops, one is the clock gate and one is a
+tie cell.
 
 ``cells/odila_logic_gates.spice`` wraps it with the ports of
 ``odila_logic``, so a top with either wrapper is the same circuit. cmp and
@@ -418,10 +505,12 @@ register left in an illegal state. Tighter charge and truncation tolerances
 (chgtol 1e-16, trtol 1) fixed it at about 170 timepoints per edge, and
 device bypass lost a phase transition. The quiescent bench therefore places
 four breakpoints, 2.25 to 3 ns into every clock edge, while the sequencer
-runs (a pulse source that drives nothing), and uses KLU. In run nothing but
-the clock gate's input stage sees the clock, so the bench pauses the clock
-from 270 us to 2.59 ms while the loop settles, and it runs through both
-current windows. ready must rise while the breakpoints still run, or the
+runs (a pulse source that drives nothing), and uses KLU. In run only the
+clock gate's input stage and the vsel synchroniser see the clock, so the
+bench pauses the clock from 270 us to 2.59 ms while the loop settles, and it
+runs through both current windows. The vsel flops then take edges without
+breakpoints. vsel and both flops are at 0, so a flop that races through
+passes 0 on. ready must rise while the breakpoints still run, or the
 bench fails.
 
 The bench took 1348 s of CPU time at tt (user and system, from ``time``),
@@ -462,13 +551,18 @@ corners.
 and clamp comparator. The OTA has a given input offset, the DAC cancels a
 given step per code about mid-code, and the latch decides 20 ns after strobe
 rises and holds its answer while strobe is low. limit is low until cal falls,
-then follows a profile of clocks counted from that edge (high for a given
-number of clocks, with optional low gaps and one-clock high blips), and it
-changes 300 or 700 ns after a rising edge. Every output, release_step
-included, is checked in both halves of every clock against the phase that
-the edge count gives. Each case states the soft-start length it expects, and
-the testbench also derives that length from the profile and checks the two
-agree. The testbench covers:
+or lvl at the end of a level-up, then follows a profile of clocks counted
+from that edge (high for a given number of clocks, with optional low gaps and
+one-clock high blips), and it changes 300 or 700 ns after a rising edge. A
+level-up may take a profile of its own. vsel is set while en is low and
+changes in the low halves of listed clocks. Every output and the gated clock
+are checked in both halves of every clock against a schedule that the
+testbench keeps from the edge count, the limit profile and the vsel that the
+sequencer sees three edges after a change. While en is high, an output that
+changes other than on a rising edge of clk fails. Each case states the
+soft-start lengths and the number of level-ups that it expects, and the
+testbench checks them against the profiles and the schedule. The testbench
+covers:
 
 - offsets of both signs on a code, halfway between two codes and 1 uV either
   side of a halfway point, each against a fixed expected code (an exact tie
@@ -479,7 +573,8 @@ agree. The testbench covers:
   width of the strobe pulses, and a trim that is stable half a period before
   strobe rises and does not change while it is high
 - every release step one count up and two clocks after the last, the first
-  one two clocks into the release, ss falling two clocks after step 15 and
+  one two clocks into the release, ss falling two clocks after step 15 with
+  release_step returning to 0 on the same edge, release_step 0 in run, and
   ready rising 8 clocks after ss
 - limit falling after 12 to 97 clocks, low gaps of 7 clocks that must not
   start the release and one of 8 that does, high blips that restart the
@@ -490,19 +585,40 @@ agree. The testbench covers:
 - en dropped before on rises, in the search while strobe is high, in
   soft-start, in the release with release_step at 10, in settling and in
   run, each followed by a full sequence
+- level down in run (lvl rises three edges after vsel, ready stays high)
+  and level-up in run, with and without calibration at the start, the
+  level-up's soft-start with limit low from the start, a gap, a blip and
+  limit high to its 383rd and 384th clock and beyond
+- a start that times out with limit low for its last 6 or 7 samples, so
+  that the level-up after it must count low samples from zero
+- vsel changed while en is low, in the en synchroniser, on either side of
+  the sample that ends bias settling, in the search, soft-start, release
+  and output settling, seen on the edge that enters run and on the two
+  after it, and raised again in every phase of a level-up
+- two changes in quick succession (pulses of one and two clocks in run, in
+  either direction, and in the search) and pulses that no falling edge
+  samples, two level-ups in one sequence, one of them straight after a level
+  down
+- en dropped before the synchroniser passes a fall of vsel, on the edges that
+  start a level-up, lower lvl and raise lvl, in the level-up's bias clocks,
+  soft-start, release and settling, each followed by a full sequence
 - the sequencer's clock: every rising edge of clk from en rising to the edge
-  that enters run reaches seq_clk and none after it, seq_clk has no edge in
-  run and is low in every high half of clk there, and it follows clk while en
-  is low, after every sequence and after every drop of en
+  that enters run reaches seq_clk, in run only the edges on which the
+  synchronised vsel and lvl differ do, seq_clk is low in every high half of
+  clk in run otherwise, and it follows clk while en is low, after every
+  sequence and after every drop of en
 
 ``odila_ctrl_reset_tb`` starts with every register unknown, en high and the
 clock stopped, then drops en without a clock edge. From that point it samples
-all fourteen output bits every 50 ns and 1 ns after every clock edge, through
-full sequences and two more en drops, with cmp unknown whenever the latch has
-not decided and limit unknown while en is low. limit falls 40 clocks after cal
-in the first sequence, never in the second (the release starts at 384) and is
-low from the start in the third, which runs with cal_en low, so every phase
-is sampled. unknown_outputs counts the bits that are x or z. The testbench
+all fifteen output bits every 50 ns and 1 ns after every clock edge, through
+full sequences and four more en drops, with cmp unknown whenever the latch has
+not decided, limit unknown while en is low and vsel unknown until en first
+falls. limit falls 40 clocks after cal or lvl in the first sequence, never in
+the second (the release starts at 384) and is low from the start in the
+third, which runs with cal_en low. The first sequence has a level-up and a
+level down in run, the third a level-up that waited for run, and the fourth
+is dropped in the soft-start of a level-up, so every phase is sampled.
+unknown_outputs counts the bits that are x or z. The testbench
 stops without a figure if the outputs were already known before the reset,
 since it could not then see a missing reset.
 
@@ -511,9 +627,13 @@ trial bit on the wrong level of cmp. ``tests/test_logic.py`` checks that it,
 and a few other slips of the sequence, make the testbench fail. Among them are
 a limit count that a high sample does not restart, a release_step that counts
 every clock, a single-flop limit synchroniser and a settling count of 7, a
-clock gate that never closes and one that stays closed in the off state. The
-testbenches simulate the clock gate on the kit's Verilog model, so
-``benches/logic/run.py`` fails when ``$PDK_ROOT`` does not lead to it.
+clock gate that never closes, one that stays closed in the off state and one
+that ignores vsel in run. For the level change they include a single-flop
+vsel synchroniser, three bias clocks in the level-up, lvl not taken at the
+end of settling, a level-up started from the raw vsel or without lowering
+ready, and a phase change that leaves the low-sample count or the release
+code uncleared. The testbenches simulate the clock gate on the kit's Verilog
+model, so ``benches/logic/run.py`` fails when ``$PDK_ROOT`` does not lead to it.
 
 Implementation
 --------------
@@ -531,7 +651,8 @@ checks are on, since the worst hold is the removal check of the en
 synchroniser on the sequencer's reset. A report, a section or a number that is
 missing fails the bench.
 
-en, cal_en and limit are asynchronous and pass through their synchronisers.
+en, cal_en, vsel and limit are asynchronous and pass through their
+synchronisers.
 They keep the 200 ns input delay, so that no endpoint is left unconstrained.
 The flow reads ``rtl/odila_clock_gate.sv`` with the sequencer and keeps its
 kit cell. Clock tree synthesis places the tree after the gate, and OpenSTA
@@ -544,23 +665,26 @@ times the gate's enable against the cell's own setup and hold arcs.
      - Slow
      - Fast
    * - Worst setup slack
-     - 296.845 ns
-     - 298.712 ns
+     - 296.401 ns
+     - 298.566 ns
    * - Worst hold slack
-     - 0.272 ns
-     - 0.152 ns
+     - 0.208 ns
+     - 0.116 ns
    * - Clock gate enable, setup
-     - 996.450 ns
-     - 998.792 ns
+     - 496.751 ns
+     - 498.712 ns
    * - Clock gate enable, hold
-     - 2.206 ns
-     - 0.751 ns
+     - 1.898 ns
+     - 0.640 ns
 
 The worst hold at both corners is still the removal check of the en
-synchroniser on the sequencer's reset. The routed design has 276 cells (44
-registers, one clock gate and 70 taps) in 2488.6 um2 of cells, and the router
-ended with 0 violations. The flow took 80 s of wall time and 119 s of CPU
-time on 3 cores, in a run of ``signoff sim signoff/odila.toml flow`` on the
-working tree with the clock gate. The clock gate rows come from a separate
-OpenSTA session on the same results (``report_checks`` to the gate's enable
-pin), which is not part of the bench.
+synchroniser on the sequencer's reset. The worst path to the gate's enable
+starts at the falling-edge vsel flops, so its setup slack is about half a
+period.
+The routed design has 309 cells (44 registers and 70 taps) in 2901.5 um2 of
+cells, and the router ended with 0 violations. The flow took 89 s of wall
+time and 139 s of CPU time on 3 cores, in a run of ``signoff sim
+signoff/odila.toml flow`` on the working tree with the level change. The
+clock gate rows come from a separate OpenSTA session on the same results
+(``report_checks`` to the gate's enable pin), which is not part of the
+bench.

@@ -7,7 +7,7 @@ set io_delay [expr {0.2 * $clk_period}]
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # INPUTS AND OUTPUTS
-# en, cal_en and limit are asynchronous and pass through their synchronisers. They keep
+# en, cal_en, vsel and limit are asynchronous and pass through their synchronisers. They keep
 # the input delay so that no endpoint is left unconstrained.
 set_input_delay $io_delay -clock clk [all_inputs -no_clocks]
 set_input_transition 1.0 [all_inputs]

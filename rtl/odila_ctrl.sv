@@ -1,4 +1,4 @@
-// Power-up sequencer and offset-trim SAR of the ODILA regulator.
+// Power-up sequencer, offset-trim SAR and output-level control of the ODILA regulator.
 
 `timescale 1ns / 1ps
 
@@ -6,6 +6,7 @@ module odila_ctrl (
     input  logic       clk,
     input  logic       en,
     input  logic       cal_en,
+    input  logic       vsel,
     input  logic       cmp,
     input  logic       limit,
     output logic [4:0] trim,
@@ -14,7 +15,8 @@ module odila_ctrl (
     output logic       ss,
     output logic       strobe,
     output logic       ready,
-    output logic [3:0] release_step
+    output logic [3:0] release_step,
+    output logic       lvl
 );
 
     localparam int SETTLE_CLOCKS = 4;
@@ -22,6 +24,7 @@ module odila_ctrl (
     localparam int LIMIT_LOW_CLOCKS = 8;
     localparam int RELEASE_CLOCKS = 32;
     localparam int OUTPUT_SETTLE_CLOCKS = 8;
+    localparam int LEVEL_UP_CLOCKS = 4;
     localparam logic [4:0] MID_CODE = 5'b10000;
 
     typedef enum logic [2:0] {
@@ -31,21 +34,37 @@ module odila_ctrl (
         SOFT_START,
         RELEASE,
         OUTPUT_SETTLE,
-        RUN
+        RUN,
+        LEVEL_UP
     } phase_t;
 
-    // CLOCK GATE
-    // Every register runs on seq_clk, which stops once the phase reaches RUN.
-    // Only en low leaves RUN, and the reset that it causes opens the gate
-    // again. The en synchroniser is gated too. It needs no edge in run, since
-    // en low clears it at once, and its reset must come from the clock net of
-    // the flops that it resets, or the gate's delay races the two.
-    phase_t phase;
-    logic   seq_clk;
+    phase_t     phase;
+    phase_t     next_phase;
+    logic       seq_clk;
+    logic [1:0] vsel_sync;
 
+    // VSEL SYNCHRONISER
+    // The only flops on the free clock, since vsel must be seen in run, where
+    // seq_clk stops. They take the falling edge, so that their output changes
+    // half a period away from every rising edge of seq_clk, whatever the
+    // gate's delay (the gate-level netlist has no clock tree).
+    always_ff @(negedge clk or negedge en) begin
+        if (!en)
+            vsel_sync <= 2'b00;
+        else
+            vsel_sync <= {vsel_sync[0], vsel};
+    end
+
+    // CLOCK GATE
+    // The gate is open in every phase but run, and in run while the
+    // synchronised vsel and lvl differ, which passes the one edge that raises
+    // lvl or starts the level-up. en low opens it again through the reset.
+    // The en synchroniser is gated too. It needs no edge in run, since en low
+    // clears it at once, and its reset must come from the clock net of the
+    // flops that it resets, or the gate's delay races the two.
     odila_clock_gate sequencer_gate (
         .clk       (clk),
-        .enable    (phase != RUN),
+        .enable    (phase != RUN || vsel_sync[1] != lvl),
         .gated_clk (seq_clk)
     );
 
@@ -72,12 +91,47 @@ module odila_ctrl (
 
     assign reset_n = en_sync[1];
 
-    // SEQUENCER AND SAR REGISTER
-    // cal_en is read once, at the end of bias settling.
+    // PHASE CHANGES
+    // cal_en and vsel are read at the end of bias settling. A fall of vsel
+    // in run starts the level-up, and any other change of vsel outside run
+    // waits for run. The block is an always @(*), because Icarus reports
+    // every bit select in an always_comb as unsupported.
     logic [8:0] count;
     logic [2:0] low_count;  // soft-start clocks since limit was last high
     logic [4:0] trial;      // bit under test, one-hot
 
+    always @(*) begin
+        next_phase = phase;
+        case (phase)
+            OFF:
+                next_phase = SETTLE;
+            SETTLE:
+                if (count == SETTLE_CLOCKS - 1)
+                    next_phase = phase_t'(cal_en_sync[1] ? SEARCH : SOFT_START);
+            SEARCH:
+                if (trial[0])
+                    next_phase = SOFT_START;
+            // the eighth low sample of limit in a row, or the last clock if
+            // the clamp never lets go
+            SOFT_START:
+                if ((!limit_sync[1] && low_count == LIMIT_LOW_CLOCKS - 1) || count == SOFT_START_CLOCKS - 1)
+                    next_phase = RELEASE;
+            RELEASE:
+                if (count == RELEASE_CLOCKS - 1)
+                    next_phase = OUTPUT_SETTLE;
+            OUTPUT_SETTLE:
+                if (count == OUTPUT_SETTLE_CLOCKS - 1)
+                    next_phase = RUN;
+            RUN:
+                if (lvl && !vsel_sync[1])
+                    next_phase = LEVEL_UP;
+            LEVEL_UP:
+                if (count == LEVEL_UP_CLOCKS - 1)
+                    next_phase = SOFT_START;
+        endcase
+    end
+
+    // SEQUENCER AND SAR REGISTER
     always_ff @(posedge seq_clk or negedge reset_n) begin
         if (!reset_n) begin
             phase <= OFF;
@@ -88,77 +142,78 @@ module odila_ctrl (
             on    <= 1'b0;
             ss    <= 1'b0;
             ready <= 1'b0;
+            lvl   <= 1'b0;
             low_count    <= '0;
             release_step <= '0;
         end else begin
+            phase <= next_phase;
+
+            // Every phase change clears the counts and the release code, so
+            // the clamp is at full strength whenever ss rises, and a low-sample
+            // count left over from an earlier soft-start cannot end the next.
+            if (next_phase != phase) begin
+                count        <= '0;
+                low_count    <= '0;
+                release_step <= '0;
+            end else begin
+                count <= count + 9'd1;
+                if (phase == SOFT_START)
+                    low_count <= limit_sync[1] ? 3'd0 : low_count + 3'd1;
+                // one step every second clock, the last one held two clocks
+                if (phase == RELEASE && count[0] && release_step != 4'd15)
+                    release_step <= release_step + 4'd1;
+            end
+
             case (phase)
                 // The clamp is armed with on, so its bias has settled before
                 // cal falls and the isolation gate closes.
                 OFF: begin
-                    phase <= SETTLE;
-                    count <= '0;
-                    on    <= 1'b1;
-                    ss    <= 1'b1;
+                    on <= 1'b1;
+                    ss <= 1'b1;
                 end
 
-                SETTLE: begin
-                    count <= count + 9'd1;
-                    if (count == SETTLE_CLOCKS - 1) begin
-                        count <= '0;
-                        if (cal_en_sync[1]) begin
-                            phase <= SEARCH;
+                SETTLE:
+                    if (next_phase != SETTLE) begin
+                        lvl <= vsel_sync[1];
+                        if (next_phase == SEARCH) begin
                             trial <= MID_CODE;
                             trim  <= MID_CODE;
                         end else begin
-                            phase <= SOFT_START;
-                            cal   <= 1'b0;
+                            cal <= 1'b0;
                         end
                     end
-                end
 
                 // Keep the bit under test when cmp is high (OTA output above
                 // the mirror node), since a higher code pulls the output down.
                 SEARCH: begin
                     trim  <= (cmp ? trim : trim & ~trial) | (trial >> 1);
                     trial <= trial >> 1;
-                    if (trial[0]) begin
-                        phase <= SOFT_START;
-                        count <= '0;
-                        cal   <= 1'b0;
-                    end
+                    if (next_phase == SOFT_START)
+                        cal <= 1'b0;
                 end
 
-                // The window ends on the eighth low sample of limit in a row,
-                // or on its last clock if the clamp never lets go.
-                SOFT_START: begin
-                    count     <= count + 9'd1;
-                    low_count <= limit_sync[1] ? 3'd0 : low_count + 3'd1;
-                    if ((!limit_sync[1] && low_count == LIMIT_LOW_CLOCKS - 1)
-                        || count == SOFT_START_CLOCKS - 1) begin
-                        phase <= RELEASE;
-                        count <= '0;
-                    end
-                end
+                RELEASE:
+                    if (next_phase == OUTPUT_SETTLE)
+                        ss <= 1'b0;
 
-                // one step every second clock, the last one held two clocks
-                RELEASE: begin
-                    count <= count + 9'd1;
-                    if (count[0] && release_step != 4'd15)
-                        release_step <= release_step + 4'd1;
-                    if (count == RELEASE_CLOCKS - 1) begin
-                        phase <= OUTPUT_SETTLE;
-                        count <= '0;
-                        ss    <= 1'b0;
-                    end
-                end
-
-                OUTPUT_SETTLE: begin
-                    count <= count + 9'd1;
-                    if (count == OUTPUT_SETTLE_CLOCKS - 1) begin
-                        phase <= RUN;
+                OUTPUT_SETTLE:
+                    if (next_phase == RUN)
                         ready <= 1'b1;
+
+                // The regulator cannot sink current, so a move to the lower
+                // level only switches the tap. The move up is a soft-start.
+                RUN:
+                    if (next_phase == LEVEL_UP) begin
+                        ready <= 1'b0;
+                        ss    <= 1'b1;
+                    end else begin
+                        lvl <= vsel_sync[1];
                     end
-                end
+
+                // The clamp's bias settles for four clocks before the tap moves.
+                LEVEL_UP:
+                    if (next_phase == SOFT_START)
+                        lvl <= 1'b0;
 
                 default: ;
             endcase

@@ -82,15 +82,32 @@ def test_planted_fault_fails_bench(tmp_path):
     [
         ("SOFT_START_CLOCKS = 384", "SOFT_START_CLOCKS = 383"),
         ("SETTLE_CLOCKS = 4", "SETTLE_CLOCKS = 5"),
+        ("LEVEL_UP_CLOCKS = 4", "LEVEL_UP_CLOCKS = 3"),
         ("always_ff @(negedge seq_clk or negedge reset_n)", "always_ff @(posedge seq_clk or negedge reset_n)"),
-        (".enable    (phase != RUN),", ".enable    (1'b1),"),
-        (".enable    (phase != RUN),", ".enable    (phase != RUN && phase != OFF),"),
-        ("if (cal_en_sync[1])", "if (1'b1)"),
+        (".enable    (phase != RUN || vsel_sync[1] != lvl),", ".enable    (1'b1),"),
+        (".enable    (phase != RUN || vsel_sync[1] != lvl),",
+         ".enable    (phase != RUN && phase != OFF || vsel_sync[1] != lvl),"),
+        (".enable    (phase != RUN || vsel_sync[1] != lvl),", ".enable    (phase != RUN),"),
+        ("phase_t'(cal_en_sync[1] ? SEARCH : SOFT_START)", "phase_t'(1'b1 ? SEARCH : SOFT_START)"),
         ("low_count <= limit_sync[1] ? 3'd0 : low_count + 3'd1;",
          "low_count <= limit_sync[1] ? low_count : low_count + 3'd1;"),
-        ("if (count[0] && release_step != 4'd15)", "if (release_step != 4'd15)"),
+        ("if (phase == RELEASE && count[0] && release_step != 4'd15)",
+         "if (phase == RELEASE && release_step != 4'd15)"),
         ("limit_sync  <= {limit_sync[0], limit};", "limit_sync  <= {limit, limit};"),
+        ("vsel_sync <= {vsel_sync[0], vsel};", "vsel_sync <= {vsel, vsel};"),
         ("OUTPUT_SETTLE_CLOCKS = 8", "OUTPUT_SETTLE_CLOCKS = 7"),
+        # level changes
+        ("                        lvl <= vsel_sync[1];\n                        if", "                        if"),
+        ("if (lvl && !vsel_sync[1])", "if (lvl && !vsel)"),
+        ("                        ready <= 1'b0;\n                        ss    <= 1'b1;",
+         "                        ss    <= 1'b1;"),
+        ("                    if (next_phase == SOFT_START)\n                        lvl <= 1'b0;",
+         "                    if (next_phase == SOFT_START)\n                        lvl <= vsel_sync[1];"),
+        # counts and release code cleared on every phase change
+        ("                low_count    <= '0;\n                release_step <= '0;\n",
+         "                release_step <= '0;\n"),
+        ("                low_count    <= '0;\n                release_step <= '0;\n",
+         "                low_count    <= '0;\n"),
     ],
 )
 def test_sequence_slip_fails_bench(tmp_path, old, new):
@@ -100,10 +117,17 @@ def test_sequence_slip_fails_bench(tmp_path, old, new):
     assert figures(result)["failures"] > 0
 
 
-@pytest.mark.parametrize("line", ["            ready <= 1'b0;\n", "            release_step <= '0;\n"])
-def test_missing_reset_shows_unknown_outputs(tmp_path, line):
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("            ready <= 1'b0;\n            lvl   <= 1'b0;\n", "            lvl   <= 1'b0;\n"),
+        ("            lvl   <= 1'b0;\n", ""),
+        ("            low_count    <= '0;\n            release_step <= '0;\n", "            low_count    <= '0;\n"),
+    ],
+)
+def test_missing_reset_shows_unknown_outputs(tmp_path, old, new):
     project = copy_project(tmp_path)
-    edit_rtl(project, line, "")
+    edit_rtl(project, old, new)
     result = run_bench(project)
     assert figures(result)["unknown_outputs"] > 0
 
@@ -153,10 +177,16 @@ def test_make_builds_cosim_image_and_gates(tmp_path):
     assert "sky130_fd_sc_hd__dlclkp_4" in image
 
     gates = (project / "build" / "logic" / "odila_ctrl_gates.spice").read_text().splitlines()
-    assert gates[1].split() == [".subckt", "odila_ctrl", "vin", "gnd", "clk", "en", "cal_en", "cmp", "limit",
-                                "trim_4", "trim_3", "trim_2", "trim_1", "trim_0", "cal", "on", "ss", "strobe",
-                                "ready", "release_step_3", "release_step_2", "release_step_1", "release_step_0"]
-    cells = [line.split()[-1] for line in gates if line.startswith("X")]
+    assert gates[1].split() == [".subckt", "odila_ctrl", "vin", "gnd", "clk", "en", "cal_en", "vsel", "cmp",
+                                "limit", "trim_4", "trim_3", "trim_2", "trim_1", "trim_0", "cal", "on", "ss",
+                                "strobe", "ready", "release_step_3", "release_step_2", "release_step_1",
+                                "release_step_0", "lvl"]
+    instances = [line.split() for line in gates if line.startswith("X")]
+    cells = [words[-1] for words in instances]
     assert cells.count("sky130_fd_sc_hd__dlclkp_4") == 1
     flops = [cell for cell in cells if cell.startswith(("sky130_fd_sc_hd__df", "sky130_fd_sc_hd__dl"))]
     assert len(flops) == 45
+
+    # only the gate and the two falling-edge flops of the vsel synchroniser see the free clock
+    free_clock = sorted(words[-1] for words in instances if words[1] == "clk")
+    assert free_clock == ["sky130_fd_sc_hd__dfrtn_1", "sky130_fd_sc_hd__dfrtn_1", "sky130_fd_sc_hd__dlclkp_4"]

@@ -12,6 +12,7 @@ module odila_ctrl_reset_tb;
     logic       clock_running = 1'b0;
     logic       en = 1'b1;
     logic       cal_en = 1'b1;
+    logic       vsel = 1'bx;
     logic       cmp = 1'bx;
     logic       limit = 1'bx;
     logic [4:0] trim;
@@ -21,14 +22,15 @@ module odila_ctrl_reset_tb;
     logic       strobe;
     logic       ready;
     logic [3:0] release_step;
+    logic       lvl;
 
-    logic [13:0] outputs;
+    logic [14:0] outputs;
     logic       reset_applied = 1'b0;
     int         unknown_before = 0;
     int         unknown_after = 0;
     int         samples = 0;
 
-    assign outputs = {trim, cal, on, ss, strobe, ready, release_step};
+    assign outputs = {trim, cal, on, ss, strobe, ready, release_step, lvl};
 
     always #(PERIOD / 2)
         if (clock_running)
@@ -47,14 +49,15 @@ module odila_ctrl_reset_tb;
 
     // CLAMP COMPARATOR MODEL
     // limit is unknown while en is low, low once on has biased the
-    // comparator, and high for limit_clocks clocks from the fall of cal.
+    // comparator, and high for limit_clocks clocks from the fall of cal, or
+    // of lvl at the end of a level-up.
     int limit_clocks = 40;
 
     always @(posedge on)
         limit = 1'b0;
 
-    always @(negedge cal) begin : clamp
-        if (limit_clocks > 0) begin
+    always @(negedge cal or negedge lvl) begin : clamp
+        if (limit_clocks > 0 && en === 1'b1) begin
             #300 limit = 1'b1;
             repeat (limit_clocks) @(posedge clk);
             #300 limit = 1'b0;
@@ -69,9 +72,9 @@ module odila_ctrl_reset_tb;
     // SAMPLING
     // Every output bit is sampled on a fixed grid and just after every
     // clock edge.
-    function automatic int count_unknown(input logic [13:0] value);
+    function automatic int count_unknown(input logic [14:0] value);
         int count = 0;
-        for (int i = 0; i < 14; i++)
+        for (int i = 0; i < 15; i++)
             if (value[i] !== 1'b0 && value[i] !== 1'b1)
                 count++;
         return count;
@@ -96,13 +99,19 @@ module odila_ctrl_reset_tb;
     initial begin
         #(3 * SAMPLE + 10);
         en = 1'b0;
+        vsel = 1'b1;
         reset_applied = 1'b1;
         #(PERIOD);
         clock_running = 1'b1;
 
+        // a level-up and a level down in run
         repeat (3) @(posedge clk);
         #200 en = 1'b1;
-        repeat (SEQUENCE_CLOCKS) @(posedge clk);
+        repeat (150) @(posedge clk);
+        #300 vsel = 1'b0;
+        repeat (150) @(posedge clk);
+        #300 vsel = 1'b1;
+        repeat (SEQUENCE_CLOCKS - 300) @(posedge clk);
 
         #200 en = 1'b0;
         repeat (3) @(posedge clk);
@@ -113,8 +122,25 @@ module odila_ctrl_reset_tb;
         limit_clocks = 1000;
         repeat (SEQUENCE_CLOCKS) @(posedge clk);
 
+        // vsel falls in soft-start, so the level-up waits for run
         limit_clocks = 0;
         cal_en = 1'b0;
+        #200 en = 1'b0;
+        repeat (3) @(posedge clk);
+        #200 en = 1'b1;
+        repeat (12) @(posedge clk);
+        #300 vsel = 1'b0;
+        repeat (SEQUENCE_CLOCKS - 12) @(posedge clk);
+
+        // en dropped in the soft-start of a level-up
+        limit_clocks = 40;
+        vsel = 1'b1;
+        #200 en = 1'b0;
+        repeat (3) @(posedge clk);
+        #200 en = 1'b1;
+        repeat (120) @(posedge clk);
+        #300 vsel = 1'b0;
+        repeat (30) @(posedge clk);
         #200 en = 1'b0;
         repeat (3) @(posedge clk);
         #200 en = 1'b1;
