@@ -704,10 +704,19 @@ The core is drawn by scripts/draw_core.py (``make gds``) with a few device
 functions on the kit's layers, and signoff/odila_core.toml takes it through
 DRC in Magic and KLayout, LVS in Netgen and a capacitance-only extraction.
 
-- The divider lies at the bottom as eight horizontal 100 um segments of
-  res_high_po_0p35, two in series for each unit, in the order T B1 B2 B2 B1 T
-  between two end dummies, so each unit's centroid is the row's centre. Met2
-  columns join the heads at each end.
+- The divider lies at the bottom as 17 horizontal 40 um bodies of
+  res_high_po_0p35 at a 0.6 um pitch: the 15 units and an end dummy at each
+  side. Counting rows up from the bottom dummy, units 1 to 15 (unit 1 at
+  ground) sit in rows 1, 2, 5, 6, 7, 9, 10, 11, 15, 14, 12, 4, 3, 8 and 13.
+  The three units above the 1.0 V tap take the centre row and the rows five
+  either side of it, and the two units between the taps the rows four either
+  side, so the units above each tap and those below it share the row's
+  centre. Offsets of four and five rows, rather than one and two, also cut
+  the error from a quadratic gradient by a factor of 7 to 9. Met2 columns
+  join the heads at each end, and each tap's column runs clear down to its
+  track under the divider.
+- The two lvt tap switches and the inverter of lvl stand left of the divider,
+  under the step resistor, with their tracks under the divider.
 - Above it the DAC's 32 unit sinks (0.5/2) form one row with a dummy at each
   end. The pairs of bits 4, 3, 2 and 1 are placed symmetrically about the
   row's centre, and bit 0 and the half step are the single fingers at the ends.
@@ -723,7 +732,8 @@ DRC in Magic and KLayout, LVS in Netgen and a capacitance-only extraction.
 
 The first plan had three device rows and a channel at the right edge, and
 covered 5407 um2 with DRC and LVS clean. Two rows gave 3964 um2 and the shared
-tracks 3655 um2.
+tracks 3655 um2. The divider of two taps, its switches and the
+inverter raised the bounding box from 5326 to 5649 um2 (110.3 by 51.2 um).
 
 Failures met:
 
@@ -745,6 +755,17 @@ Failures met:
   were.
 - **Wire loads.** The estimated wire capacitors of the three blocks are ideal
   elements, which LVS refuses. They were removed once the layout took over.
+- **Divider pitch.** The 17 bodies were first drawn at the 1.0 um pitch of
+  the 8 segments before them. At 0.6 um both decks are clean, and at 0.5 um
+  the poly and li spacing rules fail.
+- **Taps shorted under the planted fault.** With the first packing of the
+  head columns, the two taps were shorted once the planted fault moved the
+  1.0 V tap by one unit. LVS of the faulted copy
+  found it, and each tap's column now stays clear below its head.
+- **A riser refused on rounding.** With vin added to the lower tracks, the
+  ibias head's riser had one spot exactly 0.5 um from two vias, which a
+  floating-point comparison refused. The clearance test has half a grid step
+  of tolerance.
 - **Channel short after the packing.** The first packing let risers of the
   upper row end below the tracks that the channel lines reach from below, and
   a channel line shorted t2 to the DAC's drains (LVS found 29 nets against
@@ -1135,6 +1156,114 @@ between bits at tt, since the reference scales every unit of a sample at
 once, and with the bit spread set to zero no draw of that run missed 10 mV.
 The independent draws open gaps in the DAC that the transistors do not have,
 so both model yields are on the safe side.
+
+Two output levels
+-----------------
+
+The divider is 15 equal res_high_po_0p35 units of 40 um, with taps 10 and 12
+units above ground for 1.2 V and 1.0 V. The 15 units have the area and the
+resistance of the three 200 um units before them, so the 1.2 V tap keeps its
+matching, its current and its Thevenin resistance (150 kOhm). Two lvt nfet
+switches (1/0.5) pick the tap from lvl and carry no divider current, since fb
+drives only the OTA's input gate. During calibration the OTA's feedback input
+is switched to vref, so the divider is outside the search, and the trim,
+which is input-referred, serves both levels. The model bench finds bit 4's
+shift at the input changed by at most 0.013 % between the levels.
+
+The logic takes lvl from vsel at the end of bias settling. In run a rise of
+vsel moves the tap at once and the load discharges the output, and a fall
+starts a level-up: ready low, the clamp armed for four clocks, lvl low, then
+soft-start, release and settling as after calibration. doc/logic.rst gives
+the sequence.
+
+Every row that holds at 1.2 V was given a 1.0 V counterpart where the level
+changes the figure: start-up (both loads), the output error after
+calibration with its 20 samples, the loop, the PSRR, the load step and the
+model's yield. The others were left at 1.2 V, each for its reason:
+
+- Dropout. At 1.0 V the pass device has 200 mV more headroom at the same
+  VIN, so the 1.2 V row is the harder one.
+- Clamp, latch and drift. The clamp works on the pass current, the latch on
+  the OTA in calibration, and the drift rows on the input-referred trim,
+  which reaches the output multiplied by 1.25 at 1.0 V instead of 1.5.
+- Noise and quiescent current. The 1.0 V tap has the lower Thevenin
+  resistance (108 against 150 kOhm) and the lower gain, and the divider draws
+  less current at 1.0 V.
+
+The loop at 1.0 V has a feedback factor of 0.8 against 0.667, so it crosses
+about 1.2 times higher, and the pole ratio is the figure to watch (design
+review, V9). On the extracted core (``signoff sim signoff/odila.toml loop``
+at each corner, tree of db8edc3) the least pole ratio at 1.0 V is 2.28 at
+ss_cold, 1.98 V and 200 mOhm, against 2.68 at 1.2 V at the same point, and
+the least phase margin 68.7 deg against 71.5 deg. The PSRR at 1.0 V is 55.0
+to 56.9 dB against 52.5 to 54.3 dB at 1.2 V, the load-step undershoot 10.5 to
+14.5 mV, and the output at 10 uA before the step sits 9.7 to 13.3 mV above
+1.0 V, like the 1.2 V level's 11 to 16 mV (same runs).
+
+The trim bench calibrates at 1.2 V, reads the error, then raises vsel in run
+and reads the error at 1.0 V with the same code, so both levels see one
+calibration and one mismatch draw. Its 1.2 kOhm load would draw only 0.83 mA
+at 1.0 V, so a 6 kOhm term switched by vsel keeps the load at 1 mA. The
+whole-circuit figures below come from ``signoff sim`` of the level, start-up
+and trim benches on the tree of f93978b, extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Level up at 2 mA: vsel to within 1 % of 1.2 V
+     - 81.8 us
+     - 74.7 us
+     - 80.6 us
+     - 85.7 us
+   * - Level up: vsel to ready
+     - 99.5 us
+     - 97.5 us
+     - 96.5 us
+     - 105.5 us
+   * - Level up: peak input current
+     - 6.25 mA
+     - 6.48 mA
+     - 6.31 mA
+     - 6.14 mA
+   * - Level down at 2 mA: vsel to within 1 % of 1.0 V
+     - 94.7 us
+     - 94.7 us
+     - 94.5 us
+     - 94.8 us
+   * - Start-up at 1.0 V, 500 Ohm / 2 mA sink: enable to within 1 %
+     - 218 / 252 us
+     - 209 / 241 us
+     -
+     -
+   * - Output error at 1.0 V and 1 mA after calibration, VIN 1.8 V
+     - 0.69 mV
+     -
+     -
+     -
+
+The output never passes 1.2 V in a level up (it ends at the 2 mA level,
+2.7 to 3.4 mV below), and in a level down it falls straight to the 2 mA
+level of 1.0 V, 2.4 to 2.9 mV below, with ready high throughout. The vsel
+synchroniser, on the falling clock edge, lowers ready 1.5 us after the vsel
+edge. At 10 uA the fall to within 1 % of the resting level takes 15.8 to 16.6
+ms (the fall bench, odila_analog with the control pins held in run and lvl
+stepped, extracted core, tree of db8edc3), which is why no whole-circuit run
+covers it (design review, V7).
+
+Failures met:
+
+- **Clamp step enables pulsed at the end of the release.** Once every phase
+  change cleared the release code, ss and the code fell on one clock edge. The
+  enables of the release steps are ss high and rel k low, with the ss term
+  from an inverter in the pass block, and that inverter lagged ss, so each
+  enable pulsed for about 0.2 ns. The pass gate moved by up to 3.5 mV and the
+  output by 30 uV (doc/logic.rst gives the run). The enables' pull-ups now
+  take their source from ss.
 
 History of runs
 ---------------

@@ -284,8 +284,8 @@ Review of the landed design
 The landed design was run again in a fresh clone, its cells, benches, logic
 and documents were read against the specification, and the plan was revised
 for the two output levels and the recalibration after a brown-out. These
-findings came with a failing case. Five of them belong to that later work,
-and their rows are not built yet. The failing cases' figures come from the
+findings came with a failing case. V4 and V5 belong to the brown-out
+recalibration, whose rows are not built yet. The failing cases' figures come from the
 review's runs on the extracted core of the landed design, and the fixes'
 figures from the CI run that the README names.
 
@@ -354,24 +354,30 @@ figures from the CI run that the README names.
      - The 10 uA fall after a level change takes about 17 ms, some 50 CPU
        minutes a corner as a whole-circuit run.
      - serious
-     - Later work: whole-circuit level runs at 2 mA, the light-load fall on
-       odila_analog with held pins or from the model.
-     - the level-change rows of the later work, not built yet
+     - The whole-circuit level runs (the level bench) are at 2 mA. The
+       light-load fall is a transient of odila_analog with the control pins
+       held in run and lvl stepped, about 50 s of CPU a corner.
+     - level_up_inrush, level_up_settling, level_up_overshoot,
+       level_up_ready_fall, level_up_ready_after_settling, level_up_ready_end,
+       level_down_settling and level_down_undershoot, every corner;
+       fall_light_load (printed), every corner
    * - V8
      - The logic leaves the release code at 15 in run, so a later phase with
        ss high would get no clamp.
      - moderate
-     - Later work: every entry to a phase with ss high clears the release
-       code and the counts.
-     - the logic bench cases and inrush rows of the later work, not built yet
+     - Every phase change clears the phase count, the count of low limit
+       samples and the release code, so the release code is 0 outside the
+       release. ss and the release code now fall on one edge, so the clamp's
+       step enables take their pull-up from ss.
+     - the logic bench's level-change and stale-count cases (logic_bench);
+       level_up_inrush, every corner
    * - V9
      - At 1.0 V the crossing rises by 1.2 and the pole ratio falls to about
        2.3 on the extracted core.
      - moderate
-     - Later work: loop rows at 1.0 V. At 1.2 V the least pole ratio is 2.68
-       on the extracted core (ss_cold, 1.98 V, 200 mOhm).
-     - second_pole at 1.2 V now; the 1.0 V loop rows of the later work, not
-       built yet
+     - Loop rows at 1.0 V at every corner.
+     - phase_margin_1v0 and second_pole_1v0, every corner, both ESR and VIN
+       ends, extracted core
    * - V10
      - Calibrated at one temperature end and run at the other, 2 of 50
        samples at tt ended above 10 mV, since a code's correction grew with

@@ -178,16 +178,17 @@ left over from an earlier soft-start cannot end the next one early.
 
 Note that the clamp's step enable k in the pass block is ss high and rel k
 low, and its ss term comes through an inverter inside the block. When ss and
-the release code fall together, that inverter lags and every enable rises
-briefly. In a copy of the start-up deck at tt on the schematic, 2 mA, with a
-level down and a level-up in run (not kept in the project), the enables
-pulsed for about 0.2 ns at the end of both releases, to 1.41 V on enable 0 and
-1.19 V on enable 3. The step switches close for that time, the clamp
-mirror's gate dips by 0.12 V, and the follower's gate falls about 1 us later
-than in the same run with the code held at 15. The pass gate moved by up to
-3.5 mV and the output by 30 uV. With the pull-ups of the four enable gates
-sourced from ss instead of vin, the pulses stayed below 0.19 V and the
-output matched the run with the code held.
+the release code fall together, that inverter lags ss. With the enables'
+pull-ups on vin, every enable rose briefly: in a copy of the start-up deck at
+tt on the schematic, 2 mA, with a level down and a level-up in run (not kept
+in the project), the enables pulsed for about 0.2 ns at the end of both
+releases, to 1.41 V on enable 0 and 1.19 V on enable 3. The step switches
+closed for that time, the clamp mirror's gate dipped by 0.12 V, and the
+follower's gate fell about 1 us later than in the same run with the code held
+at 15. The pass gate moved by up to 3.5 mV and the output by 30 uV. The
+pull-ups of the four enable gates are now sourced from ss instead of vin, and
+in the same run the pulses stayed below 0.19 V and the output matched the run
+with the code held.
 
 Level change
 ------------

@@ -1,18 +1,19 @@
 # ODILA
 
-ODILA is a 1.2 V, 2 mA low-dropout regulator for a SKY130 power-management chip. It runs from the 1.62 to 1.98 V output of a buck, drives a 1 uF output capacitor with 50 to 200 mOhm ESR, and supplies the digital logic beside it. At power-up it trims the offset of its own error amplifier with a 5-bit current DAC and a successive-approximation search, then soft-starts under a current clamp, which it releases in steps once the loop holds the output.
+ODILA is a 2 mA low-dropout regulator for a SKY130 power-management chip, with an output of 1.2 V, or 1.0 V while the vsel pin is high. It runs from the 1.62 to 1.98 V output of a buck, drives a 1 uF output capacitor with 50 to 200 mOhm ESR, and supplies the digital logic beside it. At power-up it trims the offset of its own error amplifier with a 5-bit current DAC and a successive-approximation search, then soft-starts under a current clamp, which it releases in steps once the loop holds the output. The trim is referred to the amplifier's input, so one calibration serves both levels. vsel may change at any time: a move to 1.0 V switches the divider tap and the load discharges the output, and a move to 1.2 V brings the output up under the clamp again, with ready low until it is done.
 
 The error amplifier is a five-transistor OTA with an nfet_01v8_lvt pair whose PMOS loads are units of the pfet_01v8 pass device (three 3.5/0.25 units a side against 420 in the pass device), so the balanced OTA output sits at the pass gate level of 1 mA. During calibration the isolation gate opens, a pull-up holds the pass gate at vin, both OTA inputs see the reference and a StrongARM latch compares the OTA output with its mirror node. During soft-start a replica of one pass unit, held at the pass device's own VSD, sets the clamp level. A current comparator on the clamp's follower (limit) tells the logic when the loop has taken the gate, and the logic then lowers the clamp over 32 clocks with a 4-bit release code before ready rises. The logic is SystemVerilog, run in ngspice through d_cosim and Icarus, and its outputs reach the analog blocks through transistor-level kit buffers. The quiescent bench runs the same logic as kit cells from its Yosys netlist, so that the current of its flip-flops and clock is counted, and in run a kit clock gate stops the sequencer's clock.
 
 ```
-  vref ───────────┬────────────┐
-                  │ cal        │
-  vout ─ divider ─┴─ mux ─> M1 │ OTA, lvt pair  M2 <─ vref
-   │     1 : 2              mir│        out ──[isolation gate]── gate ──> pass pfet ──> vout
-   │                          │         │                         │  │
-   │                        latch <─────┘              pull-up ───┘  └── current clamp (ss, rel[3:0])
-   │                          │ cmp        trim[4:0] ─> trim DAC in the OTA load   │ limit
-   │                          └──> odila_ctrl: cal, on, ss, strobe, trim, rel, ready <┘
+  vref ─────────────────────┬────────────┐
+                            │ cal        │
+  vout ─ divider ─ tap 1.2 ─┤            │
+   │     15 units  tap 1.0 ─┴─ mux ─> M1 │ OTA, lvt pair  M2 <─ vref
+   │              (lvl)               mir│        out ──[isolation gate]── gate ──> pass pfet ──> vout
+   │                                    │         │                         │  │
+   │                                  latch <─────┘              pull-up ───┘  └── current clamp (ss, rel[3:0])
+   │                                    │ cmp        trim[4:0] ─> trim DAC in the OTA load   │ limit
+   │              en, cal_en, vsel ──>  └──> odila_ctrl: cal, on, ss, strobe, trim, rel, lvl, ready <┘
   1 uF + ESR, load
 ```
 
@@ -122,6 +123,7 @@ The extraction adds 590.9 fF of wiring capacitance and no resistors. The schemat
 | The OTA's feedback and reference inputs exchanged, in schematic and layout | tests/faults/ota_inputs_swapped.patch | regulation_typical |
 | The trim DAC's bit 3 given 4 unit sinks and bit 4 given 20, in schematic and layout | tests/faults/dac_bit_units_wrong.patch | model_yield (70.1 % at ss_hot) |
 | The logic keeps a trial bit on the wrong comparator level | tests/faults/logic_sar_keep_inverted.patch | logic_bench |
+| The 1.0 V tap moved one unit up the divider, in schematic and layout | tests/faults/divider_tap_one_unit_off.patch | divider_ratio_1v0 |
 | A DAC unit pair wired to the wrong bit in the layout only (odila_core.toml) | tests/faults/layout_dac_pair_on_wrong_bit.patch | LVS |
 
 ### Verdict and open items
@@ -132,7 +134,7 @@ Open items:
 
 - The untrimmed offset is near 4.5 to 5 mV sigma against the 3.5 mV that review finding R5 set, so R5 stays open. Three attempts are recorded in the design notes (two and three load units a side, a wider input pair). The loads' own term, about 4.6 mV, is set by the pass unit that they copy, the 1 mA balance and the quiescent budget.
 - The supply rejection at trim code 31 meets the 40 dB row at every corner but misses the 50 dB stretch (46.7 to 48.7 dB). The likely cause is the input pair's output conductance while it carries the whole DAC current on one side.
-- The later work of the specification, the 1.0 V level by the vsel pin and the recalibration after a brown-out, is not built.
+- The recalibration after a brown-out, the rest of the specification's later work, is not built.
 - Every analysis still starts with gmin stepping, since signoff's ngspice mode solves each operating point from a cold start and the cold Newton start of the regulation loop fails. Most benches take it once a run, but the model bench takes it at 61 to 113 of its 117 operating points a corner, the drift bench at 9 to 18 of its operating points a run, and the latch bench at each of its 83 transients at ff_cold (CI run of commit 5a76a06). No node floats in DC, and the two benches that swept in DC (dropout and clamp) now ramp in a transient. The design notes give the analysis (DC convergence).
 - The crossings outside CI (`make crossings`) ran again on the extracted core and met every row that they ran. Their figures are in the design notes (Crossings on the extracted core).
 
@@ -169,9 +171,9 @@ Every target but layout-png and plots writes under build/ only, so a fresh clone
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: odila_ota, odila_trim_dac, odila_divider, odila_pass, odila_latch; the levels odila_core, odila_analog and odila; odila_logic, the d_cosim wrapper of the logic, and odila_logic_gates, the same logic as kit cells for the quiescent bench |
-| rtl/ | odila_ctrl.sv, the calibration sequencer and SAR, odila_clock_gate.sv, its kit clock gate, and the single-vector wrapper for d_cosim |
-| benches/ | the ngspice benches that signoff runs, the model bench (benches/model), the Icarus benches of the logic (benches/logic), and crossings.toml, the three crossing corners for `make crossings` |
+| cells/ | one SPICE subcircuit a block: odila_ota, odila_trim_dac, odila_divider (15 units, a tap for each level and the tap switches), odila_pass, odila_latch; the levels odila_core, odila_analog and odila; odila_logic, the d_cosim wrapper of the logic, and odila_logic_gates, the same logic as kit cells for the quiescent bench |
+| rtl/ | odila_ctrl.sv, the calibration sequencer, SAR and level control, odila_clock_gate.sv, its kit clock gate, and the single-vector wrapper for d_cosim |
+| benches/ | the ngspice benches that signoff runs (the level bench runs both level changes on the whole circuit, the fall bench the light-load fall after a move to 1.0 V, the divider bench both tap ratios), the model bench (benches/model), the Icarus benches of the logic (benches/logic), and crossings.toml, the three crossing corners for `make crossings` |
 | signoff/ | odila.toml (kind models) and odila_core.toml (kind analog, the drawn core), the locked odila.limits.toml and odila_core.limits.toml, and the pending list |
 | model/ | odila_model.py, the Python model of the calibrated output, the supply rejection and the noise |
 | flow/ | the logic's ORFS settings, its SDC and run.py, the flow bench |
