@@ -1505,6 +1505,34 @@ ramped benches, timed later the same way.
      - 151.1
      - 1
      - 2.5
+   * - level
+     - 1
+     - 79.3
+     - 79.3
+     - 4
+     - 5.4
+   * - fall
+     - 1
+     - 55.8
+     - 55.8
+     - 4
+     - 3.5
+   * - divider
+     - 1
+     - 1.7
+     - 1.7
+     - 54, of them 50 samples at tt
+     - 1.0
+
+The level, fall and divider rows were timed later, on the tree of f93978b for
+the level bench and db8edc3 for the other two, with ``--corner`` at each
+corner in turn, and the level bench's four corners ran at once. The fall bench
+took 48.1 to 55.8 s a corner and the level bench 79.3 to 85.1 s, and the
+divider bench 6.7 s for its four corners and 52.1 s for its 50 samples at tt.
+The 1.0 V rows add eight start-up runs (vsel = 1 with both loads at each
+corner), 32 loop, 8 PSRR and 8 load-step runs, and lengthen each trim run from
+980 to 1280 us: one trim run at tt took 147.0 s, against 125.7 s before, while
+the level bench ran beside it.
 
 Before the ramps, the dropout bench took 217.8 s at tt (253.6 s a run over
 three corners, 16.9 CPU minutes in a CI run) and the clamp bench 76.7 s for
