@@ -23,11 +23,11 @@ Vvsel vsel_src 0 0
 Rvsel vsel_src vsel 1k
 
 * CLOCK
-* As include/clock.sp for 270 cycles and again from 2.59 ms, through both current
+* As include/clock.sp for 270 cycles and again from 2.79 ms, through both current
 * windows. In run only the clock gate and the vsel synchroniser see the clock, so it
 * pauses while the loop settles.
 Vclk clk_src clk_late pulse(0 {vdd} 0.5u 5n 5n 495n 1u 270)
-Vclk_late clk_late 0 pulse(0 {vdd} 2590.5u 5n 5n 495n 1u)
+Vclk_late clk_late 0 pulse(0 {vdd} 2790.5u 5n 5n 495n 1u)
 Rclk clk_src clk 1k
 
 * STEP MARKS
@@ -54,9 +54,9 @@ tran 200n 3m 0 2u
 meas tran marks_end when v(edge)=0.5 fall=last
 meas tran ready_time when v(ready)=0.8 rise=1 to=$&marks_end
 let ready_us = 1e6*ready_time
-meas tran iq_early avg i(vsupply) from=2.6m to=2.8m
-meas tran iq_avg avg i(vsupply) from=2.8m to=3m
-meas tran iq_logic avg i(vlogic) from=2.8m to=3m
+meas tran iq_early avg i(vsupply) from=2.8m to=2.9m
+meas tran iq_avg avg i(vsupply) from=2.9m to=3m
+meas tran iq_logic avg i(vlogic) from=2.9m to=3m
 let iq_ua = -1e6*iq_avg
 let iq_logic_ua = 1e6*iq_logic
 let iq_drift_ua = -1e6*(iq_avg-iq_early)

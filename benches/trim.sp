@@ -26,15 +26,18 @@ Resr vesr 0 {esr}
 Rload vout 0 1.2k
 * 6 kOhm more while vsel is high, so 1 mA at 1.0 V too
 Bload_1v0 vout 0 i=v(vout)*v(vsel)/(6k*{vdd})
+* 3.5 mA more for 40 us once lvl has moved, so the output reaches 1.0 V in 40 us instead of
+* 200 us, which shortens every run by 160 us
+Ifall vout 0 pwl(0 0 982u 0 982.1u 3.5m 1022u 3.5m 1022.1u 0)
 
 .control
-tran 50n 1280u
+tran 50n 1120u
 meas tran vout_precal avg v(vout) from=460u to=480u
 meas tran vout_cal avg v(vout) from=960u to=980u
 let error_precal_mv = 1000*abs(vout_precal-1.2)
 let error_mv = 1000*abs(vout_cal-1.2)
 let error_signed_mv = 1000*(vout_cal-1.2)
-meas tran vout_1v0 avg v(vout) from=1260u to=1280u
+meas tran vout_1v0 avg v(vout) from=1100u to=1120u
 let error_1v0_mv = 1000*abs(vout_1v0-1.0)
 let error_1v0_signed_mv = 1000*(vout_1v0-1.0)
 meas tran t0_v find v(xdut.t0) at=970u

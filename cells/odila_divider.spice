@@ -27,12 +27,12 @@ XRdummy2 gnd gnd gnd sky130_fd_pr__res_high_po_0p35 l=40
 * TAP SWITCHES
 * fb drives only the OTA's input gate, so neither switch carries divider current and the
 * trim, input-referred, holds at both levels. lvt, since the taps sit at VREF (0.8 V) with
-* the body at ground: at ss_cold and VIN 1.62 V the gate has about 0.2 V over threshold, for
-* some 20 kOhm, small beside the 150 kOhm of the tap. L = 0.5 um keeps the off switch's leakage
-* (the two taps differ by 0.16 V) from pulling fb: at ff and 85 C it shifts the tap by well
-* under 0.1 mV.
-XMsel_1v2 tap_1v2 lvlb fb gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsel_1v0 tap_1v0 lvl fb gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the body at ground: at ss_cold and VIN 1.62 V the gate has about 0.2 V over threshold.
+* Minimum size, since the on switch's gate sits at vin and its gate capacitance carries vin
+* into fb: at 1/0.5 the PSRR at trim code 0 fell by 3 dB. The off switch's gate is 0.67 to
+* 0.8 V below its source, so its leakage does not need the longer channel.
+XMsel_1v2 tap_1v2 lvlb fb gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMsel_1v0 tap_1v0 lvl fb gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * lvl low picks the 1.2 V tap; the inverter drives nothing but one switch gate
 XMinvp lvlb lvl vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

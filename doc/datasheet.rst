@@ -1,11 +1,12 @@
 ODILA datasheet
 ===============
 
-ODILA is a 1.2 V, 2 mA low-dropout regulator for SKY130. It is the
-post-regulator after a 1.8 V buck and supplies the digital logic beside it.
-At every enable it trims the offset of its error amplifier, then soft-starts
-the output under a current clamp, which it releases in steps once the loop
-holds the output.
+ODILA is a 2 mA low-dropout regulator for SKY130 with an output of 1.2 V, or
+1.0 V while the vsel pin is high. It is the post-regulator after a 1.8 V buck
+and supplies the digital logic beside it. At every enable it trims the offset
+of its error amplifier, then soft-starts the output under a current clamp,
+which it releases in steps once the loop holds the output. The trim is
+referred to the amplifier's input, so one calibration serves both levels.
 
 Every figure below names its source. Transistor figures come from the CI run
 of commit 5a76a06 (``signoff run signoff/odila.toml``), which simulates the
@@ -37,7 +38,7 @@ Pins
      - ground
    * - vout
      - output
-     - 1.2 V
+     - 1.2 or 1.0 V
      - 0 to 2 mA, 1 uF with 50 to 200 mOhm ESR
    * - vref
      - input
@@ -62,10 +63,15 @@ Pins
      - input
      - vin logic
      - high calibrates at enable; low keeps the trim at mid-code
+   * - vsel
+     - input
+     - vin logic
+     - output level, low 1.2 V and high 1.0 V; may change at any time
    * - ready
      - output
      - vin logic
-     - high once the clamp has been released and a settling count has run
+     - high once the clamp has been released and a settling count has run;
+       low during a level-up
 
 Operation
 ---------
@@ -98,6 +104,99 @@ of its final value.
 
 The trim is kept until en falls. A new enable calibrates again.
 
+Output level
+------------
+
+vsel passes through a two-flop synchroniser on the falling clock edge, and
+the logic reads it at the end of bias settling to pick the divider tap (10 of
+15 units for 1.2 V, 12 of 15 for 1.0 V). The search holds vref on both OTA
+inputs, so the divider takes no part in it and the same code serves both
+levels. A change of vsel before run waits for run.
+
+In run a rise of vsel (1.0 V) moves the tap on the next clock and ready stays
+high. The regulator cannot sink current, so the output falls as its load
+discharges the output capacitor: about 100 us at 2 mA and about 16 ms at
+10 uA. A fall of vsel (1.2 V) starts a level-up. ready falls, the clamp is
+armed for four clocks, the tap moves, and soft-start, release and output
+settling follow as after calibration, with no new search. An en fall at any
+time turns the regulator off.
+
+The level bench runs both changes on the whole circuit into a 2 mA current
+sink: a start at 1.0 V, vsel low at 320 us and high again at 520 us. The
+figures come from the CI run of commit 81c49bc (extracted core), and the fall
+at 10 uA from the fall bench, which holds the logic's pins in run and steps
+lvl on odila_analog.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Level up, 2 mA
+     - vsel to within 1 % of 1.2 V
+     - 81.8 us
+     - 74.7 us
+     - 80.6 us
+     - 85.7 us
+     - 150 us
+   * -
+     - vsel to ready high
+     - 99.5 us
+     - 97.5 us
+     - 96.5 us
+     - 105.5 us
+     - after the output is within 1 %
+   * -
+     - vsel to ready low
+     - 1.5 us
+     - 1.5 us
+     - 1.5 us
+     - 1.5 us
+     - 5 us
+   * -
+     - peak input current
+     - 6.25 mA
+     - 6.48 mA
+     - 6.31 mA
+     - 6.14 mA
+     - 10 mA
+   * -
+     - highest output
+     - 1.1970 V
+     - 1.1973 V
+     - 1.1966 V
+     - 1.1973 V
+     - 1.212 V
+   * - Level down, 2 mA
+     - vsel to within 1 % of 1.0 V
+     - 94.7 us
+     - 94.7 us
+     - 94.5 us
+     - 94.8 us
+     - 200 us
+   * -
+     - lowest output
+     - 0.9974 V
+     - 0.9975 V
+     - 0.9971 V
+     - 0.9976 V
+     - 0.990 V
+   * - Level down, 10 uA
+     - lvl to within 1 % of the resting level
+     - 16.2 ms
+     - 16.4 ms
+     - 16.6 ms
+     - 15.8 ms
+     - printed
+
+ready stays high through a level down. The lowest output of a level down is
+the 2 mA level itself, since the output falls straight to it.
+
 Power-up
 --------
 
@@ -129,128 +228,156 @@ untrimmed offset (below).
 Electrical characteristics
 --------------------------
 
+The 1.0 V column gives the same figure with vsel high, where a row holds at
+that level too. A dash marks a figure that is measured at 1.2 V only, since
+the 1.0 V level eases it (the design notes give the reasons).
+
 .. list-table::
    :header-rows: 1
-   :widths: 22 22 24 14 18
+   :widths: 18 20 22 18 12 10
 
    * - Parameter
      - Conditions
-     - Worst over corners
+     - 1.2 V, worst over corners
+     - 1.0 V, worst over corners
      - Limit
      - Source
    * - Output after start-up
-     - 2 mA, 600 Ohm or current sink
-     - 1.1962 V
-     - 1.188 to 1.212 V
+     - 2 mA, resistor or current sink
+     - 1.1963 V
+     - 0.9971 V
+     - within 1 % of the level
      - extracted core
    * - Output error after calibration
      - 1 mA, VIN 1.8 V
-     - 1.28 mV (4.10 mV over 20 mismatch samples at tt, mean -0.55 mV)
+     - 1.27 mV (3.85 mV over 20 mismatch samples at tt, mean -1.14 mV)
+     - 0.87 mV (2.87 mV over the same samples)
      - 10 mV
      - extracted core
    * - Output error after calibration, 2000 draws
      - 1 mA, VIN 1.62 to 1.98 V
-     - 99.70 % within 10 mV (ff_cold), sigma at most 2.07 mV
+     - 99.80 % within 10 mV (ff_cold), sigma at most 1.75 mV
+     - 100 % within 10 mV, sigma at most 1.26 mV
      - 99 %
      - model
    * - Output error calibrated at one temperature end, run at the other
      - 1 mA, VIN 1.8 V
-     - 1.11 mV (5.28 mV over 50 mismatch samples at tt)
+     - 1.11 mV (6.37 mV over 50 mismatch samples at tt)
+     - -
      - 10 mV
      - extracted core
    * - Same, 2000 draws
      - 1 mA, VIN 1.8 V
-     - 99.80 % within 10 mV (ss_cold)
+     - 99.95 % within 10 mV
+     - -
      - 99 % (printed)
      - model
    * - Change of the trim code range, -40 to 85 C
      - run, VIN 1.8 V
      - +4.8 to +5.6 %
+     - -
      - -20 to +20 %
      - extracted core
    * - Line regulation
      - 1 mA, VIN 1.62 to 1.98 V, code held
      - 1.31 mV/V
+     - 0.96 mV/V
      -
      - extracted core (model bench)
    * - Load regulation
      - 10 uA to 2 mA, VIN at the corner's supply
      - 8.67 mV/mA
+     - -
      -
      - extracted core (model bench)
    * - Start-up time
-     - en to within 1 %, 600 Ohm / current sink
+     - en to within 1 %, resistor / current sink
      - 268 / 313 us
+     - 222 / 260 us
      - 500 us
      - extracted core
    * - Inrush
-     - 600 Ohm or current sink
+     - resistor or current sink
+     - 7.6 mA
      - 7.6 mA
      - 10 mA
      - extracted core
    * - Phase margin
      - 10 uA and 2 mA, both ESR ends, VIN 1.62 and 1.98 V
      - 71.5 deg
+     - 68.7 deg
      - 45 deg
      - extracted core
-   * - Loop crossing at 2 mA
-     - both ESR ends, VIN 1.62 and 1.98 V
-     - 76 to 106 kHz
-     -
-     - extracted core
-   * - OTA output pole at 2 mA
-     - same
-     - 0.25 to 0.32 MHz, at least 2.68 times the crossing
-     - twice the crossing
+   * - OTA output pole over the loop crossing
+     - 2 mA, both ESR ends, VIN 1.62 and 1.98 V
+     - 2.68
+     - 2.28
+     - 2
      - extracted core
    * - OTA gain
      - 1 mA balance
      - 29.54 to 30.01 dB
+     - -
      - 28 to 34 dB
      - extracted core
    * - PSRR, 10 Hz to 10 MHz
      - 2 mA, VIN 1.62 V, trim at mid-code
      - 52.5 dB
+     - 55.0 dB
      - 40 dB (50 dB stretch)
      - extracted core
    * - Same, at the end codes
      - trim at code 0 / code 31, both ESR ends
-     - 55.4 dB / 46.7 dB (ss_cold)
+     - 52.8 dB / 47.0 dB (ss_cold)
+     - -
      - 40 dB (50 dB stretch)
      - extracted core
    * - PSRR at 100 kHz, model against transistors
      - 2 mA, VIN 1.62 V, ESR 0.1 Ohm
-     - 1.00 dB apart at worst (transistors 53.86 to 55.93 dB)
+     - 2.08 dB apart at worst (transistors 54.36 to 56.92 dB)
+     - -
      - 3 dB
      - model and extracted core
    * - Dropout
      - 2 mA
      - 160 mV (97 mV at tt)
+     - -
      - 200 mV
      - extracted core
    * - Load-step undershoot
      - 10 uA to 2 mA in 100 ns
      - 17.3 mV
+     - 14.5 mV
      - 25 mV
      - extracted core
    * - Quiescent current
      - no load, tt
      - 18.7 uA
+     - -
      - 20 uA
      - extracted core, logic as kit cells
    * - Of which the logic
      - clocked at 1 MHz in run, tt
-     - 8.6 nA
+     - 23.5 nA
+     - -
      - printed
      - kit cells
    * - Output noise, .noise estimate
      - 10 Hz to 100 kHz, 2 mA
-     - 46.3 uVrms
+     - 46.9 uVrms
+     - -
      - 50 uVrms (stretch)
+     - extracted core
+   * - Divider ratio, no mismatch / sigma of 50 samples at tt
+     - output forced
+     - 0.666666 / 0.11 %
+     - 0.799999 / 0.080 %
+     - 0.6660 to 0.6673, 0.7992 to 0.8008
      - extracted core
    * - Logic timing
      - 1 MHz clock, slow and fast corners, 5 % derate
-     - setup slack 296.8 ns, hold slack 0.152 ns, 0 routing violations
+     - setup slack 296.4 ns, hold slack 0.116 ns, 0 routing violations
+     -
      - 0 ns, 0
      - ORFS flow, sky130hd
 
@@ -374,8 +501,9 @@ are estimates with about 16 % of sampling error.
 Area
 ----
 
-The drawn core (OTA, trim DAC and divider) covers 5326 um2, a bounding box of
-110.3 by 48.3 um (odila_core.area_um2 in signoff/odila_core.toml). The rest is
+The drawn core (OTA, trim DAC, divider and its tap switches) covers 5649 um2,
+a bounding box of 110.3 by 51.2 um (odila_core.area_um2 in
+signoff/odila_core.toml). The rest is
 not drawn, and we estimate it as follows.
 
 .. list-table::
@@ -385,7 +513,7 @@ not drawn, and we estimate it as follows.
      - Area
      - Basis
    * - odila_core
-     - 5326 um2
+     - 5649 um2
      - drawn
    * - pass block (pass device, isolation gate, clamp)
      - about 4000 um2
@@ -395,10 +523,10 @@ not drawn, and we estimate it as follows.
      - about 200 um2
      - 70 um2 of devices, tripled for wiring
    * - logic
-     - about 6100 um2
-     - 2432 um2 of placed cells at 40 % utilisation (flow bench)
+     - about 7300 um2
+     - 2902 um2 of placed cells at 40 % utilisation (flow bench)
    * - total
-     - about 0.016 mm2
+     - about 0.017 mm2
      - without the 1 uF output capacitor, which is off chip
 
 .. image:: layout.png
@@ -430,15 +558,18 @@ Model
 The model (model/odila_model.py) predicts the output after calibration of a
 part drawn at random, its supply rejection and its output noise:
 
-- VOUT = 1.5 (1 + d_div)(VREF + V_os,res + V_sys).
+- VOUT = G (1 + d_div)(VREF + V_os,res + V_sys), with G = 1.5 at 1.2 V and
+  1.25 at 1.0 V.
 - V_os,res is what the 5-bit search leaves of the offset. The offset is drawn
   with the spread that calibration sees, the search runs MSB first against the
   DAC's own bit weights (drawn with their mismatch), and the fixed half unit
   makes it land on the nearest code. The latch's trip point over the
   calibration-state gain moves the decisions.
 - V_sys is the run-state error of a part trimmed exactly, with its spread
-  (the pass device against the OTA loads), and moves with VIN.
-- d_div is the divider's ratio error.
+  (the pass device against the OTA loads), and moves with VIN. Each level has
+  its own, since the pass device runs at another VSD.
+- d_div is the ratio error of the selected tap. One search serves both
+  levels, so a draw's V_os,res is shared.
 - vout / vin = (gm (1 - k(s)) + gds) / (Y_out(s) + gm beta A(s)), with the
   OTA gain A and its output pole, the share k of vin at the pass gate (the
   loads below the pole, the gate capacitance above it), the pass device's gm

@@ -1163,9 +1163,9 @@ Two output levels
 The divider is 15 equal res_high_po_0p35 units of 40 um, with taps 10 and 12
 units above ground for 1.2 V and 1.0 V. The 15 units have the area and the
 resistance of the three 200 um units before them, so the 1.2 V tap keeps its
-matching, its current and its Thevenin resistance (150 kOhm). Two lvt nfet
-switches (1/0.5) pick the tap from lvl and carry no divider current, since fb
-drives only the OTA's input gate. During calibration the OTA's feedback input
+matching, its current and its Thevenin resistance (150 kOhm). Two minimum
+lvt nfet switches (0.42/0.15) pick the tap from lvl and carry no divider
+current, since fb drives only the OTA's input gate. During calibration the OTA's feedback input
 is switched to vref, so the divider is outside the search, and the trim,
 which is input-referred, serves both levels. The model bench finds bit 4's
 shift at the input changed by at most 0.013 % between the levels.
@@ -1257,6 +1257,23 @@ covers it (design review, V7).
 
 Failures met:
 
+- **Supply rejection at trim code 0.** With tap switches of 1/0.5 um, the CI
+  run of commit 81c49bc gave 52.76 dB at code 0 at ss_cold (extracted core),
+  against 55.36 dB for the tree before the two levels (``signoff sim``
+  of the psrr bench at ss_cold on commit 0863ea5), and 57.2 to 58.0 dB at the
+  other corners against 60.1 to 60.9 dB. The rows at mid-code and code 31
+  did not move. On the schematic at ss_cold the same bench gave 67.75 dB
+  before and 64.71 dB after. With the old divider put back behind the new
+  ports it gave 67.75 dB again, and with the new chain, no switches and no
+  inverter, the 1.2 V tap wired to fb, 67.82 dB, so the switches caused the
+  drop on the schematic. The on switch's gate sits at vin through the inverter, so its
+  gate capacitance carries vin into the tap. Minimum switches (0.42/0.15)
+  give 66.57 dB on the schematic but only 52.96 dB on the extracted core at
+  ss_cold. On the extracted core we removed the largest new couplings from
+  vin to the DAC's nodes (6.2 fF to the bit 1 units, 3.6 fF to the half
+  step) from one run, and the figure did not rise. The rest of the drop on
+  the extracted core is not found. The row (40 dB) and its 50 dB stretch are
+  met at every corner.
 - **Clamp step enables pulsed at the end of the release.** Once every phase
   change cleared the release code, ss and the code fell on one clock edge. The
   enables of the release steps are ss high and rel k low, with the ss term
@@ -1384,8 +1401,9 @@ Failures met on the way:
 The bench takes 1348 s of CPU at tt against 278 s with d_cosim, of which about
 900 s go to the 270 us of the sequence, at 41 timepoints an edge and about
 four Newton iterations a point over the logic's 2100 transistors. The clock
-pauses from 270 us to 2.59 ms, while only the clock gate's input would see
-it, and runs through both current windows. The bench saves only what it
+pauses from 270 us to 2.79 ms, while only the clock gate's input and the
+vsel synchroniser would see it, and runs through both current windows of
+100 us. The bench saves only what it
 measures and uses KLU, which factors the gate-level matrix in a third of the
 time of Sparse.
 

@@ -322,11 +322,11 @@ source.
 
    * - Figure
      - Value
-   * - Supply current of the whole regulator, no load, 2.8 to 3 ms (iq_ua)
+   * - Supply current of the whole regulator, no load, 2.9 to 3 ms (iq_ua)
      - 18.72 uA
    * - The logic's share (iq_logic_ua)
      - 23.5 nA
-   * - Change from the window 2.6 to 2.8 ms (iq_drift_ua)
+   * - Change from the window 2.8 to 2.9 ms (iq_drift_ua)
      - -0.060 uA
    * - Rise of ready, with en rising at 10 us (ready_us)
      - 248.5 us
@@ -508,8 +508,8 @@ device bypass lost a phase transition. The quiescent bench therefore places
 four breakpoints, 2.25 to 3 ns into every clock edge, while the sequencer
 runs (a pulse source that drives nothing), and uses KLU. In run only the
 clock gate's input stage and the vsel synchroniser see the clock, so the
-bench pauses the clock from 270 us to 2.59 ms while the loop settles, and it
-runs through both current windows. The vsel flops then take edges without
+bench pauses the clock from 270 us to 2.79 ms while the loop settles, and it
+runs through both current windows of 100 us. The vsel flops then take edges without
 breakpoints. vsel and both flops are at 0, so a flop that races through
 passes 0 on. ready must rise while the breakpoints still run, or the
 bench fails.
@@ -518,8 +518,11 @@ The bench took 1348 s of CPU time at tt (user and system, from ``time``),
 against 278 s for the same bench with d_cosim on the same machine. A copy of
 the deck stopped at 270 us spent 903 s in the sequence, with 41 timepoints a
 clock edge and 4.2 Newton iterations a timepoint, most of it in the model
-evaluation of the logic's 2100 or so transistors. The rest goes mostly into
-the 820 clock edges of the two current windows. The first cut ran the clock
+evaluation of the logic's 2100 or so transistors. The rest went mostly into
+the 820 clock edges of the two current windows, which were 200 us each. With
+windows of 100 us and the clock from 2.79 ms, a copy of the deck of the CI
+run of commit 81c49bc took 1003 s of CPU against 834 s for the same deck with
+no clock after 270 us, so the 420 edges cost about 170 s. The first cut ran the clock
 and the breakpoints to 300 us with a largest step of 1 us and took 1471 s.
 
 Verification

@@ -1,9 +1,9 @@
 Quiescent current measurement case: supply current falling from 40 uA to 37 uA on average
 
 * SUPPLY CURRENT
-* 40 uA on average from 2.6 to 2.8 ms, 37 uA from 2.8 to 3 ms
+* 40 uA on average from 2.8 to 2.9 ms, 37 uA from 2.9 to 3 ms
 Vsupply vin 0 1.8
-Iload vin 0 pwl(0 0 5u 0 5.1u 2m 50u 2m 60u 45u 2.6m 41u 2.8m 39u 3m 35u)
+Iload vin 0 pwl(0 0 5u 0 5.1u 2m 50u 2m 60u 45u 2.8m 41u 2.9m 39u 3m 35u)
 
 * READY AND LATCH OUTPUT
 Vready ready 0 pwl(0 0 420u 0 420.1u 1.8)

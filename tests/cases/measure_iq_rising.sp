@@ -1,9 +1,9 @@
 Quiescent current measurement case: supply current rising from 30.5 uA to 32 uA on average
 
 * SUPPLY CURRENT
-* 30.5 uA on average from 2.6 to 2.8 ms, 32 uA from 2.8 to 3 ms
+* 30.5 uA on average from 2.8 to 2.9 ms, 32 uA from 2.9 to 3 ms
 Vsupply vin 0 1.8
-Iload vin 0 pwl(0 0 5u 0 5.1u 2m 50u 2m 60u 40u 2.6m 30u 2.8m 31u 2.9m 33u 3m 31u)
+Iload vin 0 pwl(0 0 5u 0 5.1u 2m 50u 2m 60u 40u 2.8m 30u 2.9m 31u 2.95m 33u 3m 31u)
 
 * READY AND LATCH OUTPUT
 Vready ready 0 pwl(0 0 300u 0 300.1u 1.8)
