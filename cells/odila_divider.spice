@@ -28,11 +28,11 @@ XRdummy2 gnd gnd gnd sky130_fd_pr__res_high_po_0p35 l=40
 * fb drives only the OTA's input gate, so neither switch carries divider current and the
 * trim, input-referred, holds at both levels. lvt, since the taps sit at VREF (0.8 V) with
 * the body at ground: at ss_cold and VIN 1.62 V the gate has about 0.2 V over threshold.
-* Minimum size, since the on switch's gate sits at vin and its gate capacitance carries vin
-* into fb: at 1/0.5 the PSRR at trim code 0 fell by 3 dB. The off switch's gate is 0.67 to
-* 0.8 V below its source, so its leakage does not need the longer channel.
-XMsel_1v2 tap_1v2 lvlb fb gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMsel_1v0 tap_1v0 lvl fb gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The on switch's gate sits at vin, and the size moves the PSRR at trim code 0 near 170 kHz:
+* 0.84/0.15 gave the most of the sizes tried (1/0.5, 0.42/0.15, 2/0.15). The off switch's gate
+* is 0.67 to 0.8 V below its source, so its leakage needs no longer channel.
+XMsel_1v2 tap_1v2 lvlb fb gnd sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMsel_1v0 tap_1v0 lvl fb gnd sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * lvl low picks the 1.2 V tap; the inverter drives nothing but one switch gate
 XMinvp lvlb lvl vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

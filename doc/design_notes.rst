@@ -1163,9 +1163,9 @@ Two output levels
 The divider is 15 equal res_high_po_0p35 units of 40 um, with taps 10 and 12
 units above ground for 1.2 V and 1.0 V. The 15 units have the area and the
 resistance of the three 200 um units before them, so the 1.2 V tap keeps its
-matching, its current and its Thevenin resistance (150 kOhm). Two minimum
-lvt nfet switches (0.42/0.15) pick the tap from lvl and carry no divider
-current, since fb drives only the OTA's input gate. During calibration the OTA's feedback input
+matching, its current and its Thevenin resistance (150 kOhm). Two lvt nfet
+switches (0.84/0.15) pick the tap from lvl and carry no divider current,
+since fb drives only the OTA's input gate. During calibration the OTA's feedback input
 is switched to vref, so the divider is outside the search, and the trim,
 which is input-referred, serves both levels. The model bench finds bit 4's
 shift at the input changed by at most 0.013 % between the levels.
@@ -1266,14 +1266,18 @@ Failures met:
   before and 64.71 dB after. With the old divider put back behind the new
   ports it gave 67.75 dB again, and with the new chain, no switches and no
   inverter, the 1.2 V tap wired to fb, 67.82 dB, so the switches caused the
-  drop on the schematic. The on switch's gate sits at vin through the inverter, so its
-  gate capacitance carries vin into the tap. Minimum switches (0.42/0.15)
-  give 66.57 dB on the schematic but only 52.96 dB on the extracted core at
-  ss_cold. On the extracted core we removed the largest new couplings from
-  vin to the DAC's nodes (6.2 fF to the bit 1 units, 3.6 fF to the half
-  step) from one run, and the figure did not rise. The rest of the drop on
-  the extracted core is not found. The row (40 dB) and its 50 dB stretch are
-  met at every corner.
+  drop on the schematic. On the extracted core, the same run with the on
+  switch replaced by 1 Ohm gave 55.22 dB, so there too the switch accounts
+  for the drop. The figure does not follow the switch's size in one
+  direction: on the schematic 0.42/0.15 gave 66.57 dB, 0.84/0.15 67.81 dB
+  and 2/0.15 66.76 dB, and on the extracted core 0.42/0.15 gave 52.96 dB and
+  0.84/0.15 53.95 dB, with tt, ss_hot and ff_cold within 0.3 dB of each
+  other for the two sizes. The switches are 0.84/0.15. Removing the largest
+  new couplings from vin to the DAC's nodes (6.2 fF to the bit 1 units,
+  3.6 fF to the half step) from one run did not raise the figure, and lvt
+  pfet switches in a well at fb (0.42/0.35, gates on lvl and its inverse)
+  gave 65.46 dB on the schematic. The mechanism is not found. The row
+  (40 dB) and its 50 dB stretch are met at every corner.
 - **Clamp step enables pulsed at the end of the release.** Once every phase
   change cleared the release code, ss and the code fell on one clock edge. The
   enables of the release steps are ss high and rel k low, with the ss term
@@ -1342,6 +1346,13 @@ not recorded.
      -
      - the tree of 5a76a06 with documents and the pending list's text
        changed; every figure as in 5a76a06
+   * - 81c49bc
+     - 35 min 32 s
+     - 149 min
+     - 1625 s and 390 s
+     - 182 to 224 s
+     - the two levels: 67 rows, four faults, 387 pytest tests;
+       odila_core.toml 13 s
 
 The runs of eb14cd8 and 8a9621f did the same work and differ by about 15 %.
 The run of 31399f9 has more benches than the three before it and took about
@@ -1361,6 +1372,30 @@ signoff/odila.toml startup --corner tt --samples 0 --at sink=0``) against
 benches (startup, trim with its 20 samples, drift and iq) take most of the
 time, and each planted fault reruns its row at every corner, the model bench
 included.
+
+The run of 81c49bc, the first with the two levels, took 35 min 32 s. signoff
+starts the runs in the order of the rows, and the quiescent row comes after
+the start-up, trim, core, loop, PSRR, dropout and load-step rows, so the
+quiescent bench started 7.6 minutes into the spec check and ran alone for its
+last 12 minutes (1169 s in all). The faults took 390 s, nearly all of it the
+DAC fault's model bench, which ran its four corners two at a time (159 to
+205 s of CPU each). Three changes followed:
+
+- The DAC fault is aimed at the trim range rows (trim_range_up and
+  trim_range_down, at least 15 mV either side of mid-code at the OTA input),
+  which the core bench gives in four runs of about 5 s. The fault leaves
+  12.5 mV at ff_cold on the upper side.
+- The quiescent bench's current windows are 100 us each, from 2.8 to 2.9 ms
+  and from 2.9 to 3 ms, and the clock runs again from 2.79 ms. On a copy of
+  the CI run's deck this took 1003 s of CPU, and iq_ua and iq_logic_ua moved
+  by at most 0.014 uA.
+- The trim bench takes the output to 1.0 V with a 40 us load pulse and ends
+  at 1120 us instead of 1280 us. At tt the 1.0 V error was the same to the
+  last digit (0.6921 mV), and the run took 106 s of CPU.
+
+A copy of the quiescent deck that also pre-charged the output to 1.2 V and
+ended the step marks at 120 us took 871 s and failed, since ready had not
+risen by 120 us, so the sequence was kept.
 
 ``signoff run --release`` last ran on commit eb14cd8.
 

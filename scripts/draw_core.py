@@ -553,7 +553,7 @@ def draw(plans=None):
     x += GROUP_GAP
     group = x
     x = row0.mos(x, 0.42, 0.15, ["lvlb", "gnd"], ["lvl"], tapped=("gnd",)) + DEVICE_GAP
-    x = row0.mos(x, 0.42, 0.15, ["tap_1v2", "fb", "tap_1v0"], ["lvlb", "lvl"], lvt=True, routes={"lvl": "right"})
+    x = row0.mos(x, 0.84, 0.15, ["tap_1v2", "fb", "tap_1v0"], ["lvlb", "lvl"], lvt=True, routes={"lvl": "right"})
     row0.tap(group - 1.1, x + 0.6, "p")
 
     # step resistor heads rise to the lower spine between the unit row's risers

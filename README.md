@@ -104,24 +104,24 @@ The latch bench's OTA source case takes the impedances of out and mir of the ext
 
 ![Layout of odila_core](doc/layout.png)
 
-The core is drawn by scripts/draw_core.py (`make gds`, GDS under build/gds, never committed), and the picture above comes from scripts/plot_layout.py (`make layout-png`). The divider lies at the bottom with the DAC's step resistor above it. The row above holds the DAC's 32 unit sinks and the four diode units of its reference. The middle row holds the bits' cascodes, the reference's replica pair and tail and, in an n-well, its PMOS mirrors. The upper row holds the tail, the common-centroid input pair (dummy, A, B, B, A, dummy), the switches and, in an n-well at the right, the loads and the inverters' pfets. signoff/odila_core.toml (kind analog) gives SIGNOFF PASS in the CI run of commit 5a76a06:
+The core is drawn by scripts/draw_core.py (`make gds`, GDS under build/gds, never committed), and the picture above comes from scripts/plot_layout.py (`make layout-png`). The divider lies at the bottom, 17 bodies of 40 um with the units above and below each tap sharing the row's centre, with its tap switches and their inverter at its left and the DAC's step resistor above them. The row above holds the DAC's 32 unit sinks and the four diode units of its reference. The middle row holds the bits' cascodes, the reference's replica pair and tail and, in an n-well, its PMOS mirrors. The upper row holds the tail, the common-centroid input pair (dummy, A, B, B, A, dummy), the switches and, in an n-well at the right, the loads and the inverters' pfets. signoff/odila_core.toml (kind analog) gives SIGNOFF PASS in the CI run of commit CI2COMMIT:
 
 | Item | Result |
 |---|---|
 | DRC, Magic and KLayout | 0 errors |
-| LVS, Netgen | match (132 devices and 18 ports) |
-| Area (bounding box, odila_core.area_um2) | 5326 um2, 110.3 by 48.3 um |
+| LVS, Netgen | match (148 devices and 19 ports) |
+| Area (bounding box, odila_core.area_um2) | 5649 um2, 110.3 by 51.2 um |
 | ota_gain on the extracted core | 29.54 to 30.01 dB (ff_cold, ss_hot) |
 | Layout fault (a DAC unit pair wired to the wrong bit) | caught by LVS |
 
-The extraction adds 590.9 fF of wiring capacitance and no resistors. The schematics state the DAC's units and the tail's and pair's fingers as separate instances, as they are drawn, since the ss corner models give one instance of nf narrow fingers up to 21 % more current than the same fingers apart. The design notes give the runs.
+The extraction adds 623 fF of wiring capacitance and no resistors. The schematics state the DAC's units and the tail's and pair's fingers as separate instances, as they are drawn, since the ss corner models give one instance of nf narrow fingers up to 21 % more current than the same fingers apart. The design notes give the runs.
 
 ### Planted faults
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | The OTA's feedback and reference inputs exchanged, in schematic and layout | tests/faults/ota_inputs_swapped.patch | regulation_typical |
-| The trim DAC's bit 3 given 4 unit sinks and bit 4 given 20, in schematic and layout | tests/faults/dac_bit_units_wrong.patch | model_yield (70.1 % at ss_hot) |
+| The trim DAC's bit 3 given 4 unit sinks and bit 4 given 20, in schematic and layout | tests/faults/dac_bit_units_wrong.patch | trim_range_up (12.5 mV at ff_cold) |
 | The logic keeps a trial bit on the wrong comparator level | tests/faults/logic_sar_keep_inverted.patch | logic_bench |
 | The 1.0 V tap moved one unit up the divider, in schematic and layout | tests/faults/divider_tap_one_unit_off.patch | divider_ratio_1v0 |
 | A DAC unit pair wired to the wrong bit in the layout only (odila_core.toml) | tests/faults/layout_dac_pair_on_wrong_bit.patch | LVS |
