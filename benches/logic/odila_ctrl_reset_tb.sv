@@ -91,6 +91,13 @@ module odila_ctrl_reset_tb;
 
     always #(SAMPLE) sample();
 
+    // en low for three clocks, then high again
+    task automatic restart;
+        #200 en = 1'b0;
+        repeat (3) @(posedge clk);
+        #200 en = 1'b1;
+    endtask
+
     always @(clk) #1 sample();
 
     // SEQUENCE
@@ -113,9 +120,7 @@ module odila_ctrl_reset_tb;
         #300 vsel = 1'b1;
         repeat (SEQUENCE_CLOCKS - 300) @(posedge clk);
 
-        #200 en = 1'b0;
-        repeat (3) @(posedge clk);
-        #200 en = 1'b1;
+        restart();
         repeat (9) @(posedge clk);
         #700 en = 1'b0;
         #300 en = 1'b1;
@@ -125,9 +130,7 @@ module odila_ctrl_reset_tb;
         // vsel falls in soft-start, so the level-up waits for run
         limit_clocks = 0;
         cal_en = 1'b0;
-        #200 en = 1'b0;
-        repeat (3) @(posedge clk);
-        #200 en = 1'b1;
+        restart();
         repeat (12) @(posedge clk);
         #300 vsel = 1'b0;
         repeat (SEQUENCE_CLOCKS - 12) @(posedge clk);
@@ -135,15 +138,11 @@ module odila_ctrl_reset_tb;
         // en dropped in the soft-start of a level-up
         limit_clocks = 40;
         vsel = 1'b1;
-        #200 en = 1'b0;
-        repeat (3) @(posedge clk);
-        #200 en = 1'b1;
+        restart();
         repeat (120) @(posedge clk);
         #300 vsel = 1'b0;
         repeat (30) @(posedge clk);
-        #200 en = 1'b0;
-        repeat (3) @(posedge clk);
-        #200 en = 1'b1;
+        restart();
         repeat (SEQUENCE_CLOCKS) @(posedge clk);
         #(PERIOD);
 

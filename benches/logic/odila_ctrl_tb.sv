@@ -562,6 +562,7 @@ module odila_ctrl_tb;
     // lvl in a level-up. run is the first clock in run after the start; a
     // level-up started at clock up lowers lvl at up + 4.
     int run;
+    int waiting [4];  // clocks from en to a vsel change that waits for run
     int up;
 
     initial begin
@@ -749,31 +750,19 @@ module odila_ctrl_tb;
         run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, 0, 50);
 
         // vsel changed in the search, soft-start, release and output settling
-        // waits for run
-        toggle_vsel(ON_CLOCKS + SETTLE_CLOCKS + 2);
-        run_sequence(-6750, 900, 1'b1, 0, 1'b1, 5'd8, 0, 50);
-        set_vsel(1'b1);
-        toggle_vsel(ON_CLOCKS + SETTLE_CLOCKS + 2);
-        expect_level_ups(1, 50);
-        run_sequence(-6750, 900, 1'b1, 0, 1'b1, 5'd8, 0, 50);
-        toggle_vsel(run - 70);
-        run_sequence(-6750, 900, 1'b1, 0, 1'b1, 5'd8, 0, 50);
-        set_vsel(1'b1);
-        toggle_vsel(run - 70);
-        expect_level_ups(1, 50);
-        run_sequence(-6750, 900, 1'b1, 0, 1'b1, 5'd8, 0, 50);
-        toggle_vsel(run - 25);
-        run_sequence(-6750, 900, 1'b1, 0, 1'b1, 5'd8, 0, 50);
-        set_vsel(1'b1);
-        toggle_vsel(run - 25);
-        expect_level_ups(1, 50);
-        run_sequence(-6750, 900, 1'b1, 0, 1'b1, 5'd8, 0, 50);
-        toggle_vsel(run - 6);
-        run_sequence(-6750, 900, 1'b1, 0, 1'b1, 5'd8, 0, 50);
-        set_vsel(1'b1);
-        toggle_vsel(run - 6);
-        expect_level_ups(1, 50);
-        run_sequence(-6750, 900, 1'b1, 0, 1'b1, 5'd8, 0, 50);
+        // waits for run, from either level
+        waiting[0] = ON_CLOCKS + SETTLE_CLOCKS + 2;
+        waiting[1] = run - 70;
+        waiting[2] = run - 25;
+        waiting[3] = run - 6;
+        for (int i = 0; i < 4; i++) begin
+            toggle_vsel(waiting[i]);
+            run_sequence(-6750, 900, 1'b1, 0, 1'b1, 5'd8, 0, 50);
+            set_vsel(1'b1);
+            toggle_vsel(waiting[i]);
+            expect_level_ups(1, 50);
+            run_sequence(-6750, 900, 1'b1, 0, 1'b1, 5'd8, 0, 50);
+        end
 
         // vsel seen on the edge that enters run, on the first edge in run and
         // on the second, after one closed edge
