@@ -23,10 +23,10 @@ Vvsel vsel_src 0 0
 Rvsel vsel_src vsel 1k
 
 * CLOCK
-* As include/clock.sp for 270 cycles and again from 2.79 ms, through both current
+* As include/clock.sp for 120 cycles and again from 2.79 ms, through both current
 * windows. In run only the clock gate and the vsel synchroniser see the clock, so it
 * pauses while the loop settles.
-Vclk clk_src clk_late pulse(0 {vdd} 0.5u 5n 5n 495n 1u 270)
+Vclk clk_src clk_late pulse(0 {vdd} 0.5u 5n 5n 495n 1u 120)
 Vclk_late clk_late 0 pulse(0 {vdd} 2790.5u 5n 5n 495n 1u)
 Rclk clk_src clk 1k
 
@@ -34,12 +34,16 @@ Rclk clk_src clk 1k
 * Breakpoints 2.25 to 3 ns into every clock edge while the sequencer runs. On the
 * solver's own step the kit flops race through at an edge and the sequence goes
 * wrong. The source drives nothing.
-Vedge edge 0 pulse(0 1 0.50225u 0.25n 0.25n 0.25n 0.5u 540)
+Vedge edge 0 pulse(0 1 0.50225u 0.25n 0.25n 0.25n 0.5u 240)
 Redge edge 0 1Meg
 
 * OUTPUT, NO LOAD
+* The capacitor starts charged to 1.2 V, so soft-start ends on its eight low samples of
+* limit and ready rises near 70 us instead of 250 us. The gate-level sequence costs most of
+* the bench's time, and the current is read in run, long after.
 Cout vout vesr 1u
 Resr vesr 0 {esr}
+.ic v(vout)=1.2 v(vesr)=0
 
 * KLU factors the gate-level logic's matrix in a third of the time of Sparse
 .option klu

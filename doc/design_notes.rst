@@ -1353,6 +1353,13 @@ not recorded.
      - 182 to 224 s
      - the two levels: 67 rows, four faults, 387 pytest tests;
        odila_core.toml 13 s
+   * - 0e98d0b
+     - 31 min 30 s
+     - 141 min
+     - 1708 s and 62 s
+     - 173 to 216 s
+     - the DAC fault on the trim range rows, shorter quiescent windows and
+       trim runs
 
 The runs of eb14cd8 and 8a9621f did the same work and differ by about 15 %.
 The run of 31399f9 has more benches than the three before it and took about
@@ -1393,9 +1400,18 @@ DAC fault's model bench, which ran its four corners two at a time (159 to
   at 1120 us instead of 1280 us. At tt the 1.0 V error was the same to the
   last digit (0.6921 mV), and the run took 106 s of CPU.
 
-A copy of the quiescent deck that also pre-charged the output to 1.2 V and
-ended the step marks at 120 us took 871 s and failed, since ready had not
-risen by 120 us, so the sequence was kept.
+The run of 0e98d0b, with these three changes, took 31 min
+30 s. The faults took 62 s, but the quiescent bench again started about 8
+minutes into the spec check and took 20.5 minutes beside the other runs,
+against 1003 s for its copy alone. Its gate-level sequence costs most of its
+time, and most of the sequence is the soft-start, in which the clamp charges
+the empty 1 uF output for about 200 us. The quiescent bench now starts with
+the output capacitor charged to 1.2 V (``.ic``), so soft-start ends on its
+eight low samples of limit, and the clock and the step marks run for 120 us
+instead of 270 us. A first try set the ESR node to 1.2 V as well, which left
+the capacitor empty, and ready did not rise by 120 us (871 s of CPU). With
+the capacitor itself charged, a copy of the start-up deck at tt with no load
+and the logic in d_cosim raised ready at 69.5 us.
 
 ``signoff run --release`` last ran on commit eb14cd8.
 
