@@ -9,7 +9,7 @@ which it releases in steps once the loop holds the output. The trim is
 referred to the amplifier's input, so one calibration serves both levels.
 
 Every figure below names its source. Transistor figures come from the CI run
-of commit 5a76a06 (``signoff run signoff/odila.toml``), which simulates the
+of commit f68e7d5 (``signoff run signoff/odila.toml``), which simulates the
 drawn core (OTA, trim DAC and divider) as extracted from its layout, with the
 pass block, the latch and the kit's logic cells on their schematics with
 estimated wire loads. Model figures come from the model bench of the same run,
@@ -97,10 +97,11 @@ holds the pass gate. Once limit has been low for 8 clocks in a row, or after
 clocks, then switches it off, and ready rises 8 clocks later.
 
 With a 600 Ohm load the output is within 1 % of 1.2 V 249 to 268 us after
-en, and ready rises 281 to 299 us after en. Into a 2 mA current sink the same
-figures are 289 to 313 us and 320 to 343 us. The input current peaks at 7.4
-to 7.6 mA with either load, and the output at the ready edge is within 0.013 %
-of its final value.
+en, and ready rises 271 to 289 us after en. Into a 2 mA current sink the same
+figures are 289 to 313 us and 310 to 333 us. At 1.0 V they are 209 to 224 us
+and 235 to 248 us into 500 Ohm, and 241 to 260 us and 266 to 283 us into the
+sink. The input current peaks at 7.4 to 7.6 mA with either load at either
+level, and the output at the ready edge is within 0.014 % of its final value.
 
 The trim is kept until en falls. A new enable calibrates again.
 
@@ -123,7 +124,7 @@ time turns the regulator off.
 
 The level bench runs both changes on the whole circuit into a 2 mA current
 sink: a start at 1.0 V, vsel low at 320 us and high again at 520 us. The
-figures come from the CI run of commit 81c49bc (extracted core), and the fall
+figures come from the CI run of commit f68e7d5 (extracted core), and the fall
 at 10 uA from the fall bench, which holds the logic's pins in run and steps
 lvl on odila_analog.
 
@@ -208,9 +209,10 @@ Trim procedure
 --------------
 
 - Hold cal_en high and raise en with vin present and the clock running.
-- Wait for ready: 281 to 365 clocks after en with a 2 mA load in the sign-off
-  run (ff at 85 C and 1.62 V into the current sink is the latest), and
-  436 clocks at most, when the clamp never lets go.
+- Wait for ready: 271 to 355 clocks after en with a 2 mA load at 1.2 V in the
+  sign-off run (ff at 85 C and 1.62 V into the current sink is the latest),
+  235 to 283 clocks at 1.0 V, and 436 clocks at most, when the clamp never
+  lets go.
 - For production test of the untrimmed part, hold cal_en low. The search is
   then skipped and the trim stays at 10000.
 
@@ -230,7 +232,8 @@ Electrical characteristics
 
 The 1.0 V column gives the same figure with vsel high, where a row holds at
 that level too. A dash marks a figure that is measured at 1.2 V only, since
-the 1.0 V level eases it (the design notes give the reasons).
+the 1.0 V level eases it or does not change it (the design notes give the
+reasons).
 
 .. list-table::
    :header-rows: 1
@@ -250,25 +253,25 @@ the 1.0 V level eases it (the design notes give the reasons).
      - extracted core
    * - Output error after calibration
      - 1 mA, VIN 1.8 V
-     - 1.27 mV (3.85 mV over 20 mismatch samples at tt, mean -1.14 mV)
-     - 0.87 mV (2.87 mV over the same samples)
+     - 1.27 mV (5.39 mV over 20 mismatch samples at tt, mean -1.31 mV)
+     - 0.87 mV (2.58 mV over the same samples)
      - 10 mV
      - extracted core
    * - Output error after calibration, 2000 draws
      - 1 mA, VIN 1.62 to 1.98 V
-     - 99.80 % within 10 mV (ff_cold), sigma at most 1.75 mV
-     - 100 % within 10 mV, sigma at most 1.26 mV
+     - 99.60 % within 10 mV (ff_cold), sigma at most 2.17 mV
+     - 100 % within 10 mV, sigma at most 1.30 mV
      - 99 %
      - model
    * - Output error calibrated at one temperature end, run at the other
      - 1 mA, VIN 1.8 V
-     - 1.11 mV (6.37 mV over 50 mismatch samples at tt)
+     - 1.11 mV (6.02 mV over 50 mismatch samples at tt)
      - -
      - 10 mV
      - extracted core
    * - Same, 2000 draws
      - 1 mA, VIN 1.8 V
-     - 99.95 % within 10 mV
+     - 99.85 % within 10 mV (ss_cold)
      - -
      - 99 % (printed)
      - model
@@ -277,6 +280,12 @@ the 1.0 V level eases it (the design notes give the reasons).
      - +4.8 to +5.6 %
      - -
      - -20 to +20 %
+     - extracted core
+   * - Trim range either side of mid-code, at the OTA input
+     - run, 1 mA
+     - 16.97 mV (code 31, ff_cold), 18.17 mV (code 0)
+     - -
+     - 15 mV
      - extracted core
    * - Line regulation
      - 1 mA, VIN 1.62 to 1.98 V, code held
@@ -293,7 +302,7 @@ the 1.0 V level eases it (the design notes give the reasons).
    * - Start-up time
      - en to within 1 %, resistor / current sink
      - 268 / 313 us
-     - 222 / 260 us
+     - 224 / 260 us
      - 500 us
      - extracted core
    * - Inrush
@@ -328,19 +337,19 @@ the 1.0 V level eases it (the design notes give the reasons).
      - extracted core
    * - Same, at the end codes
      - trim at code 0 / code 31, both ESR ends
-     - 52.8 dB / 47.0 dB (ss_cold)
+     - 53.9 dB / 47.0 dB (ss_cold)
      - -
      - 40 dB (50 dB stretch)
      - extracted core
    * - PSRR at 100 kHz, model against transistors
      - 2 mA, VIN 1.62 V, ESR 0.1 Ohm
-     - 2.08 dB apart at worst (transistors 54.36 to 56.92 dB)
+     - 1.53 dB apart at worst (transistors 54.04 to 56.38 dB)
      - -
      - 3 dB
      - model and extracted core
    * - Dropout
      - 2 mA
-     - 160 mV (97 mV at tt)
+     - 158 mV (97 mV at tt)
      - -
      - 200 mV
      - extracted core
@@ -358,7 +367,7 @@ the 1.0 V level eases it (the design notes give the reasons).
      - extracted core, logic as kit cells
    * - Of which the logic
      - clocked at 1 MHz in run, tt
-     - 23.5 nA
+     - 23.3 nA
      - -
      - printed
      - kit cells
@@ -370,8 +379,8 @@ the 1.0 V level eases it (the design notes give the reasons).
      - extracted core
    * - Divider ratio, no mismatch / sigma of 50 samples at tt
      - output forced
-     - 0.666666 / 0.11 %
-     - 0.799999 / 0.080 %
+     - 0.666666 / 0.126 %
+     - 0.799999 / 0.082 %
      - 0.6660 to 0.6673, 0.7992 to 0.8008
      - extracted core
    * - Logic timing
@@ -385,7 +394,8 @@ The least supply rejection from 10 Hz to 10 MHz depends on the trim code,
 since the input pair carries the DAC's current on one side or the other and
 its output conductance carries vin with it. Each bit's unit sinks sit behind
 a cascode on a ground-referenced gate, so the sinks themselves do not follow
-vin. At 2 mA, VIN 1.62 V and ESR 50 mOhm, on the extracted core:
+vin. At 2 mA, VIN 1.62 V and ESR 50 mOhm, on the extracted core (CI run of
+commit f68e7d5 but for codes 8 and 24):
 
 .. list-table::
    :header-rows: 1
@@ -396,10 +406,10 @@ vin. At 2 mA, VIN 1.62 V and ESR 50 mOhm, on the extracted core:
      - ss_hot
      - ff_cold
    * - 0
-     - 60.8 dB
-     - 55.4 dB
-     - 60.1 dB
-     - 60.9 dB
+     - 59.4 dB
+     - 53.9 dB
+     - 58.6 dB
+     - 59.7 dB
    * - 8
      -
      - 60.6 dB
@@ -416,15 +426,22 @@ vin. At 2 mA, VIN 1.62 V and ESR 50 mOhm, on the extracted core:
      -
      -
    * - 31
-     - 48.3 dB
-     - 46.7 dB
-     - 48.4 dB
-     - 47.9 dB
+     - 48.5 dB
+     - 47.0 dB
+     - 48.6 dB
+     - 48.1 dB
+   * - 16, at 1.0 V
+     - 56.1 dB
+     - 56.0 dB
+     - 56.8 dB
+     - 55.0 dB
 
 Codes 0, 16 and 31 are the rows psrr_code_0, psrr and psrr_code_31 of the CI
-run. Codes 8 and 24 come from ``signoff sim signoff/odila.toml psrr --corner
-ss_cold --at vdd=1.62 --at esr=0.05`` with the bits set by ``--at``, on the
-same commit. At 200 mOhm every figure is 0 to 0.6 dB higher. Code 31 misses
+run, and the last line the row psrr_1v0. Codes 8 and 24 came from ``signoff
+sim signoff/odila.toml psrr --corner ss_cold --at vdd=1.62 --at esr=0.05``
+with the bits set by ``--at``, on a commit before the two levels, and were
+not run again. The tap switches of the two levels took 1.5 dB from code 0 at
+ss_cold (55.4 dB before), as the design notes describe. At 200 mOhm every figure is 0 to 0.6 dB higher. Code 31 misses
 the 50 dB stretch at every corner.
 
 The load step has no undershoot below its new level: the output falls smoothly
@@ -438,43 +455,60 @@ The loop is balanced at 1 mA, and its 30 dB of gain gives about 8 mV/mA of
 load regulation. The specification holds the output error at 1 mA only, so
 the output at 10 uA is printed at every corner (the project's row
 output_light_load) and is not a limit. At 10 uA the output lies above the
-1 % band (1.212 V) at tt and ss_hot, and 23 uV inside it at ff_cold.
+1 % band (1.212 V) at tt and ss_hot, and 15 uV inside it at ff_cold. At
+1.0 V it lies 9.7 to 13.3 mV high, above the band at every corner but
+ss_cold.
 
 The levels below come from the load-step bench with the trim at mid-code and
 no mismatch, at each corner's own supply, on the extracted core (CI run of
-commit 5a76a06). The 10 uA and 2 mA levels are the averages of the
+commit f68e7d5). The 10 uA and 2 mA levels are the averages of the
 transient before the step and at its end, and the 1 mA level is an operating
 point. Both ESR ends give the same levels.
 
 .. list-table::
    :header-rows: 1
 
-   * - Load
+   * - Level, load
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
-   * - 10 uA
+   * - 1.2 V, 10 uA
      - 1.2142 V
-     - 1.2112 V
+     - 1.2113 V
      - 1.2156 V
      - 1.2120 V
-   * - 1 mA
+   * - 1.2 V, 1 mA
      - 1.2008 V
      - 1.2007 V
      - 1.2010 V
      - 1.2006 V
-   * - 2 mA
+   * - 1.2 V, 2 mA
      - 1.1985 V
      - 1.1987 V
      - 1.1984 V
      - 1.1986 V
+   * - 1.0 V, 10 uA
+     - 1.0121 V
+     - 1.0097 V
+     - 1.0133 V
+     - 1.0103 V
+   * - 1.0 V, 1 mA
+     - 1.0009 V
+     - 1.0007 V
+     - 1.0010 V
+     - 1.0007 V
+   * - 1.0 V, 2 mA
+     - 0.9989 V
+     - 0.9991 V
+     - 0.9988 V
+     - 0.9991 V
 
 The drop from 10 uA to 2 mA, 15.7 mV at tt and 17.3 mV at ss_hot, agrees
-with the model bench's load regulation in the CI run of commit 5a76a06 (7.88
+with the model bench's load regulation in the CI run of commit f68e7d5 (7.89
 and 8.67 mV/mA). Calibration moves every level by about the same amount. In
-that CI run the calibrated output at 1 mA was within 1.28 mV of 1.2 V at
-every corner (trim bench, VIN 1.8 V), and the output at the end of start-up
+that CI run the calibrated output at 1 mA was within 1.27 mV of 1.2 V and
+0.87 mV of 1.0 V at every corner (trim bench, VIN 1.8 V), and the output at the end of start-up
 into 600 Ohm, near 2 mA, was 1.1963 V at worst (ss_hot, start-up bench), both
 on the extracted core.
 
@@ -482,21 +516,23 @@ Untrimmed offset
 ----------------
 
 The untrimmed input offset of the error amplifier has a sigma near 4.5 to
-5 mV at tt, against 2 to 3 mV expected in the specification. The sign-off
-row's 20 fixed-seed samples on the extracted core give 3.75 mV, a low draw.
-On the schematic, 100 samples of the core bench give 4.39 mV and 200 samples
-with another seed 5.03 mV, with about 7 % and 5 % of sampling error. The
-output error with the trim held at mid-code spans 0.92 to 13.8 mV over the
-20 samples. The PMOS loads, three 3.5/0.25 pass units a side, set most of the
+5.3 mV at tt, against 2 to 3 mV expected in the specification. The sign-off
+row's 20 fixed-seed samples on the extracted core give 5.34 mV (CI run of
+commit f68e7d5). On the schematic, 100 samples of the core bench give
+4.39 mV and 200 samples with another seed 5.03 mV, with about 7 % and 5 % of
+sampling error, and 100 samples of the extracted core of commit 81c49bc gave
+5.24 mV. The output error with the trim held at mid-code spans 0.31 to
+17.4 mV over the 20 samples. The PMOS loads, three 3.5/0.25 pass units a side, set most of the
 spread (about 4.6 mV of it against 2.1 mV from the pair, an estimate in the
 design notes), and a review run of the first cut found that they also gave
 most of its output noise (28 to 29 uV each of 50.8 uV at ss_hot, nearly all
-flicker). The code range, at least 17.0 mV either side of mid-code, is 3.4
-times a 5 mV sigma.
+flicker). The code range, at least 16.97 mV either side of mid-code (the
+trim range rows, at least 15 mV), is 3.4 times a 5 mV sigma.
 
 The model bench reads the offset that calibration sees from its own 20
-mismatch samples at each corner: 4.56 to 5.19 mV sigma at the input. These
-are estimates with about 16 % of sampling error.
+mismatch samples at each corner: 5.77 to 6.53 mV sigma at the input in the
+CI run of commit f68e7d5. These are estimates with about 16 % of sampling
+error.
 
 Area
 ----
@@ -586,7 +622,7 @@ given: a nominal sweep of the 32 codes in calibration and of the bits in run,
 mir in calibration and the latch's trip point from them, two AC runs with the
 loop broken, a .noise run, and a transistor PSRR run at 2 mA and VIN 1.62 V.
 It then draws 2000 parts at 1 mA with VIN uniform from 1.62 to 1.98 V (fixed
-seeds). Parameters and results in the CI run of commit 5a76a06:
+seeds). Parameters and results in the CI run of commit f68e7d5:
 
 .. list-table::
    :header-rows: 1
@@ -599,10 +635,10 @@ seeds). Parameters and results in the CI run of commit 5a76a06:
      - ff_cold
    * - Offset that calibration sees, sigma
      - mV
-     - 4.69
-     - 5.19
-     - 4.56
-     - 4.99
+     - 5.94
+     - 6.53
+     - 5.77
+     - 6.32
    * - DAC step (mean)
      - mV
      - 1.262
@@ -617,10 +653,10 @@ seeds). Parameters and results in the CI run of commit 5a76a06:
      - 35.3
    * - Largest spread of a bit weight
      - mV
-     - 2.218
-     - 2.525
-     - 2.110
-     - 2.429
+     - 2.081
+     - 2.449
+     - 1.964
+     - 2.317
    * - Latch trip point, mean of both prior decisions
      - mV
      - 9.00
@@ -633,40 +669,46 @@ seeds). Parameters and results in the CI run of commit 5a76a06:
      - -0.014
      - -0.236
      - -0.244
-   * - Run-state error of an exact trim, mean
+   * - Run-state error of an exact trim, mean, 1.2 / 1.0 V
      - mV
-     - 0.488
-     - 0.342
-     - 0.586
-     - 0.361
-   * - Same, sigma
+     - 0.360 / 0.887
+     - 0.199 / 0.645
+     - 0.462 / 1.048
+     - 0.222 / 0.692
+   * - Same, sigma, 1.2 / 1.0 V
      - mV
-     - 0.198
-     - 0.233
-     - 0.185
-     - 0.217
-   * - Divider ratio error, mean
+     - 0.164 / 0.164
+     - 0.194 / 0.193
+     - 0.155 / 0.156
+     - 0.179 / 0.179
+   * - Divider ratio error, mean, 1.2 / 1.0 V tap
      - %
-     - 0.0078
-     - 0.0077
-     - 0.0082
-     - 0.0075
-   * - Same, sigma
+     - -0.0231 / -0.0108
+     - -0.0231 / -0.0110
+     - -0.0229 / -0.0105
+     - -0.0231 / -0.0111
+   * - Same, sigma, 1.2 / 1.0 V tap
      - %
-     - 0.1330
-     - 0.1332
-     - 0.1328
-     - 0.1334
-   * - Line regulation, code held
+     - 0.1488 / 0.0845
+     - 0.1494 / 0.0850
+     - 0.1480 / 0.0839
+     - 0.1498 / 0.0852
+   * - Change of bit 4's shift from 1.2 to 1.0 V
+     - %
+     - -0.007
+     - -0.001
+     - 0.000
+     - -0.013
+   * - Line regulation, code held, 1.2 / 1.0 V
      - mV/V
-     - 1.20
-     - 0.99
-     - 1.12
-     - 1.31
+     - 1.20 / 0.87
+     - 0.99 / 0.69
+     - 1.12 / 0.81
+     - 1.31 / 0.96
    * - Load regulation, 10 uA to 2 mA, each load's own current
      - mV/mA
      - 7.88
-     - 6.28
+     - 6.29
      - 8.67
      - 6.70
    * - OTA gain, 2 mA, VIN 1.62 V
@@ -683,46 +725,46 @@ seeds). Parameters and results in the CI run of commit 5a76a06:
      - 322
    * - Share of vin at the pass gate, low / high frequency
      - 
-     - 0.984 / 0.939
-     - 0.979 / 0.952
-     - 0.986 / 0.940
-     - 0.981 / 0.940
+     - 0.984 / 0.937
+     - 0.979 / 0.950
+     - 0.986 / 0.937
+     - 0.981 / 0.938
    * - Pass gm, gds
      - mS
      - 26.92 / 0.71
      - 31.92 / 0.74
      - 23.56 / 0.63
      - 32.43 / 0.86
-   * - Yield within 10 mV
+   * - Yield within 10 mV, 1.2 / 1.0 V
      - %
-     - 99.95
-     - 99.75
-     - 99.95
-     - 99.70
-   * - Output error, mean
+     - 99.75 / 100.00
+     - 99.65 / 100.00
+     - 99.85 / 100.00
+     - 99.60 / 100.00
+   * - Output error, mean, 1.2 / 1.0 V
      - mV
-     - -0.89
-     - -0.65
-     - -0.55
-     - -1.26
-   * - Output error, sigma
+     - -1.35 / -0.30
+     - -1.13 / -0.25
+     - -1.00 / 0.04
+     - -1.73 / -0.67
+   * - Output error, sigma, 1.2 / 1.0 V
      - mV
-     - 2.00
-     - 2.07
-     - 1.99
-     - 2.05
-   * - Output error, largest
+     - 2.07 / 1.20
+     - 2.17 / 1.30
+     - 2.03 / 1.17
+     - 2.15 / 1.28
+   * - Output error, largest, 1.2 / 1.0 V
      - mV
-     - 10.18
-     - 10.89
-     - 10.43
-     - 10.80
+     - 12.35 / 7.75
+     - 12.99 / 8.69
+     - 11.92 / 6.75
+     - 13.09 / 8.52
    * - Draws at an end code
      - %
-     - 0.00
-     - 0.00
-     - 0.00
-     - 0.15
+     - 0.25
+     - 0.40
+     - 0.05
+     - 0.95
    * - DAC step at -40 / 85 C
      - mV
      - 1.243 / 1.303
@@ -731,55 +773,59 @@ seeds). Parameters and results in the CI run of commit 5a76a06:
      - 1.128 / 1.179
    * - Hot target deviation per cold one, and the spread about it
      - -, mV
-     - 0.866, 0.423
-     - 0.870, 0.412
-     - 0.870, 0.412
-     - 0.864, 0.427
+     - 0.879, 0.467
+     - 0.881, 0.441
+     - 0.881, 0.441
+     - 0.879, 0.482
    * - Calibrated at -40 C, run at 85 C: within 10 mV
      - %
      - 99.95
      - 99.90
-     - 99.95
-     - 99.95
+     - 99.90
+     - 99.90
    * - Calibrated at 85 C, run at -40 C: within 10 mV
      - %
+     - 99.90
      - 99.85
-     - 99.80
-     - 99.85
-     - 99.85
+     - 99.90
+     - 99.90
    * - Largest error calibrated at one end and run at the other
      - mV
-     - 11.93
-     - 12.02
-     - 11.98
-     - 11.81
+     - 14.99
+     - 13.51
+     - 13.48
+     - 16.77
    * - PSRR at 100 kHz, model / transistors
      - dB
-     - 54.27 / 55.07
-     - 54.03 / 54.67
-     - 54.94 / 55.93
-     - 53.30 / 53.86
+     - 54.20 / 55.36
+     - 53.97 / 55.03
+     - 54.85 / 56.38
+     - 53.25 / 54.04
    * - Output noise, model / transistors
      - uV
-     - 42.29 / 42.26
-     - 41.37 / 41.34
-     - 46.29 / 46.27
-     - 38.21 / 38.18
+     - 42.62 / 42.60
+     - 42.30 / 42.28
+     - 46.88 / 46.87
+     - 38.40 / 38.36
    * - CPU time of the bench
      - s
-     - 136
-     - 162
-     - 139
-     - 138
+     - 169
+     - 208
+     - 185
+     - 185
 
-At tt the model's mean output error, -0.89 mV, lies near the -0.55 mV mean
-of the trim bench's 20 transistor samples, and their largest error, 4.10 mV,
-is within 2.5 model sigmas of the model's mean. At ss_cold the latch's trip
-point averages 0.5 mV over both prior decisions, so its term is near zero
-there. The model's output noise matches the transistors' .noise figure within
-0.04 uV, which checks the closed-loop gain of the model rather than the noise
-itself, since both use the same densities. The planted fault (bit 3 with 4
-unit sinks, bit 4 with 20) leaves the model 70.1 to 80.6 % within 10 mV.
+At tt the model's mean output error, -1.35 mV, lies near the -1.31 mV mean
+of the trim bench's 20 transistor samples, and their largest error, -5.39 mV,
+is within two model sigmas of the model's mean. At 1.0 V the same draws keep
+their codes, and every error shrinks by 1.25/1.5 apart from each level's own
+divider and run-state terms, so the 1.0 V yield is the higher. At ss_cold the
+latch's trip point averages 0.5 mV over both prior decisions, so its term is
+near zero there. The model's output noise matches the transistors' .noise
+figure within 0.04 uV, which checks the closed-loop gain of the model rather
+than the noise itself, since both use the same densities. The planted DAC
+fault (bit 3 with 4 unit sinks, bit 4 with 20) left the model 72.7 to 82.3 %
+within 10 mV in the CI run of commit 81c49bc. It is now caught by the trim
+range row, which the core bench gives in seconds.
 
 The drift rows come from the same runs. Each sample is also solved at -40 and
 85 C, and the model relates a draw's terms at the two ends with the slopes
@@ -789,7 +835,7 @@ samples' bit weights are strongly correlated. The independent draws open gaps
 in the DAC that the transistors do not have, which puts both of the model's
 yields on the safe side.
 
-The histogram below comes from ``make plots`` on commit 31399f9, whose model
-runs gave the same figures as the CI runs of commits 31399f9 and 5a76a06.
+The histogram below comes from ``make plots`` on commit 31399f9, before the
+two levels and with other mismatch samples, and was not made again.
 
 .. image:: model.png

@@ -1168,7 +1168,10 @@ switches (0.84/0.15) pick the tap from lvl and carry no divider current,
 since fb drives only the OTA's input gate. During calibration the OTA's feedback input
 is switched to vref, so the divider is outside the search, and the trim,
 which is input-referred, serves both levels. The model bench finds bit 4's
-shift at the input changed by at most 0.013 % between the levels.
+shift at the input changed by at most 0.013 % between the levels. The model
+searches once a draw and gives the error at each level with that code. It
+draws a part's 1.0 V run-state error and tap error apart from its 1.2 V ones,
+which leaves each level's own yield as it is.
 
 The logic takes lvl from vsel at the end of bias settling. In run a rise of
 vsel moves the tap at once and the load discharges the output, and a fall
@@ -1360,6 +1363,13 @@ not recorded.
      - 173 to 216 s
      - the DAC fault on the trim range rows, shorter quiescent windows and
        trim runs
+   * - f68e7d5
+     - 20 min 21 s
+     - 124 min
+     - 1039 s and 51 s
+     - 169 to 209 s
+     - tap switches of 0.84/0.15, the quiescent bench from a charged output
+       (628 s), 387 pytest tests
 
 The runs of eb14cd8 and 8a9621f did the same work and differ by about 15 %.
 The run of 31399f9 has more benches than the three before it and took about
@@ -1413,6 +1423,12 @@ the capacitor empty, and ready did not rise by 120 us (871 s of CPU). With
 the capacitor itself charged, a copy of the start-up deck at tt with no load
 and the logic in d_cosim raised ready at 69.5 us.
 
+The run of f68e7d5 took 20 min 21 s and 124 CPU minutes (user 7274 s, system
+152 s). The quiescent bench again started 6.9 minutes into the spec check and
+took 628 s, and the spec check ended with it (1039 s). The trim bench's 24
+runs, 115 s each, come first in the spec check and are now its largest part
+(2763 s of 7108 s over all runs, from the run folders' times).
+
 ``signoff run --release`` last ran on commit eb14cd8.
 
 Logic in the quiescent row
@@ -1449,14 +1465,18 @@ Failures met on the way:
   (01110 against 01111). Only the last decision differs, at a residual below
   half a step, and ready rises one clock later (249.5 against 248.5 us).
 
-The bench takes 1348 s of CPU at tt against 278 s with d_cosim, of which about
-900 s go to the 270 us of the sequence, at 41 timepoints an edge and about
-four Newton iterations a point over the logic's 2100 transistors. The clock
-pauses from 270 us to 2.79 ms, while only the clock gate's input and the
-vsel synchroniser would see it, and runs through both current windows of
-100 us. The bench saves only what it
-measures and uses KLU, which factors the gate-level matrix in a third of the
-time of Sparse.
+The bench took 1348 s of CPU at tt against 278 s with d_cosim, of which about
+900 s went to the 270 us of the sequence, at 41 timepoints an edge and about
+four Newton iterations a point over the logic's 2100 transistors. It now
+starts with the output capacitor charged to 1.2 V, so ready rises at 69.5 us
+and the clock and the step marks run for 120 us. The clock pauses from 120 us
+to 2.79 ms, while only the clock gate's input and the vsel synchroniser would
+see it, and runs through both current windows of 100 us. A run at tt took
+630 s of CPU on the tree of f68e7d5 (``signoff sim``, extracted core) and
+gave 18.656 uA, against 18.702 uA for the same windows from an empty output,
+since the output still creeps by about 0.02 uA a window at no load. The
+bench saves only what it measures and uses KLU, which factors the
+gate-level matrix in a third of the time of Sparse.
 
 Bench run times
 ---------------
@@ -1486,10 +1506,10 @@ ramped benches, timed later the same way.
      - CI estimate (CPU min)
    * - iq (logic as kit cells)
      - 1
-     - 1348
-     - 1348
+     - 630
+     - 630
      - 1
-     - 22.5
+     - 10.5
    * - startup
      - 4
      - 211.4
@@ -1498,10 +1518,10 @@ ramped benches, timed later the same way.
      - 8.8
    * - trim
      - 1
-     - 125.7
-     - 125.7
+     - 106.3
+     - 106.3
      - 24, of them 20 samples at tt
-     - 50.3
+     - 42.5
    * - core
      - 1
      - 6.5
@@ -1599,9 +1619,12 @@ corner in turn, and the level bench's four corners ran at once. The fall bench
 took 48.1 to 55.8 s a corner and the level bench 79.3 to 85.1 s, and the
 divider bench 6.7 s for its four corners and 52.1 s for its 50 samples at tt.
 The 1.0 V rows add eight start-up runs (vsel = 1 with both loads at each
-corner), 32 loop, 8 PSRR and 8 load-step runs, and lengthen each trim run from
-980 to 1280 us: one trim run at tt took 147.0 s, against 125.7 s before, while
-the level bench ran beside it.
+corner), 32 loop, 8 PSRR and 8 load-step runs, and lengthened each trim run
+from 980 to 1280 us: one trim run at tt took 147.0 s, against 125.7 s before,
+while the level bench ran beside it. With the 40 us load pulse the trim run
+ends at 1120 us and took 106.3 s at tt, and the quiescent bench, started with
+the output charged, took 630 s (History of runs gives both changes); the
+table gives these two.
 
 Before the ramps, the dropout bench took 217.8 s at tt (253.6 s a run over
 three corners, 16.9 CPU minutes in a CI run) and the clamp bench 76.7 s for

@@ -323,19 +323,20 @@ source.
    * - Figure
      - Value
    * - Supply current of the whole regulator, no load, 2.9 to 3 ms (iq_ua)
-     - 18.72 uA
+     - 18.656 uA
    * - The logic's share (iq_logic_ua)
-     - 23.5 nA
+     - 23.3 nA
    * - Change from the window 2.8 to 2.9 ms (iq_drift_ua)
-     - -0.060 uA
-   * - Rise of ready, with en rising at 10 us (ready_us)
-     - 248.5 us
+     - -0.022 uA
+   * - Rise of ready, with en rising at 10 us and the output charged (ready_us)
+     - 69.5 us
 
 These come from ``signoff sim signoff/odila.toml iq --corner tt`` on the
-schematic, logic as kit cells, at tt, which took 1166 s of CPU time. The
-logic without the vsel synchroniser drew 8.6 nA in the same bench, so its two
-flops on the free clock cost about 15 nA. The same bench with the logic in
-d_cosim, which draws no current, gave 18.716 uA.
+tree of f68e7d5, extracted core, logic as kit cells, which took 630 s of CPU
+time. An earlier run of the bench with 200 us windows from an empty output,
+on the schematic, gave 23.5 nA for the logic, against 8.6 nA for the logic
+without the vsel synchroniser, so its two flops on the free clock cost about
+15 nA.
 
 Two transients of the same deck to 262 us (not kept in the project), one with
 the gate-level logic and one with d_cosim, gave the same phase edges up to
@@ -506,10 +507,12 @@ register left in an illegal state. Tighter charge and truncation tolerances
 (chgtol 1e-16, trtol 1) fixed it at about 170 timepoints per edge, and
 device bypass lost a phase transition. The quiescent bench therefore places
 four breakpoints, 2.25 to 3 ns into every clock edge, while the sequencer
-runs (a pulse source that drives nothing), and uses KLU. In run only the
-clock gate's input stage and the vsel synchroniser see the clock, so the
-bench pauses the clock from 270 us to 2.79 ms while the loop settles, and it
-runs through both current windows of 100 us. The vsel flops then take edges without
+runs (a pulse source that drives nothing), and uses KLU. The bench starts
+with the output capacitor charged to 1.2 V, so soft-start ends on its eight
+low samples of limit and ready rises at 69.5 us. In run only the clock gate's
+input stage and the vsel synchroniser see the clock, so the bench pauses the
+clock from 120 us to 2.79 ms while the loop settles, and runs it through both
+current windows of 100 us. The vsel flops then take edges without
 breakpoints. vsel and both flops are at 0, so a flop that races through
 passes 0 on. ready must rise while the breakpoints still run, or the
 bench fails.
@@ -522,8 +525,11 @@ evaluation of the logic's 2100 or so transistors. The rest went mostly into
 the 820 clock edges of the two current windows, which were 200 us each. With
 windows of 100 us and the clock from 2.79 ms, a copy of the deck of the CI
 run of commit 81c49bc took 1003 s of CPU against 834 s for the same deck with
-no clock after 270 us, so the 420 edges cost about 170 s. The first cut ran the clock
-and the breakpoints to 300 us with a largest step of 1 us and took 1471 s.
+no clock after 270 us, so the 420 edges cost about 170 s. With the output
+capacitor charged at the start and the sequence cut to 120 us, the bench took
+630 s (``signoff sim`` at tt on the tree of f68e7d5). The first cut ran the
+clock and the breakpoints to 300 us with a largest step of 1 us and took
+1471 s.
 
 Verification
 ------------
