@@ -563,6 +563,7 @@ module odila_ctrl_tb;
     // level-up started at clock up lowers lvl at up + 4.
     int run;
     int waiting [4];  // clocks from en to a vsel change that waits for run
+    int dropped [7];  // clocks from en to an en fall in a level change
     int up;
 
     initial begin
@@ -858,35 +859,22 @@ module odila_ctrl_tb;
         // the edge that lowers lvl, in its soft-start, release and settling,
         // and on the edge that raises lvl; each followed by a full sequence
         set_limit(40, -1, 0, -1, 300);
-        set_vsel(1'b1);
-        toggle_vsel(run + 5);
-        run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, run + 6, 50);
-        run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, 0, 50);
-        set_vsel(1'b1);
-        toggle_vsel(run + 5);
-        run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, up, 50);
-        set_vsel(1'b1);
-        run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, 0, 50);
-        set_vsel(1'b1);
-        toggle_vsel(run + 5);
-        run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, up + 2, 50);
-        run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, 0, 50);
-        set_vsel(1'b1);
-        toggle_vsel(run + 5);
-        run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, up + LEVEL_UP_CLOCKS, 50);
-        run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, 0, 50);
-        set_vsel(1'b1);
-        toggle_vsel(run + 5);
-        run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, up + LEVEL_UP_CLOCKS + 30, 50);
-        run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, 0, 50);
-        set_vsel(1'b1);
-        toggle_vsel(run + 5);
-        run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, up + LEVEL_UP_CLOCKS + 50 + 19, 50);
-        run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, 0, 50);
-        set_vsel(1'b1);
-        toggle_vsel(run + 5);
-        run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, up + LEVEL_UP_CLOCKS + 50 + RELEASE_CLOCKS + 5, 50);
-        run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, 0, 50);
+        dropped[0] = run + 6;
+        dropped[1] = up;
+        dropped[2] = up + 2;
+        dropped[3] = up + LEVEL_UP_CLOCKS;
+        dropped[4] = up + LEVEL_UP_CLOCKS + 30;
+        dropped[5] = up + LEVEL_UP_CLOCKS + 50 + 19;
+        dropped[6] = up + LEVEL_UP_CLOCKS + 50 + RELEASE_CLOCKS + 5;
+        for (int i = 0; i < 7; i++) begin
+            set_vsel(1'b1);
+            toggle_vsel(run + 5);
+            run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, dropped[i], 50);
+            // after the drop on the level-up's first edge, restart at 1.0 V
+            if (i == 1)
+                set_vsel(1'b1);
+            run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, 0, 50);
+        end
         toggle_vsel(run + 5);
         run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, up, 50);
         run_sequence(3100, 900, 1'b1, 0, 1'b1, 5'd19, 0, 50);
